@@ -38,8 +38,8 @@ XCC1 Z1 OUTN cap_cmim w=40u l=40u $ miller capacitor, sets gbw with the pair gm
 XCC2 Z2 OUTP cap_cmim w=40u l=40u $ miller capacitor, sets gbw with the pair gm
 
 * common-mode sense, on its own ports so that a testbench can open the loop at the outputs
-XRS1 SENP CM VSS rppd w=0.5u l=388.8u b=0 $ 200 kOhm, light against the 40 kOhm load
-XRS2 SENN CM VSS rppd w=0.5u l=388.8u b=0 $ 200 kOhm, light against the 40 kOhm load
+XRS1 SENP CM VSS rppd w=1u l=777.9u b=0 $ 200 kOhm, light against the 40 kOhm load, 10 units of 77.79 um
+XRS2 SENN CM VSS rppd w=1u l=777.9u b=0 $ 200 kOhm, light against the 40 kOhm load, 10 units of 77.79 um
 XCS1 SENP CM cap_cmim w=16u l=16u $ feedforward zero, below the cm crossing at every corner
 XCS2 SENN CM cap_cmim w=16u l=16u $ feedforward zero, below the cm crossing at every corner
 
@@ -58,16 +58,6 @@ XMS3 SU PR VDD VDD sg13_lv_pmos w=1.7u l=2u $ a third of the vcm side current
 XMS4 SU IB VSS VSS sg13_lv_nmos w=4u l=2u $ 5 uA threshold
 XMS1 D1 SU VSS VSS sg13_lv_nmos w=1u l=0.5u $ beats the loads when su is high
 XMS2 D2 SU VSS VSS sg13_lv_nmos w=1u l=0.5u $ beats the loads when su is high
-
-* estimated wire loads
-CW1 D1 VSS 30f
-CW2 D2 VSS 30f
-CW3 OUTP VSS 50f
-CW4 OUTN VSS 50f
-CW5 PC VSS 10f
-CW6 CM VSS 10f
-CW7 Z1 VSS 50f $ bottom plate of the miller capacitor
-CW8 Z2 VSS 50f $ bottom plate of the miller capacitor
 
 .ends opamp1
 
@@ -100,9 +90,6 @@ XK2 B2 C2 OUT VDD sg13_lv_pmos w=0.5u l=0.3u
 XK3 B3 C3 OUT VDD sg13_lv_pmos w=0.5u l=0.3u
 XK4 B4 C4 OUT VDD sg13_lv_pmos w=0.5u l=0.3u
 
-* estimated bottom plate, 5 % of the bank
-CB0 OUT VSS 250f
-
 .ends int1_bank
 
 .subckt int1 VDD VSS INP INN OUTP OUTN ATP ATN VREFP VREFN VCM IB RST RSTB CONN CONNB TEST TESTB D1PA D1NA D1PB D1NB C0 C1 C2 C3 C4
@@ -114,14 +101,14 @@ XNW VDD VSS INP INN OUTP OUTN GA GB ATP ATN VREFP VREFN RST RSTB CONN CONNB TEST
 .subckt int1_network VDD VSS INP INN OUTP OUTN GA GB ATP ATN VREFP VREFN RST RSTB CONN CONNB TEST TESTB D1PA D1NA D1PB D1NB C0 C1 C2 C3 C4
 
 * input resistors and switches
-XRIA INP RA VSS rppd w=1u l=388.95u b=0 $ 100 kOhm
-XRIB INN RB VSS rppd w=1u l=388.95u b=0 $ 100 kOhm
+XRIA INP RA VSS rppd w=1u l=388.95u b=0 $ 100 kOhm, 5 units of 77.79 um
+XRIB INN RB VSS rppd w=1u l=388.95u b=0 $ 100 kOhm, 5 units of 77.79 um
 XSIA RA GA CONN CONNB VDD VSS int1_tg wn=10u wp=20u l=0.5u $ 0.4 kOhm at tt
 XSIB RB GB CONN CONNB VDD VSS int1_tg wn=10u wp=20u l=0.5u $ 0.4 kOhm at tt
 
 * feedback dac
-XRDA GA DA VSS rppd w=1u l=311.1u b=0 $ 80 kOhm
-XRDB GB DB VSS rppd w=1u l=311.1u b=0 $ 80 kOhm
+XRDA GA DA VSS rppd w=1u l=311.16u b=0 $ 80 kOhm, 4 units of 77.79 um
+XRDB GB DB VSS rppd w=1u l=311.16u b=0 $ 80 kOhm, 4 units of 77.79 um
 XMDPA DA D1PA VREFP VDD sg13_lv_pmos w=10u l=0.13u $ under 0.4 kOhm at 1 V vsg
 XMDNA DA D1NA VREFN VSS sg13_lv_nmos w=4u l=0.13u $ under 0.4 kOhm
 XMDPB DB D1PB VREFP VDD sg13_lv_pmos w=10u l=0.13u $ under 0.4 kOhm at 1 V vsg
@@ -148,13 +135,5 @@ XSRA GA OUTP RST RSTB VDD VSS int1_tg wn=4u wp=8u l=0.3u
 XSRB GB OUTN RST RSTB VDD VSS int1_tg wn=4u wp=8u l=0.3u
 XSTA OUTP ATP TEST TESTB VDD VSS int1_tg wn=1u wp=2u l=0.3u $ small on purpose, isolates the pin capacitance
 XSTB OUTN ATN TEST TESTB VDD VSS int1_tg wn=1u wp=2u l=0.3u $ small on purpose, isolates the pin capacitance
-
-* estimated wire loads
-CWA GA VSS 40f
-CWB GB VSS 40f
-CWRA RA VSS 20f
-CWRB RB VSS 20f
-CWDA DA VSS 20f
-CWDB DB VSS 20f
 
 .ends int1_network

@@ -343,8 +343,9 @@ def trim(simulator):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trim of the first integrator's RC")
-    parser.add_argument("verb", choices=["search", "bench", "sequencer"],
+    parser.add_argument("verb", choices=["search", "bench", "steps", "sequencer"],
                         help="search: code from held voltages; bench: search, then AC RC at every code; "
+                             "steps: only the AC RC at every code and its steps; "
                              "sequencer: only write trim_seq.sp and its compiled RTL into the folder")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -361,6 +362,15 @@ def main(argv=None):
             return 0
 
         simulator = Simulator(options.header, options.netlist, options.dir)
+        if options.verb == "steps":
+            rc_ac = simulator.ac_rc()
+            steps = steps_pct(rc_ac)
+            figures = {"step_min_pct": min(steps), "step_max_pct": max(steps),
+                       "rc_code0_ns": rc_ac[0] * 1e9, "rc_code31_ns": rc_ac[-1] * 1e9, "ac_cpu_s": simulator.cpu_seconds}
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
+
         code, rc_held, (v_plus, v_minus) = trim(simulator)
         search_runs, search_cpu = simulator.runs, simulator.cpu_seconds
         figures = {"code": code, "rc_held_ns": rc_held * 1e9, "rc_error_held_pct": 100 * (rc_held / RC_NOMINAL - 1),
