@@ -2,7 +2,9 @@ CONFIG := signoff/clasp_delta.toml
 CORNER ?= tt
 SIM_FOLDER = build/signoff/clasp_delta.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all rtl typ trim layout model-sndr test unit signoff plots results
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -n sg13g2 -zz
+
+.PHONY: all rtl typ trim gds layout layout-plot model-sndr test unit signoff plots results
 
 all: rtl
 
@@ -16,11 +18,21 @@ typ: rtl
 	signoff sim $(CONFIG) mod_dc --corner tt
 	@tclsh measure/typ.tcl build/signoff/clasp_delta.sim.mod_dc/spec/mod_dc/tt/modulator
 
-trim: rtl
-	@echo "trim of the schematic int1 at $(CORNER): the drawn core does not exist yet"
+# the drawn int1 core; the script takes seconds, so it always runs
+gds:
+	$(KLAYOUT) -r layout/int1.py
+
+layout: rtl gds
+	signoff run signoff/int1.toml
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
-layout model-sndr:
+layout-plot: gds
+	$(KLAYOUT) -rd png=doc/plots/int1_layout.png -r layout/int1.py
+
+trim: rtl gds
+	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+model-sndr:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@false
 
@@ -28,10 +40,12 @@ unit:
 	tclsh tests/all.tcl
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-signoff: rtl
+signoff: rtl gds
+	@signoff run signoff/int1.toml | tee build/signoff_int1.log
 	@signoff run $(CONFIG) | tee build/signoff.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	@tail -n 1 build/signoff_int1.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: unit signoff

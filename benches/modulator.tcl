@@ -31,6 +31,12 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set folder $env(SIGNOFF_DIR)
 set code 13
+
+set netlist [open $env(SIGNOFF_NETLIST)]
+set int1_source "not stated in $env(SIGNOFF_NETLIST)"
+regexp -line {^\* int1, (.*)$} [read $netlist] -> int1_source
+close $netlist
+puts "int1 netlist: $int1_source"
 set vin_fs [dict get $setting vin_fs]
 
 # trim search on int1 alone, in a folder of its own

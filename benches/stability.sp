@@ -4,6 +4,9 @@ clasp-delta stability: op-amp and common-mode loop gains at code 13
 * opens op-amp 1 and loads it with the second integrator and the quantizer. Path b opens
 * op-amp 2 and drives it from the first integrator.
 
+* int1's inner subcircuits opamp1 and int1_network, which the flat extracted int1 lacks
+.include $ROOT/cells/int1.sp
+
 * supply and shared controls, run mode at start
 VDD VDD 0 {vdd}
 VRST RST 0 0
@@ -120,9 +123,11 @@ FB GB 0 VSENSE 1
 .ends dchold
 
 * operating-point guess
-* The KLU solver reached the operating point at ss_cold where the default one failed in
-* gmin stepping, with every other setting the same.
-.options klu
+* The extracted int1 brings some 900 wiring capacitors. With them the KLU solver found no
+* operating point at any corner, and the default solver none at ss_cold. The default solver
+* with 1 nS from every node to ground converges at all three, and moves the virtual grounds
+* of path b by 2 mV at tt.
+.options rshunt=1e9
 .nodeset v(x1p)=0.6 v(x1n)=0.6 v(y1p)=0.6 v(y1n)=0.6 v(g1a)=0.6 v(g1b)=0.6 v(i1a)=0.6 v(i1b)=0.6
 .nodeset v(x2p)=0.6 v(x2n)=0.6 v(xi2.ga)=0.6 v(xi2.gb)=0.6
 .nodeset v(x3p)=0.6 v(x3n)=0.6 v(xi1.ga)=0.6 v(xi1.gb)=0.6
@@ -140,6 +145,7 @@ FB GB 0 VSENSE 1
 * loops at the outputs, where both the sense resistors and the path through C1 or C2 and
 * the input pair return.
 .control
+shell sed -n "s/^[*] int1, /int1 netlist: /p" cells.spice
 set wr_singlescale
 set wr_vecnames
 op

@@ -368,29 +368,36 @@ for row in rows:
 
 bank = draw_banks(layout)
 bank_pins = {}
-for layer in ("metal4", "metal2"):
-    for shape in bank.shapes(layout.layer(LAYERS[layer][0], 2)).each():
+for metal, width in (("metal2", 0.5), ("metal3", 0.5), ("metal4", 0.5), ("topmetal1", 2.0)):
+    for shape in bank.shapes(layout.layer(LAYERS[metal][0], 2)).each():
         if shape.is_text():
-            bank_pins[shape.text_string] = (layer, shape.dtext.y)
+            bank_pins[shape.text_string] = (metal, shape.dtext.y, width)
+pin_ys = [y for metal, y, width in bank_pins.values()]
 passives = rows[4]
 riser_x = max(row.length for row in rows) + 2.0
-bank_x = riser_x + SLOT * 8 + 2.0
+bank_x = riser_x + SLOT * len(bank_pins) + 4.0
 bank_y = round((passives.base - passives.front + passives.base - passives.back) / 2
-               - (bank_pins["OUTP"][1] + bank_pins["GB"][1]) / 2, 2)
+               - (min(pin_ys) + max(pin_ys)) / 2, 2)
 top.insert(pya.DCellInstArray(bank.cell_index(), pya.DTrans(bank_x, bank_y)))
+
+# each pin: its own layer to a stack beside the bank, then metal4 west to a riser
+transfer_x = bank_x - 2.0
 bank_wires = []
-for net, (layer, y) in sorted(bank_pins.items(), key=lambda item: item[0]):
+for net, (metal, y, width) in sorted(bank_pins.items()):
     y += bank_y
+    box(metal, transfer_x - 1.0, y - width / 2, bank_x + 0.5, y + width / 2, net)
     if re.fullmatch(r"C[0-4]", net):
-        box(layer, bank_x - 3.0, y - 0.25, bank_x + 0.5, y + 0.25)
-        top.shapes(layer_index["metal2_label"]).insert(pya.DText(net, bank_x - 2.0, y))
-        top.shapes(layer_index["metal2_pin"]).insert(pya.DBox(bank_x - 2.2, y - 0.15, bank_x - 1.8, y + 0.15))
+        layer = LAYERS[metal][0]
+        top.shapes(layout.layer(layer, 25)).insert(pya.DText(net, transfer_x, y))
+        top.shapes(layout.layer(layer, 2)).insert(pya.DBox(transfer_x - 0.15, y - 0.15, transfer_x + 0.15, y + 0.15))
         continue
     channel = min((channel for channel in channels if net in channel.nets),
                   key=lambda channel: abs(channel.track(net) - y))
     x = riser_x + SLOT * len(bank_wires)
-    box(layer, x - PAD / 2, y - 0.25, bank_x + 0.5, y + 0.25)
-    bank_wires.append((channel.name, net, x, y, layer))
+    if metal != "metal4":
+        stack(transfer_x, y, metal, "metal4", net)
+    box("metal4", x - PAD / 2, y - 0.2, transfer_x + PAD / 2, y + 0.2)
+    bank_wires.append((channel.name, net, x, y, "metal4"))
 
 # stubs from every pin to its net's track, risers at the left for nets in more than one channel
 
@@ -464,3 +471,16 @@ for index, (shape, net) in enumerate(metal3_shapes):
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} um x {top.dbbox().height():.1f} um")
+
+# picture for the datasheet: klayout -zz -rd png=FILE -r layout/int1.py
+
+if "png" in globals():
+    view = pya.LayoutView()
+    view.load_layout(OUTPUT, "sg13g2")
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(png, 1400, 600, 0, 0, 0, pya.DBox(), False)
+    print(f"wrote {png}")

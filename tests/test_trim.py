@@ -171,6 +171,11 @@ held_minus          =  2.561000e-01
             with self.subTest(line=line), self.assertRaisesRegex(trim.TrimError, "ngspice reported"):
                 trim.parse_figures(self.LOG + line + "\n", ["held_plus"])
 
+    def test_netlist_source(self):
+        self.assertEqual(trim.netlist_source("* The cells of bench trim\n* int1, extracted by Magic\n.subckt int1 VDD\n"),
+                         "extracted by Magic")
+        self.assertEqual(trim.netlist_source(".subckt int1 VDD\n* int10, schematic\n"), "not stated")
+
     def test_vdd_from_header(self):
         self.assertEqual(trim.read_vdd(".temp -40\n.param vdd=1.08\n.param vrefp=1.0\n"), 1.08)
         with self.assertRaises(trim.TrimError):

@@ -106,6 +106,12 @@ def parse_figures(text, names):
     return figures
 
 
+def netlist_source(netlist_text):
+    """What the netlist says int1 came from, such as 'extracted by Magic'."""
+    found = re.search(r"(?m)^\*\s*int1,\s*(.+?)\s*$", netlist_text)
+    return found.group(1) if found else "not stated"
+
+
 def read_vdd(header_text):
     found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header_text)
     if not found:
@@ -362,6 +368,7 @@ def main(argv=None):
             return 0
 
         simulator = Simulator(options.header, options.netlist, options.dir)
+        print(f"int1 netlist: {netlist_source(simulator.netlist.read_text())}")
         if options.verb == "steps":
             rc_ac = simulator.ac_rc()
             steps = steps_pct(rc_ac)

@@ -33,20 +33,20 @@ The table gives the worst figure of each row at each corner from `signoff run si
 | pm_cmfb2 | min 55 | deg | 74.72 | 76.67 | 72.77 |
 | startup | max 64 | cycles | 34 | 34 | 34 |
 
-Every figure is from the schematic, since no block is drawn yet, and from the run named above the table. A row that is not met or not measured stands in `signoff/pending` with its reason, and so does every part of the specification that is not built yet: the real-number model and its SNDR rows, the sequencer's bench, reset test and OpenROAD flow, and the drawn int1 core.
+Every figure in the table is from the schematic and from the run named above it, which came before the drawn int1 core. A row that is not met or not measured stands in `signoff/pending` with its reason, and so does every part of the specification that is not built yet: the real-number model and its SNDR rows, and the sequencer's bench, reset test and OpenROAD flow.
 
 The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and its plots in doc/plots/ are written by `make plots` (doc/plots/plots.tcl) from the same run.
 
 ## Setting up
 
-Two commands, from the project's root on a machine with the `chip` image (ngspice 45, Icarus Verilog 13 and the `signoff` command on the PATH, the IHP SG13G2 PDK under `$PDK_ROOT`):
+Two commands, from the project's root on a machine with the `chip` image (ngspice 45, Icarus Verilog 13, KLayout 0.30 and the `signoff` command on the PATH, the IHP SG13G2 PDK under `$PDK_ROOT`):
 
 ```
 make typ     # the whole modulator in ngspice at tt: bitstream mean against the input
-make test    # measurement and trim tests, then signoff run signoff/clasp_delta.toml
+make test    # measurement and trim tests, the int1 layout, then signoff run on signoff/int1.toml and signoff/clasp_delta.toml
 ```
 
-`make trim CORNER=ss_cold` runs the production trim at a corner on the schematic int1, because the drawn core does not exist yet. `make layout` and `make model-sndr` stop with a message until the layout and the real-number model are built.
+`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built.
 
 ## Sign-off
 
@@ -57,6 +57,7 @@ The project needs the `signoff` command, which runs every bench at the locked co
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: int1, int2, quantizer, bias, the sequencer's wrapper and the top-level wiring |
+| layout/ | the int1 layout in KLayout Python, from the PDK's PCells |
 | rtl/ | the trim sequencer in SystemVerilog |
 | trim/ | the production trim procedure |
 | benches/ | the stability deck, and benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset and startup |
