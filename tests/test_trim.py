@@ -171,6 +171,11 @@ held_minus          =  2.561000e-01
             with self.subTest(line=line), self.assertRaisesRegex(trim.TrimError, "ngspice reported"):
                 trim.parse_figures(self.LOG + line + "\n", ["held_plus"])
 
+    def test_transient_operating_point_refused(self):
+        trim.check_operating_point("Warning: source stepping failed\nNote: Transient op finished successfully\n")
+        with self.assertRaisesRegex(trim.TrimError, "transient"):
+            trim.check_operating_point("Warning: source stepping failed\nNote: Transient op started\n")
+
     def test_netlist_source(self):
         self.assertEqual(trim.netlist_source("* The cells of bench trim\n* int1, extracted by Magic\n.subckt int1 VDD\n"),
                          "extracted by Magic")

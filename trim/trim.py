@@ -106,6 +106,13 @@ def parse_figures(text, names):
     return figures
 
 
+def check_operating_point(messages):
+    """ngspice falls back to a transient operating point when Newton fails, and an AC sweep
+    about such a point (here with the 1 F input capacitors still uncharged) is meaningless."""
+    if re.search(r"(?i)transient op started", messages):
+        raise TrimError("the operating point failed and ngspice fell back to a transient one")
+
+
 def netlist_source(netlist_text):
     """What the netlist says int1 came from, such as 'extracted by Magic'."""
     found = re.search(r"(?m)^\*\s*int1,\s*(.+?)\s*$", netlist_text)
@@ -276,6 +283,10 @@ vrefn vrefn vss {{vrefn}}
 vcm vcm 0 0.6
 iib vdd ib 10u
 
+* 1 nS from every node to ground: without it the operating point of the extracted int1 failed
+* at some codes at ss_cold.
+.options rshunt=1e9
+
 * The deck is static, so the sequencer's RUN levels come from sources here.
 vrst rst 0 0
 vrstb rstb 0 {self.vdd}
@@ -328,6 +339,7 @@ xdut vdd vss inp inn outp outn atp atn vrefp vrefn vcm ib rst rstb conn connb te
 .end
 """
         text = self.run("ac", deck)
+        check_operating_point((self.folder / "ac.err").read_text(errors="replace"))
         figures = parse_figures(text, [f"rc_code{code}" for code in range(CODES)])
         return [figures[f"rc_code{code}"] for code in range(CODES)]
 
