@@ -1,12 +1,8 @@
 import math
 import os
 import re
-import sys
 
 import pya
-
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from banks import draw_banks
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "layout", "int1.gds")
@@ -287,6 +283,374 @@ def interleave(groups, order):
     if any(queues.values()):
         raise LayoutError("resistor order leaves segments out")
     return placed
+
+
+# capacitor banks
+
+# on the 5 nm grid, 0.03 % above the 7.783 um of the schematic
+UNIT = 7.785
+ROW_PITCH = 9.3
+CHANNEL = 3.6
+WIDE_CHANNEL = 5.6
+PAD_OFFSET = 1.3
+EDGE = 3.2
+
+BANK_LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "TopMetal1.pin": (126, 2),
+}
+
+SIGNAL_BUSES = ["OUTP", "OUTN", "GA", "A4", "A3", "A2", "A1", "A0",
+                "B0", "B1", "B2", "B3", "B4", "GB"]
+CODE_BUSES = ["VSS", "VDD"] + [name for k in range(5) for name in (f"C{k}", f"C{k}B")]
+
+# bit switches (wn, wp) in um at l = 0.3 um
+SWITCHES = [(0.5, 1.0), (1.0, 2.0), (2.0, 4.0), (4.0, 8.0), (8.0, 16.0)]
+
+# left half of the array, rows counted from the north: bank, (near net, rows), (far net, rows)
+# the right half is its point image, which puts the centroid of every group of both banks at
+# the array centre. bit 0 of each bank is a single unit, so A0 at (5, 5) and B0 at (6, 6) sit
+# beside the centre as a point-symmetric pair instead.
+LEFT_COLUMNS = {
+    0: ("A", ("GA", range(1, 10)), ("A2", range(10, 12))),
+    1: ("B", ("B4", range(0, 8)), ("B3", range(8, 12))),
+    2: ("A", ("GA", range(0, 11)), ("A1", range(11, 12))),
+    3: ("B", ("GB", range(0, 11)), ("B1", range(11, 12))),
+    4: ("A", ("A4", range(0, 8)), ("A3", range(8, 12))),
+    5: ("B", ("GB", [0, 1, 2, 3, 4, 6, 7, 8, 9]), ("B2", range(10, 12))),
+}
+
+
+def array_columns():
+    columns = dict(LEFT_COLUMNS)
+    for column, (bank, near, far) in LEFT_COLUMNS.items():
+        columns[11 - column] = (bank, (far[0], sorted(11 - r for r in far[1])),
+                                (near[0], sorted(11 - r for r in near[1])))
+    return columns
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.cell = cell
+        self.index = {name: layout.layer(*number) for name, number in BANK_LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
+        self.cell.shapes(self.index[layer]).insert(
+            pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, child, x, y):
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+    def pin(self, layer, text, y, width):
+        self.box(layer, 0, y - width / 2, width, y + width / 2)
+        self.cell.shapes(self.index[layer]).insert(pya.DText(text, snap(width / 2), snap(y)))
+
+
+def pcell_boxes(layout, child, layer):
+    index = layout.layer(*BANK_LAYERS[layer])
+    boxes = set()
+    iterator = child.begin_shapes_rec(index)
+    while not iterator.at_end():
+        if not iterator.shape().is_text():
+            box = iterator.shape().dbbox().transformed(iterator.dtrans())
+            boxes.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
+        iterator.next()
+    return sorted(boxes)
+
+
+def draw_banks(layout):
+    cell = layout.create_cell("int1_banks")
+    draw = Drawing(layout, cell)
+    unit = layout.create_cell("cmim", "SG13_dev", {"w": f"{UNIT}u", "l": f"{UNIT}u"})
+    columns = array_columns()
+
+    # unit origins, dummy ring in columns -1 and 12 and rows -1 and 12
+    gaps = {c: CHANNEL for c in range(-1, 11)}
+    gaps[4] = gaps[6] = WIDE_CHANNEL
+    gaps[11] = 1.8
+    mim_x = {-1: EDGE}
+    for c in range(-1, 12):
+        mim_x[c + 1] = mim_x[c] + UNIT + gaps[c]
+    mim_y = {r: EDGE + (12 - r) * ROW_PITCH for r in range(-1, 13)}
+    width = mim_x[12] + UNIT + EDGE
+    array_top = mim_y[-1] + UNIT
+
+    out_bus = {"OUTP": array_top + 5.3, "OUTN": array_top + 9.0}
+    strip_top = array_top + 10.3
+    shield_y = [array_top + 11.6 + 1.4 * i for i in range(len(SIGNAL_BUSES) + 1)]
+    signal_bus = {name: shield_y[i] + 0.7 for i, name in enumerate(SIGNAL_BUSES)}
+    device_y = shield_y[-1] + 3.0
+    code_bus = {name: device_y + 10.0 + 1.2 * i for i, name in enumerate(CODE_BUSES)}
+
+    # buses, the signal buses between grounded shields
+    for y in out_bus.values():
+        draw.box("TopMetal1", 0, y - 1.0, width, y + 1.0)
+    for y in shield_y:
+        draw.box("Metal3", 0, y - 0.15, width, y + 0.15)
+    for y in code_bus.values():
+        draw.box("Metal2", 0, y - 0.25, width, y + 0.25)
+    for x in (1.2, width - 1.2):
+        draw.box("Metal2", x - 0.15, shield_y[0] - 0.15, x + 0.15, code_bus["VSS"])
+        for y in shield_y:
+            draw.square("Via2", x, y, 0.19)
+
+    reach = {name: [width, 0.0] for name in SIGNAL_BUSES}
+    reach["GA"][0] = reach["GB"][0] = 0.0
+
+    def tap_bus(net, x):
+        reach[net][0] = min(reach[net][0], x - 0.5)
+        reach[net][1] = max(reach[net][1], x + 0.5)
+
+    # top plates carry the virtual grounds and bit nodes, bottom plates (metal5, facing the
+    # substrate) the outputs, so the substrate loads only the outputs. each top plate drops to a
+    # metal4 line under the metal5 strip of its own bank, which keeps the coupling between the
+    # banks and between bit nodes to a few fF.
+    def top_plate(r, c, side, line_x):
+        y = mim_y[r] + UNIT / 2
+        draw.place(unit, mim_x[c], mim_y[r])
+        if side == "west":
+            x = mim_x[c] - PAD_OFFSET
+            draw.box("TopMetal1", x - 0.63, y - 0.9, mim_x[c] + 0.5, y + 0.9)
+        else:
+            x = mim_x[c] + UNIT + PAD_OFFSET
+            draw.box("TopMetal1", mim_x[c] + UNIT - 0.5, y - 0.9, x + 0.63, y + 0.9)
+        draw.square("TopVia1", x, y, 0.42)
+        draw.square("Metal5", x, y, 0.82)
+        draw.square("Via4", x, y, 0.19)
+        draw.box("Metal4", min(x, line_x) - 0.3, y - 0.2, max(x, line_x) + 0.3, y + 0.2)
+
+    lines = []
+    for c in range(12):
+        bank, near, far = columns[c]
+        for offset, (net, rows) in ((1.0, near), (4.0, far)):
+            line_x = mim_x[c] + offset
+            lines.append((line_x, net, max(rows)))
+            for r in rows:
+                top_plate(r, c, "west", line_x)
+
+    # A0 sits in a B column, so its line runs under the A strip of column 4
+    line_x = mim_x[4] + UNIT - 1.0
+    lines.append((line_x, "A0", 5))
+    top_plate(5, 5, "west", line_x)
+    line_x = mim_x[6] + UNIT - 1.0
+    lines.append((line_x, "B0", 6))
+    top_plate(6, 6, "east", line_x)
+
+    for x, net, row in lines:
+        draw.box("Metal4", x - 0.2, mim_y[row] + UNIT / 2 - 0.2, x + 0.2, signal_bus[net] + 0.2)
+        draw.square("Via3", x, signal_bus[net], 0.19)
+        tap_bus(net, x)
+
+    # bottom plates: one metal5 strip a column, up to the output buses
+    def dummy(c, r, side):
+        draw.place(unit, mim_x[c], mim_y[r])
+        x0, y0 = mim_x[c], mim_y[r]
+        middle_x, middle_y = x0 + UNIT / 2, y0 + UNIT / 2
+        if side == "north":
+            draw.box("TopMetal1", x0 + 1.9, y0 + UNIT - 0.5, x0 + UNIT - 1.9, y0 + UNIT + 2.6)
+            draw.square("TopVia1", middle_x, y0 + UNIT + 1.9, 0.42)
+        elif side == "south":
+            draw.box("TopMetal1", x0 + 1.9, y0 - 2.6, x0 + UNIT - 1.9, y0 + 0.5)
+            draw.square("TopVia1", middle_x, y0 - 1.9, 0.42)
+        elif side == "west":
+            draw.box("TopMetal1", x0 - 2.6, middle_y - 1.0, x0 + 0.5, middle_y + 1.0)
+            draw.square("TopVia1", x0 - 1.9, middle_y, 0.42)
+        else:
+            draw.box("TopMetal1", x0 + UNIT - 0.5, middle_y - 1.0, x0 + UNIT + 2.6, middle_y + 1.0)
+            draw.square("TopVia1", x0 + UNIT + 1.9, middle_y, 0.42)
+
+    def strip_vias(c, net):
+        for i in range(7):
+            draw.square("TopVia1", mim_x[c] + 0.6 + 1.05 * i, out_bus[net], 0.42)
+
+    for c in range(12):
+        bank = columns[c][0]
+        north = 0 if c == 0 else -1
+        south = 11 if c == 11 else 12
+        dummy(c, north, "north")
+        dummy(c, south, "south")
+        x0, x1 = mim_x[c] - 0.6, mim_x[c] + UNIT + 0.6
+        if c == 5:
+            draw.box("Metal5", x0, mim_y[4] - 0.6, x1, strip_top)
+            draw.box("Metal5", x0, mim_y[south] - 3.2, x1, mim_y[6] + UNIT + 0.6)
+        else:
+            draw.box("Metal5", x0, mim_y[south] - 3.2, x1, strip_top)
+        strip_vias(c, "OUTP" if bank == "A" else "OUTN")
+
+    # A0 plate joins column 4, and the lower part of column 5 joins column 6
+    draw.box("Metal5", mim_x[4] + UNIT, mim_y[5] - 0.6, mim_x[5], mim_y[5] + 3.0)
+    draw.box("Metal5", mim_x[5] + UNIT, mim_y[9] - 0.6, mim_x[6], mim_y[9] + 3.0)
+
+    # dummy columns, shorted on the outputs
+    for c, side, net in ((-1, "west", "OUTP"), (12, "east", "OUTN")):
+        for r in range(-1, 13):
+            dummy(c, r, side)
+        x0, x1 = mim_x[c] - 0.6, mim_x[c] + UNIT + 0.6
+        if side == "west":
+            x0 -= 2.6
+        else:
+            x1 += 2.6
+        draw.box("Metal5", x0, mim_y[12] - 0.6, x1, strip_top)
+        strip_vias(c, net)
+
+    # output buses down to their metal3 copies for the holders
+    for net, c in (("OUTP", 0), ("OUTN", 11)):
+        x = mim_x[c] - CHANNEL / 2
+        y = out_bus[net]
+        draw.square("TopVia1", x, y, 0.42)
+        draw.square("Metal5", x, y, 0.82)
+        for layer in ("Metal4", "Metal3"):
+            draw.square(layer, x, y, 0.5)
+        for via in ("Via4", "Via3", "Via2"):
+            draw.square(via, x, y, 0.19)
+        draw.box("Metal2", x - 0.15, y - 0.25, x + 0.15, signal_bus[net] + 0.15)
+        draw.square("Via2", x, signal_bus[net], 0.19)
+        tap_bus(net, x)
+
+    # switch row
+    devices = {}
+
+    def device(kind, **params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in devices:
+            devices[key] = layout.create_cell(kind, "SG13_dev", params)
+        return devices[key]
+
+    def terminals(child, x):
+        strips = sorted(set((x + b[0] + x + b[2]) / 2 for b in pcell_boxes(layout, child, "Metal1")))
+        gates = sorted(set((x + b[0], x + b[2]) for b in pcell_boxes(layout, child, "GatPoly")))
+        return strips, gates
+
+    def pad(x):
+        y = device_y - 1.0
+        draw.box("Metal1", x - 0.08, y, x + 0.08, device_y + 0.2)
+        draw.box("Metal1", x - 0.15, y - 0.05, x + 0.15, y + 0.45)
+        draw.box("Metal2", x - 0.15, y - 0.05, x + 0.15, y + 0.45)
+        draw.square("Via1", x, y + 0.095, 0.19)
+        return y
+
+    def drop(x, net):
+        y = pad(x)
+        target = signal_bus[net]
+        draw.box("Metal2", x - 0.15, target - 0.15, x + 0.15, y)
+        draw.square("Via2", x, target, 0.19)
+        tap_bus(net, x)
+
+    def rise(x, net):
+        y = pad(x)
+        draw.square("Via2", x, y + 0.095, 0.19)
+        target = code_bus[net]
+        draw.box("Metal3", x - 0.145, y - 0.05, x + 0.145, target + 0.145)
+        draw.square("Via2", x, target, 0.19)
+
+    def gate_contact(gates, top, net):
+        centre = (gates[0][0] + gates[-1][1]) / 2
+        left = min(centre - 0.15, gates[0][0])
+        right = max(centre + 0.15, gates[-1][1])
+        draw.box("GatPoly", left, top + 0.18, right, top + 0.56)
+        for gate in gates:
+            draw.box("GatPoly", gate[0], top, gate[1], top + 0.18)
+        draw.square("Cont", centre, top + 0.37, 0.16)
+        target = code_bus[net]
+        draw.box("Metal1", centre - 0.08, top + 0.24, centre + 0.08, target + 0.145)
+        draw.box("Metal1", centre - 0.145, target - 0.145, centre + 0.145, target + 0.145)
+        draw.square("Via1", centre, target, 0.19)
+
+    def tap(kind, x, net):
+        size = "1u" if kind == "ntap1" else "0.78u"
+        child = device(kind, w=size, l=size)
+        draw.place(child, x, device_y)
+        metal = pcell_boxes(layout, child, "Metal1")
+        x0 = x + min(b[0] for b in metal)
+        x1 = x + max(b[2] for b in metal)
+        target = code_bus[net]
+        draw.box("Metal1", x0, device_y + 0.2, x1, target + 0.25)
+        draw.square("Via1", (x0 + x1) / 2, target, 0.19)
+        return x1
+
+    def bit_slice(x, bank, bit):
+        wn, wp = SWITCHES[bit]
+        ground = "G" + bank
+        node = f"{bank}{bit}"
+        tap("ptap1", x, "VSS")
+
+        nmos = device("nmos", w=f"{wn}u", l="0.3u", ng=math.ceil(wn / 10.01))
+        draw.place(nmos, x + 1.4, device_y)
+        strips, gates = terminals(nmos, x + 1.4)
+        for i, strip in enumerate(strips):
+            drop(strip, ground if i % 2 == 0 else node)
+        gate_contact(gates, device_y + wn, f"C{bit}")
+
+        fingers = math.ceil(wp / 10.01)
+        pmos = device("pmos", w=f"{wp}u", l="0.3u", ng=fingers)
+        px = x + 3.5
+        draw.place(pmos, px, device_y)
+        strips, gates = terminals(pmos, px)
+        for i, strip in enumerate(strips):
+            drop(strip, ground if i % 2 == 0 else node)
+        gate_contact(gates, device_y + wp / fingers, f"C{bit}B")
+
+        holder = device("pmos", w="0.5u", l="0.3u", ng=1)
+        hx = max(strips) + 0.85
+        draw.place(holder, hx, device_y)
+        strips, gates = terminals(holder, hx)
+        drop(strips[0], node)
+        drop(strips[1], "OUTP" if bank == "A" else "OUTN")
+        gate_contact(gates, device_y + 0.5, f"C{bit}")
+
+        right = tap("ntap1", hx + 1.6, "VDD")
+        draw.box("NWell", px - 0.6, device_y - 0.5, right + 0.6, device_y + max(wp / fingers, 1.0) + 0.5)
+
+    def inverter_slice(x, bit):
+        tap("ptap1", x, "VSS")
+        nmos = device("nmos", w="0.5u", l="0.13u", ng=1)
+        draw.place(nmos, x + 1.4, device_y)
+        strips, gates = terminals(nmos, x + 1.4)
+        rise(strips[0], "VSS")
+        rise(strips[1], f"C{bit}B")
+        gate_contact(gates, device_y + 0.5, f"C{bit}")
+
+        pmos = device("pmos", w="1u", l="0.13u", ng=1)
+        px = x + 3.4
+        draw.place(pmos, px, device_y)
+        strips, gates = terminals(pmos, px)
+        rise(strips[0], "VDD")
+        rise(strips[1], f"C{bit}B")
+        gate_contact(gates, device_y + 1.0, f"C{bit}")
+
+        right = tap("ntap1", px + 1.4, "VDD")
+        draw.box("NWell", px - 0.6, device_y - 0.5, right + 0.6, device_y + 1.5)
+
+    for bit in range(5):
+        bit_slice(6.0 + 9.5 * bit, "A", bit)
+        inverter_slice(56.0 + 7.5 * bit, bit)
+        bit_slice(96.0 + 9.5 * bit, "B", bit)
+
+    # each signal bus only as long as its taps, to keep the coupling between buses low
+    for name, (x0, x1) in reach.items():
+        draw.box("Metal3", x0, signal_bus[name] - 0.25, x1, signal_bus[name] + 0.25)
+
+    # pins on the west edge
+    for name, y in out_bus.items():
+        draw.pin("TopMetal1.pin", name, y, 2.0)
+    for name in ("GA", "GB"):
+        draw.pin("Metal3.pin", name, signal_bus[name], 0.5)
+    for name in ("C0", "C1", "C2", "C3", "C4", "VDD", "VSS"):
+        draw.pin("Metal2.pin", name, code_bus[name], 0.5)
+
+    return cell
 
 
 # op-amp 1 input pair and loads, common-centroid
