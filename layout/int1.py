@@ -29,7 +29,6 @@ RESISTOR_UNIT = 77.79
 RESISTOR_PITCH = 3.2
 
 
-
 class LayoutError(Exception):
     pass
 
@@ -836,7 +835,7 @@ os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 print(f"wrote {OUTPUT}: {top.dbbox().width():.1f} um x {top.dbbox().height():.1f} um")
 
-# picture for the datasheet: klayout -zz -rd png=FILE -r layout/int1.py
+# doc/plots/int1_layout.png comes from here (make layout-plot: klayout -zz -rd png=FILE -r layout/int1.py)
 
 if "png" in globals():
     view = pya.LayoutView()
