@@ -103,16 +103,16 @@ XNW VDD VSS INP INN OUTP OUTN GA GB ATP ATN VREFP VREFN RST RSTB CONN CONNB TEST
 * input resistors and switches
 XRIA INP RA VSS rppd w=1u l=388.95u b=0 $ 100 kOhm, 5 units of 77.79 um
 XRIB INN RB VSS rppd w=1u l=388.95u b=0 $ 100 kOhm, 5 units of 77.79 um
-XSIA RA GA CONN CONNB VDD VSS int1_tg wn=10u wp=20u l=0.5u $ 0.4 kOhm at tt
-XSIB RB GB CONN CONNB VDD VSS int1_tg wn=10u wp=20u l=0.5u $ 0.4 kOhm at tt
+XSIA RA GA CONN CONNB VDD VSS int1_tg wn=30u wp=60u l=0.5u $ about 0.13 kOhm at tt, 0.4 kOhm at a third of the width
+XSIB RB GB CONN CONNB VDD VSS int1_tg wn=30u wp=60u l=0.5u $ about 0.13 kOhm at tt, 0.4 kOhm at a third of the width
 
 * feedback dac
 XRDA GA DA VSS rppd w=1u l=311.16u b=0 $ 80 kOhm, 4 units of 77.79 um
 XRDB GB DB VSS rppd w=1u l=311.16u b=0 $ 80 kOhm, 4 units of 77.79 um
-XMDPA DA D1PA VREFP VDD sg13_lv_pmos w=10u l=0.13u $ under 0.4 kOhm at 1 V vsg
-XMDNA DA D1NA VREFN VSS sg13_lv_nmos w=4u l=0.13u $ under 0.4 kOhm
-XMDPB DB D1PB VREFP VDD sg13_lv_pmos w=10u l=0.13u $ under 0.4 kOhm at 1 V vsg
-XMDNB DB D1NB VREFN VSS sg13_lv_nmos w=4u l=0.13u $ under 0.4 kOhm
+XMDPA DA D1PA VREFP VDD sg13_lv_pmos w=15u l=0.13u ng=2 $ under 0.27 kOhm at 1 V vsg, 0.4 kOhm at 10 um
+XMDNA DA D1NA VREFN VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ under 0.27 kOhm, 0.4 kOhm at 4 um
+XMDPB DB D1PB VREFP VDD sg13_lv_pmos w=15u l=0.13u ng=2 $ under 0.27 kOhm at 1 V vsg, 0.4 kOhm at 10 um
+XMDNB DB D1NB VREFN VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ under 0.27 kOhm, 0.4 kOhm at 4 um
 
 * capacitor banks
 XBA GA OUTP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS int1_bank
