@@ -23,6 +23,10 @@ leaner before anything else.
    * - trim search, five or six codes
      - 2.5 to 3 CPU-min
      - ``search_cpu_s`` printed by the trim bench
+   * - trim search on the extracted int1, five codes
+     - 9.5 CPU-min at tt, 12.0 CPU-min at ss_cold
+     - ``search_cpu_s`` = 568 and 720 from ``signoff sim signoff/clasp_delta.toml trim``
+       at each corner on commit 271b102
    * - whole CI run
      - 348 CPU-min (48 min of wall time)
      - ``.ci/run`` in a clean clone of commit 541a67b on 8 cores, user time of ``time``
@@ -34,5 +38,8 @@ cores, above the 30-minute aim, of which the 16 offset samples take about
 were repeated with Gear integration (``attempts = 2``). The netlist holds
 about 270 MOS devices, of which the sequencer's kit cells, the bank switches
 and the code inverters do no work during a run but are evaluated at every
-Newton iteration like the others. The integration settings and the accuracy
-that they were checked against are in ``doc/notes/simulation-speed.md``.
+Newton iteration like the others. The extracted int1 adds some 900 wiring
+capacitors and splits every multi-finger device into its fingers, which made
+the trim search at tt 3.2 to 3.8 times slower than on the schematic. The
+integration settings and the accuracy that they were checked against are in
+``doc/notes/simulation-speed.md``.
