@@ -114,18 +114,21 @@ XNW VDD VSS INP INN OUTP OUTN GA GB ATP ATN VREFP VREFN RST RSTB CONN CONNB TEST
 .subckt int1_network VDD VSS INP INN OUTP OUTN GA GB ATP ATN VREFP VREFN RST RSTB CONN CONNB TEST TESTB D1PA D1NA D1PB D1NB C0 C1 C2 C3 C4
 
 * input resistors and switches
+* The input switch sits at 0.6 V with little overdrive and loses 2.4 times its conductance from
+* tt to ss_cold, while the DAC1 switches see about 1 V and hardly move. Both are sized to a small
+* share of their resistors, so that the shares differ by under 0.09 % at every corner.
 XRIA INP RA VSS rppd w=1u l=388.95u b=0 $ 100 kOhm
 XRIB INN RB VSS rppd w=1u l=388.95u b=0 $ 100 kOhm
-XSIA RA GA CONN CONNB VDD VSS int1_tg wn=10u wp=20u l=0.5u $ 0.4 kOhm at tt
-XSIB RB GB CONN CONNB VDD VSS int1_tg wn=10u wp=20u l=0.5u $ 0.4 kOhm at tt
+XSIA RA GA CONN CONNB VDD VSS int1_tg wn=30u wp=60u l=0.5u $ 0.34 % of rin at ss_cold, 0.14 % at tt
+XSIB RB GB CONN CONNB VDD VSS int1_tg wn=30u wp=60u l=0.5u $ 0.34 % of rin at ss_cold, 0.14 % at tt
 
 * feedback dac
 XRDA GA DA VSS rppd w=1u l=311.1u b=0 $ 80 kOhm
 XRDB GB DB VSS rppd w=1u l=311.1u b=0 $ 80 kOhm
-XMDPA DA D1PA VREFP VDD sg13_lv_pmos w=10u l=0.13u $ under 0.4 kOhm at 1 V vsg
-XMDNA DA D1NA VREFN VSS sg13_lv_nmos w=4u l=0.13u $ under 0.4 kOhm
-XMDPB DB D1PB VREFP VDD sg13_lv_pmos w=10u l=0.13u $ under 0.4 kOhm at 1 V vsg
-XMDNB DB D1NB VREFN VSS sg13_lv_nmos w=4u l=0.13u $ under 0.4 kOhm
+XMDPA DA D1PA VREFP VDD sg13_lv_pmos w=15u l=0.13u ng=2 $ 0.23 % of rdac1
+XMDNA DA D1NA VREFN VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ 0.19 % to 0.28 % of rdac1
+XMDPB DB D1PB VREFP VDD sg13_lv_pmos w=15u l=0.13u ng=2 $ 0.23 % of rdac1
+XMDNB DB D1NB VREFN VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ 0.19 % to 0.28 % of rdac1
 
 * capacitor banks
 XBA GA OUTP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS int1_bank
