@@ -88,9 +88,26 @@ class Search(unittest.TestCase):
                 with self.subTest(target=target, fraction=fraction):
                     self.assertEqual(trim.search(Counter(rc), nominal)[0], expected)
 
-    def test_ends_of_range(self):
-        self.assertEqual(trim.search(Counter(table(1.5)))[0], 0)
-        self.assertEqual(trim.search(Counter(table(0.6)))[0], 31)
+    def test_beyond_the_bank_fails(self):
+        for scale in (1.5, 0.6):
+            with self.subTest(scale=scale), self.assertRaisesRegex(trim.TrimError, "beyond the bank"):
+                trim.search(Counter(table(scale)))
+
+    def test_ends_within_half_a_step(self):
+        # nominal 0.4 of the last step beyond either end is still trimmed; 0.6 is not
+        rc = table(1.0)
+        below, above = rc[0] - 0.4 * (rc[1] - rc[0]), rc[31] + 0.4 * (rc[31] - rc[30])
+        self.assertEqual(trim.search(Counter(rc), below)[0], 0)
+        self.assertEqual(trim.search(Counter(rc), above)[0], 31)
+        for nominal in (rc[0] - 0.6 * (rc[1] - rc[0]), rc[31] + 0.6 * (rc[31] - rc[30])):
+            with self.subTest(nominal=nominal), self.assertRaisesRegex(trim.TrimError, "more than half a step"):
+                trim.search(Counter(rc), nominal)
+
+    def test_falling_bank_fails(self):
+        rc = table(1.0)
+        rc[30], rc[31] = rc[31], rc[30]
+        with self.assertRaisesRegex(trim.TrimError, "does not rise from code 30"):
+            trim.search(Counter(rc), rc[30])
 
     def test_each_code_simulated_once(self):
         measure = Counter(table(1.0))

@@ -61,7 +61,8 @@ def rc_from_held(v_plus, v_minus, vtest=VTEST):
 def search(measure, nominal=RC_NOMINAL):
     """Successive approximation from the top bit, then the nearer of the result and the code above it.
 
-    measure(code) returns RC, which rises with code. Returns the code and every RC measured.
+    measure(code) returns RC, which rises with code. Returns the code and every RC measured, or
+    raises TrimError when the chosen code misses nominal by more than half a step.
     """
     measured = {}
 
@@ -79,6 +80,18 @@ def search(measure, nominal=RC_NOMINAL):
     # ties keep the lower code
     candidates = [code] + [code + 1] * (code + 1 < CODES)
     chosen = min(candidates, key=lambda candidate: abs(rc(candidate) - nominal))
+
+    # A die whose RC lies beyond the bank ends at code 0 or 31 with nominal outside the last step.
+    lower = min(code, CODES - 2)
+    step = rc(lower + 1) - rc(lower)
+    if step <= 0:
+        raise TrimError(f"RC does not rise from code {lower} ({rc(lower) * 1e9:.2f} ns) "
+                        f"to code {lower + 1} ({rc(lower + 1) * 1e9:.2f} ns)")
+    residual = rc(chosen) - nominal
+    if abs(residual) > step / 2:
+        raise TrimError(f"RC {rc(chosen) * 1e9:.2f} ns at code {chosen} misses nominal {nominal * 1e9:.2f} ns "
+                        f"by {100 * residual / nominal:+.2f} %, more than half a step ({50 * step / nominal:.2f} %): "
+                        f"the die lies beyond the bank")
     return chosen, measured
 
 
