@@ -40,10 +40,12 @@ module trim_seq (
         end else
             case (state)
                 RUN:
+                    // the input stays connected through RESET, so that the input resistor's node
+                    // sits at the virtual ground when integration starts
                     if (trim_rise) begin
                         state <= RESET;
                         count <= 4'(RESET_CLOCKS - 1);
-                        {rst, conn, test, dacen, held} <= 5'b10100;
+                        {rst, conn, test, dacen, held} <= 5'b11100;
                     end
                 RESET:
                     if (count == 0) begin

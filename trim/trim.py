@@ -383,6 +383,7 @@ def main(argv=None):
             rc_ac = simulator.ac_rc()
             steps = steps_pct(rc_ac)
             figures |= {"rc_error_pct": 100 * (rc_ac[code] / RC_NOMINAL - 1),
+                        "rc_held_minus_ac_pct": 100 * (rc_held / rc_ac[code] - 1),
                         "step_min_pct": min(steps), "step_max_pct": max(steps),
                         "rc_code0_ns": rc_ac[0] * 1e9, "rc_code31_ns": rc_ac[-1] * 1e9,
                         "ac_cpu_s": simulator.cpu_seconds - search_cpu}
