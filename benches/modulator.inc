@@ -1,6 +1,7 @@
 * clasp-delta modulator with its bench sources, powered up from 0 V: every
 * source ramps with the supply, so VREFP never rises above VDD. The including
-* deck sets vin_fs and code.
+* deck sets vin_fs, code, and trim_rise and trim_fall, the times at which
+* TRIM_EN rises and falls.
 .param period=78.125n
 .param ramp=1u
 .param bit0={floor(code/1)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
@@ -19,10 +20,11 @@ vrefn_source vrefn_s 0 pwl(0 0 {ramp} {vrefn})
 rrefn vrefn_s vrefn 10
 crefn vrefn 0 100n
 
-* bias current, measured at the pin
+* bias current, measured at the pin, 0.5 pF pad
 ibias_source vdd ibias_m pwl(0 0 {ramp} 10u)
 rbias_source vdd ibias_m 10meg
 vibias ibias_m ibias 0
+cibias ibias 0 0.5p
 
 * input, 100 ohm a side
 vinp up 0 pwl(0 0 {ramp} {0.6 + vin_fs/2})
@@ -30,19 +32,28 @@ rinp up inp 100
 vinn un 0 pwl(0 0 {ramp} {0.6 - vin_fs/2})
 rinn un inn 100
 
-* clock 50 ohm with 0.5 ns edges, swinging with the supply, first rising
-* edge half a period in
+* clock 50 ohm with 0.5 ns edges into a 0.5 pF pad, swinging with the
+* supply, first rising edge half a period in
+* The pad sits behind 20 ohm of ESD resistance. With the pad capacitance on
+* the core's clock net itself, the runs at tt stopped at a rising clock edge
+* with "timestep too small" under either integration method, and the same
+* deck without the sequencer's d_cosim instance did not.
 vclock_unit clock_unit 0 pulse(0 1 {period/2} 0.5n 0.5n {period/2-0.5n} {period})
 bclock clk_s 0 v = v(vdd) * v(clock_unit)
-rclock clk_s clk 50
+rclock clk_s clk_pad 50
+cclock clk_pad 0 0.5p
+rclock_esd clk_pad clk 20
 
-* sequencer left in run; reset released after a rising edge that follows
-* the ramp, because the Icarus link takes no reset that ends before a clock
-* event
+* sequencer reset and trim request
+* RST_N is released after a rising edge that follows the ramp, because the
+* Icarus link takes no reset that ends before a clock event.
 brst_n rst_n_s 0 v = v(vdd) * (time > {ramp + 50n} ? 1 : 0)
 rrst_n rst_n_s rst_n 50
-vtrim_en trim_en_s 0 0
+crst_n rst_n 0 0.5p
+vtrim_unit trim_unit 0 pwl(0 0 {trim_rise} 0 {trim_rise + 0.5n} 1 {trim_fall} 1 {trim_fall + 0.5n} 0)
+btrim_en trim_en_s 0 v = v(vdd) * v(trim_unit)
 rtrim_en trim_en_s trim_en 50
+ctrim_en trim_en 0 0.5p
 
 * static code pins
 bcode0 code0 0 v = v(vdd) * {bit0}

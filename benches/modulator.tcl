@@ -2,7 +2,7 @@
 # $SIGNOFF_NETLIST hold the corner, the sample and the cells, and
 # $SIGNOFF_DIR is the run folder.
 #
-#   tclsh benches/modulator.tcl dc|offset|startup|trim
+#   tclsh benches/modulator.tcl dc|offset|startup|startup_quarter|trim|trim_sequence
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc fail {message} {
@@ -12,15 +12,21 @@ proc fail {message} {
 
 set kind [lindex $argv 0]
 # dc and offset run at the nominal code 13, since their rows are at tt.
-# startup and trim first trim int1 at their corner, as production does.
+# The others first trim int1 at their corner, as production does, and run at
+# the chosen code. trim_sequence runs at the visited code with the widest
+# held pair, with the tester's +Vtest at the input, and TRIM_EN high from
+# clock 48 to clock 106.
 set settings {
-    dc      {vin_fs 0.25   run modulator_run.inc report modulator trim 0}
-    offset  {vin_fs 0.0    run modulator_run.inc report offset    trim 0}
-    startup {vin_fs 0.0103 run startup_run.inc   report startup   trim 1}
-    trim    {vin_fs {}     run modulator_run.inc report modulator trim 1}
+    dc              {vin_fs 0.25   run modulator_run.inc     report modulator     trim 0}
+    offset          {vin_fs 0.0    run modulator_run.inc     report offset        trim 0}
+    startup         {vin_fs 0.0103 run startup_run.inc       report startup       trim 1}
+    startup_quarter {vin_fs 0.2508 run startup_run.inc       report startup       trim 1}
+    trim            {vin_fs {}     run modulator_run.inc     report modulator     trim 1}
+    trim_sequence   {vin_fs 0.1    run trim_sequence_run.inc report trim_sequence trim 1
+                     code widest_held_code trim_rise 48 trim_fall 106}
 }
 if {![dict exists $settings $kind]} {
-    fail "usage: modulator.tcl dc|offset|startup|trim"
+    fail "usage: modulator.tcl [join [dict keys $settings] |]"
 }
 set setting [dict get $settings $kind]
 
@@ -42,8 +48,12 @@ if {[dict get $setting trim]} {
         fail "trim search failed: $output"
     }
     set env(SIGNOFF_DIR) $folder
-    if {![regexp -line {^code = (\d+)\s*$} $output -> code] || $code > 31} {
-        fail "trim search printed no code"
+    set code_figure code
+    if {[dict exists $setting code]} {
+        set code_figure [dict get $setting code]
+    }
+    if {![regexp -line "^$code_figure = (\\d+)\\s*\$" $output -> code] || $code > 31} {
+        fail "trim search printed no $code_figure"
     }
     puts $output
 }
@@ -85,6 +95,13 @@ foreach options $attempts {
     puts $channel ".include [file join $root cells clasp_delta.sp]"
     puts $channel ".param vin_fs=$vin_fs"
     puts $channel ".param code=$code"
+    # a request that never comes lies past the end of the run
+    foreach edge {trim_rise trim_fall} clocks {1e7 2e7} {
+        if {[dict exists $setting $edge]} {
+            set clocks [dict get $setting $edge]
+        }
+        puts $channel ".param $edge=[expr {$clocks * 78.125e-9}]"
+    }
     puts $channel ".include [file join $root benches modulator.inc]"
     puts $channel ".include [file join $root benches [dict get $setting run]]"
     puts $channel ".end"

@@ -10,8 +10,11 @@ let x1p = v(xdut.x1p)
 let x1n = v(xdut.x1n)
 let x2p = v(xdut.x2p)
 let x2n = v(xdut.x2n)
-linearize clk dout vdd x1p x1n x2p x2n
+let vrefp = v(vrefp)
+let vrefn = v(vrefn)
+let vcm = v(xdut.vcm)
+linearize clk dout vdd x1p x1n x2p x2n vrefp vrefn vcm
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt clk dout vdd x1p x1n x2p x2n
+wrdata startup.txt clk dout vdd x1p x1n x2p x2n vrefp vrefn vcm
 .endc

@@ -55,41 +55,72 @@ proc modulator::x1 {wave t} {
     return [expr {[waveform::at $wave x1p $t] - [waveform::at $wave x1n $t]}]
 }
 
-# Window of the mean: from the start of the DAC pulse of decision 64 to the
-# start of that of decision 384, both read an eighth of a period late, so the
-# DAC charge between the two reads is exactly that of the 320 bits.
-proc modulator::window {wave clock} {
-    variable settle
-    variable count
+# Window of the mean: from the start of the DAC pulse of decision first+settle
+# to the start of that of decision first+settle+count, both read an eighth of
+# a period late, so the DAC charge between the two reads is that of the bits
+# to within an eighth of the first and the next bit. Decisions count from the
+# first rising edge after time from.
+proc modulator::window {wave clock {from 0.0} {settle 64} {count 320}} {
+    set rising [dict get $clock rising]
     set starts [dict get $clock starts]
     set period [dict get $clock period]
-    if {[llength $starts] < $settle + $count + 1} {
-        error "the run holds [llength $starts] decisions, fewer than [expr {$settle + $count + 1}]"
+    set first 0
+    while {$first < [llength $rising] && [lindex $rising $first] < $from} {
+        incr first
     }
-    set t0 [expr {[lindex $starts $settle] + 0.125 * $period}]
-    set t1 [expr {[lindex $starts [expr {$settle + $count}]] + 0.125 * $period}]
-    return [list $t0 $t1]
+    set last [expr {$first + $settle + $count}]
+    if {[llength $starts] < $last + 1} {
+        error "the run holds [expr {[llength $starts] - $first}] decisions after [format %.4g $from] s,\
+            fewer than [expr {$settle + $count + 1}]"
+    }
+    set t0 [expr {[lindex $starts [expr {$first + $settle}]] + 0.125 * $period}]
+    set t1 [expr {[lindex $starts $last] + 0.125 * $period}]
+    return [list $t0 $t1 [expr {$first + $settle}]]
 }
 
 # Input-referred mean in FS: bit average corrected by the change of x1
-# (inverting integrator, x1 differential in volts)
-proc modulator::mean {wave} {
+# (inverting integrator, x1 differential in volts). Options -from, -settle
+# and -count place the window, by default the 320 bits after 64 cycles.
+proc modulator::mean {wave args} {
     variable settle
     variable count
     variable rc_nominal
     variable full_scale
+    set options [dict merge [dict create -from 0.0 -settle $settle -count $count] $args]
     set clock [edges $wave]
-    lassign [window $wave $clock] t0 t1
-    set bits [bits $wave $clock $settle $count]
+    lassign [window $wave $clock [dict get $options -from] [dict get $options -settle] [dict get $options -count]] t0 t1 first
+    set n [dict get $options -count]
+    set bits [bits $wave $clock $first $n]
     set sum 0
     foreach bit $bits {
         incr sum $bit
     }
     set correction [expr {([x1 $wave $t0] - [x1 $wave $t1]) * $rc_nominal / (($t1 - $t0) * $full_scale)}]
-    set mean [expr {double($sum) / $count + $correction}]
+    set mean [expr {double($sum) / $n + $correction}]
     set input [expr {[waveform::average $wave $t0 $t1 {up un} {{p n} {expr {$p - $n}}}] / $full_scale}]
     return [dict create mean $mean input $input error [expr {$mean - $input}] \
-        bit_mean [expr {double($sum) / $count}] start $t0 end $t1]
+        bit_mean [expr {double($sum) / $n}] start $t0 end $t1]
+}
+
+# HOLD of a trim measurement: the first rise of HELD above half the supply and
+# the fall that follows
+proc modulator::hold_window {wave} {
+    set relative [lmap held [waveform::column $wave held] vdd [waveform::column $wave vdd] {
+        expr {$held - 0.5 * $vdd}
+    }]
+    dict set wave held_relative $relative
+    set rises [waveform::crossings $wave held_relative 0.0 rise]
+    set falls [waveform::crossings $wave held_relative 0.0 fall]
+    if {[llength $rises] != 1} {
+        error "HELD rises [llength $rises] times, not once"
+    }
+    set start [lindex $rises 0]
+    foreach fall $falls {
+        if {$fall > $start} {
+            return [list $start $fall]
+        }
+    }
+    error "HELD does not fall after it rises"
 }
 
 # Least distance of any integrator output from either rail over the window, in volts
@@ -121,24 +152,25 @@ proc modulator::power {wave t0 t1 pairs} {
     return $total
 }
 
-# Clock cycles from time zero (the start of the supply ramp) until the last instant at which either
-# integrator is outside its normal range: differential beyond the limit or
-# output common mode further than cm_tolerance from cm. A modulator whose
-# DOUT then stops toggling, or whose run ends too soon after to tell, has not
-# started, and gets the whole run's count.
+# Clock cycles from time zero (the start of the supply ramp) until the last
+# instant at which either integrator is outside its normal range: differential
+# beyond the limit or output common mode further than cm_tolerance from the
+# live VCM. A modulator whose DOUT then stops toggling, or whose run ends too
+# soon after to tell, has not started, and gets the whole run's count.
 proc modulator::settle_cycles {wave args} {
-    set options [dict merge {-differential 0.45 -cm 0.6 -cm_tolerance 0.1 -after 32 -longest_run 16} $args]
+    set options [dict merge {-differential 0.45 -cm_tolerance 0.1 -after 32 -longest_run 16} $args]
     dict with options {}
     set clock [edges $wave]
     set scale [dict get $wave _scale]
-    set columns [lmap name {x1p x1n x2p x2n} {waveform::column $wave $name}]
-    lassign $columns x1p x1n x2p x2n
+    set columns [lmap name {x1p x1n x2p x2n vcm} {waveform::column $wave $name}]
+    lassign $columns x1p x1n x2p x2n vcm
 
     set last_out -1
     for {set i 0} {$i < [llength $scale]} {incr i} {
         set out 0
+        set cm [lindex $vcm $i]
         foreach {p n} [list [lindex $x1p $i] [lindex $x1n $i] [lindex $x2p $i] [lindex $x2n $i]] {
-            if {abs($p - $n) > ${-differential} || abs(0.5 * ($p + $n) - ${-cm}) > ${-cm_tolerance}} {
+            if {abs($p - $n) > ${-differential} || abs(0.5 * ($p + $n) - $cm) > ${-cm_tolerance}} {
                 set out 1
             }
         }
@@ -181,4 +213,28 @@ proc modulator::settle_cycles {wave args} {
         set previous $bit
     }
     return $cycles
+}
+
+# Clock cycles from time zero until VREFP, VREFN and VCM stay within tolerance
+# of their values at the end of the run. They must be still for the last
+# quarter of the run, or the end value is no settled value.
+proc modulator::reference_cycles {wave {tolerance 0.005}} {
+    set clock [edges $wave]
+    set scale [dict get $wave _scale]
+    set end [lindex $scale end]
+    set t_last 0.0
+    foreach name {vrefp vrefn vcm} {
+        set values [waveform::column $wave $name]
+        set final [lindex $values end]
+        for {set i [expr {[llength $values] - 1}]} {$i >= 0} {incr i -1} {
+            if {abs([lindex $values $i] - $final) > $tolerance} {
+                set t_last [expr {max($t_last, [lindex $scale $i])}]
+                break
+            }
+        }
+    }
+    if {$t_last > 0.75 * $end} {
+        error "the references still move in the last quarter of the run"
+    }
+    return [expr {int(ceil($t_last / [dict get $clock period]))}]
 }

@@ -44,6 +44,21 @@ proc report_offset {folder} {
 proc report_startup {folder} {
     set wave [waveform::read [file join $folder startup.txt]]
     figure settle_cycles [modulator::settle_cycles $wave]
+    figure reference_settle_cycles [modulator::reference_cycles $wave]
+}
+
+# x1 is read five clocks into HOLD, as the trim procedure reads ATP - ATN
+proc report_trim_sequence {folder} {
+    set wave [waveform::read [file join $folder trim_sequence.txt]]
+    set period [dict get [modulator::edges $wave] period]
+    lassign [modulator::hold_window $wave] start end
+    figure hold_clocks [expr {($end - $start) / $period}]
+    figure held_x1_v [modulator::x1 $wave [expr {$start + 5 * $period}]]
+    figure hold_x1_margin_mv [expr {1000.0 * [modulator::rail_margin $wave $start $end {x1p x1n}]}]
+    figure hold_x2_margin_mv [expr {1000.0 * [modulator::rail_margin $wave $start $end {x2p x2n}]}]
+    set result [modulator::mean $wave -from $end -settle 64 -count 128]
+    figure return_mean_fs [dict get $result mean]
+    figure return_mean_error_pct_fs [expr {100.0 * [dict get $result error]}]
 }
 
 proc report_stability {folder} {
@@ -58,8 +73,8 @@ proc report_stability {folder} {
 }
 
 set kind [lindex $argv 0]
-if {$kind ni {modulator offset startup stability}} {
-    puts stderr "usage: report.tcl modulator|offset|startup|stability ?folder?"
+if {$kind ni {modulator offset startup trim_sequence stability}} {
+    puts stderr "usage: report.tcl modulator|offset|startup|trim_sequence|stability ?folder?"
     exit 2
 }
 if {[catch {report_$kind [run_folder $argv]} message]} {

@@ -19,7 +19,8 @@ proc write_table {name header rows} {
     return $path
 }
 
-# x1 and x2 at given levels on a clocked grid with a toggling DOUT
+# x1 and x2 at given levels on a clocked grid with a toggling DOUT; the
+# levels may add VCM, which is 0.6 V otherwise
 proc synthetic {name cycles levels {dout_from 0} {dout_stuck -1}} {
     set period 78.125e-9
     set rows {}
@@ -33,10 +34,10 @@ proc synthetic {name cycles levels {dout_from 0} {dout_stuck -1}} {
         } else {
             set dout [expr {$cycle % 2 ? 1.2 : 0.0}]
         }
-        lassign [apply $levels $cycle] x1p x1n x2p x2n
-        lappend rows "$t $clk $dout 1.2 $x1p $x1n $x2p $x2n"
+        lassign [concat [apply $levels $cycle] 0.6] x1p x1n x2p x2n vcm
+        lappend rows "$t $clk $dout 1.2 $x1p $x1n $x2p $x2n $vcm"
     }
-    return [waveform::read [write_table $name "time clk dout vdd x1p x1n x2p x2n" $rows]]
+    return [waveform::read [write_table $name "time clk dout vdd x1p x1n x2p x2n vcm" $rows]]
 }
 
 test mean-ideal-positive {ideal loop at +3 mV reads +3.000 mV} -body {
@@ -156,6 +157,126 @@ test settle-differential {a differential beyond 0.45 V counts as out of range} -
         return {0.7 0.5 0.6 0.6}}}]
     modulator::settle_cycles $wave
 } -result 30
+
+test settle-live-vcm {outputs that follow a slow VCM settle when they do, not when VCM does} -body {
+    set wave [synthetic follow.txt 80 {{cycle} {
+        set vcm [expr {min(0.6, 0.015 * $cycle)}]
+        if {$cycle < 5} {return [list [expr {$vcm + 0.3}] [expr {$vcm - 0.3}] $vcm $vcm $vcm]}
+        return [list [expr {$vcm + 0.1}] [expr {$vcm - 0.1}] [expr {$vcm + 0.05}] [expr {$vcm - 0.05}] $vcm]}}]
+    modulator::settle_cycles $wave
+} -result 5
+
+test settle-cm-below-vcm {output common mode 150 mV below VCM never settles} -body {
+    set wave [synthetic below.txt 80 {{cycle} {return {0.55 0.35 0.5 0.4 0.6}}}]
+    modulator::settle_cycles $wave
+} -result 80
+
+test settle-cm-above-vcm {output common mode at 0.6 V against a VCM of 0.4 V never settles} -body {
+    set wave [synthetic above.txt 80 {{cycle} {return {0.7 0.5 0.65 0.55 0.4}}}]
+    modulator::settle_cycles $wave
+} -result 80
+
+test settle-no-vcm {a start-up table without VCM fails} -body {
+    set rows {}
+    for {set i 0} {$i <= 80 * 16} {incr i} {
+        set t [expr {$i * 78.125e-9 / 16}]
+        lappend rows "$t [expr {$i % 16 >= 8 ? 1.2 : 0.0}] 0 1.2 0.6 0.6 0.6 0.6"
+    }
+    modulator::settle_cycles [waveform::read [write_table novcm.txt "time clk dout vdd x1p x1n x2p x2n" $rows]]
+} -returnCodes error -match glob -result {*no vector 'vcm'*}
+
+# references that settle exponentially from 0 V with their own time constants
+proc references {name cycles tau_p tau_n} {
+    set period 78.125e-9
+    set rows {}
+    for {set i 0} {$i <= $cycles * 16} {incr i} {
+        set t [expr {$i * $period / 16}]
+        set clk [expr {$i % 16 >= 8 ? 1.2 : 0.0}]
+        set vrefp [expr {1.0 * (1 - exp(-$t / $tau_p))}]
+        set vrefn [expr {0.2 * (1 - exp(-$t / $tau_n))}]
+        lappend rows "$t $clk 1.2 $vrefp $vrefn [expr {0.5 * ($vrefp + $vrefn)}]"
+    }
+    return [waveform::read [write_table $name "time clk vdd vrefp vrefn vcm" $rows]]
+}
+
+test reference-slow-vrefp {VREFP with 1 us reaches 5 mV after 5.28 us, 68 cycles} -body {
+    modulator::reference_cycles [references slow_p.txt 120 1e-6 0.2e-6]
+} -result 68
+
+test reference-slow-vrefn {VREFN with 1 us reaches 5 mV after 3.69 us, 48 cycles} -body {
+    modulator::reference_cycles [references slow_n.txt 120 0.2e-6 1e-6]
+} -result 48
+
+test reference-still-moving {references still settling late in the run fail} -body {
+    modulator::reference_cycles [references moving.txt 120 3e-6 0.2e-6]
+} -returnCodes error -match glob -result {*still move*}
+
+test reference-missing {a table without VREFN fails} -body {
+    set wave [references slow_p.txt 120 1e-6 0.2e-6]
+    dict unset wave vrefn
+    modulator::reference_cycles $wave
+} -returnCodes error -match glob -result {*no vector 'vrefn'*}
+
+# HELD and VDD on a clocked grid, HELD high from cycle rise to cycle fall
+proc held_table {name cycles rises falls} {
+    set period 78.125e-9
+    set rows {}
+    for {set i 0} {$i <= $cycles * 16} {incr i} {
+        set t [expr {$i * $period / 16}]
+        set level 0.0
+        foreach rise $rises fall $falls {
+            if {$i > $rise * 16 && ($fall eq {} || $i < $fall * 16)} {
+                set level 1.2
+            }
+        }
+        lappend rows "$t [expr {$i % 16 >= 8 ? 1.2 : 0.0}] 1.2 $level"
+    }
+    return [waveform::read [write_table $name "time clk vdd held" $rows]]
+}
+
+test hold-window {HELD high from cycle 10 to 40 gives that window} -body {
+    lassign [modulator::hold_window [held_table hold.txt 60 10 40]] start end
+    list [format %.4f [expr {$start / 78.125e-9}]] [format %.4f [expr {$end / 78.125e-9}]]
+} -result {10.0312 39.9688}
+
+test hold-window-none {HELD that never rises fails} -body {
+    modulator::hold_window [held_table never.txt 60 {} {}]
+} -returnCodes error -match glob -result {*rises 0 times*}
+
+test hold-window-twice {two holds in one run fail} -body {
+    modulator::hold_window [held_table twice.txt 60 {10 30} {20 40}]
+} -returnCodes error -match glob -result {*rises 2 times*}
+
+test hold-window-open {HELD that does not fall fails} -body {
+    modulator::hold_window [held_table open.txt 60 10 {}]
+} -returnCodes error -match glob -result {*does not fall*}
+
+test hold-margin-x2 {x2 margin over the hold alone: x2n at 0.12 V through it, 0.02 V well outside} -body {
+    set period 78.125e-9
+    set rows {}
+    for {set i 0} {$i <= 60 * 16} {incr i} {
+        set t [expr {$i * $period / 16}]
+        set held [expr {$i > 160 && $i < 640 ? 1.2 : 0.0}]
+        set x2n [expr {$i > 150 && $i < 650 ? 0.12 : 0.02}]
+        lappend rows "$t [expr {$i % 16 >= 8 ? 1.2 : 0.0}] 1.2 $held 0.6 0.6 0.9 $x2n"
+    }
+    set wave [waveform::read [write_table holdx2.txt "time clk vdd held x1p x1n x2p x2n" $rows]]
+    lassign [modulator::hold_window $wave] start end
+    format %.3f [modulator::rail_margin $wave [expr {$start + 1e-9}] [expr {$end - 1e-9}] {x2p x2n}]
+} -result 0.120
+
+test mean-from {a window placed after a given time starts 32 cycles after it} -body {
+    ideal_loop [file join $scratch late.txt] 0.25 -cycles 300
+    set wave [waveform::read [file join $scratch late.txt]]
+    set result [modulator::mean $wave -from [expr {100 * 78.125e-9}] -settle 32 -count 128]
+    list [format %.3f [expr {[dict get $result start] / 78.125e-9}]] [format %.5f [dict get $result mean]] \
+        [format %.3f [expr {([dict get $result end] - [dict get $result start]) / 78.125e-9}]]
+} -result {133.117 0.25000 128.000}
+
+test mean-from-late {a window that runs past the end fails} -body {
+    set wave [waveform::read [file join $scratch late.txt]]
+    modulator::mean $wave -from [expr {200 * 78.125e-9}] -settle 32 -count 128
+} -returnCodes error -match glob -result {*fewer than 161*}
 
 proc two_pole {name gain p1 p2} {
     set rows {}

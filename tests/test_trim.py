@@ -1,3 +1,5 @@
+import contextlib
+import io
 import sys
 import unittest
 from pathlib import Path
@@ -120,6 +122,32 @@ class Search(unittest.TestCase):
             raise trim.TrimError("held pair is not monotonic")
         with self.assertRaises(trim.TrimError):
             trim.search(measure)
+
+
+class Procedure(unittest.TestCase):
+
+    class Bank:
+        """Held pairs of an ideal bank with 3 mV of offset."""
+
+        def __init__(self, scale):
+            self.rc = table(scale)
+
+        def held_pair(self, code):
+            swing = trim.VTEST * trim.INTEGRATE_CLOCKS * trim.PERIOD / self.rc[code]
+            return 0.003 - swing, 0.003 + swing
+
+    def test_code_and_widest_pair(self):
+        # visits 16, 8, 12, 14, 13: the widest pair is at 8, the lowest RC visited
+        with contextlib.redirect_stderr(io.StringIO()):
+            code, rc, pair, widest = trim.trim(self.Bank(1.0))
+        self.assertEqual((code, widest), (13, 8))
+        self.assertAlmostEqual(rc, NOMINAL)
+        self.assertAlmostEqual(pair[1] - pair[0], 0.512)
+
+    def test_widest_pair_at_a_fast_corner(self):
+        # RC 15 % short: visits 16, 24, 20, 22, 23, of which 16 has the lowest RC
+        with contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(trim.trim(self.Bank(0.85))[3], 16)
 
 
 class Steps(unittest.TestCase):

@@ -340,7 +340,8 @@ xdut vdd vss inp inn outp outn atp atn vrefp vrefn vcm ib rst rstb conn connb te
 
 
 def trim(simulator):
-    """The search on held voltages. Returns the code, its RC and held pair."""
+    """The search on held voltages. Returns the code, its RC and held pair, and the visited code
+    with the widest held pair."""
     pairs = {}
 
     def measure(code):
@@ -351,7 +352,8 @@ def trim(simulator):
         return rc
 
     code, measured = search(measure)
-    return code, measured[code], pairs[code]
+    widest = max(pairs, key=lambda visited: pairs[visited][1] - pairs[visited][0])
+    return code, measured[code], pairs[code], widest
 
 
 def main(argv=None):
@@ -374,10 +376,10 @@ def main(argv=None):
             return 0
 
         simulator = Simulator(options.header, options.netlist, options.dir)
-        code, rc_held, (v_plus, v_minus) = trim(simulator)
+        code, rc_held, (v_plus, v_minus), widest = trim(simulator)
         search_runs, search_cpu = simulator.runs, simulator.cpu_seconds
         figures = {"code": code, "rc_held_ns": rc_held * 1e9, "rc_error_held_pct": 100 * (rc_held / RC_NOMINAL - 1),
-                   "held_plus_v": v_plus, "held_minus_v": v_minus,
+                   "held_plus_v": v_plus, "held_minus_v": v_minus, "widest_held_code": widest,
                    "search_runs": search_runs, "search_cpu_s": search_cpu}
         if options.verb == "bench":
             rc_ac = simulator.ac_rc()
