@@ -2,7 +2,7 @@ CONFIG := signoff/clasp_delta.toml
 CORNER ?= tt
 SIM_FOLDER = build/signoff/clasp_delta.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all rtl typ trim layout model-sndr test unit signoff plots results
+.PHONY: all rtl typ trim hold layout model-sndr test unit signoff plots results
 
 all: rtl
 
@@ -19,6 +19,10 @@ typ: rtl
 trim: rtl
 	@echo "trim of the schematic int1 at $(CORNER): the drawn core does not exist yet"
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# 100 us hold of int1 at ff_hot, too long for CI
+hold:
+	signoff sim benches/hold.toml hold --corner ff_hot
 
 layout model-sndr:
 	@echo "make $@: not built yet, listed in signoff/pending"

@@ -46,7 +46,7 @@ make typ     # the whole modulator in ngspice at tt: bitstream mean against the 
 make test    # measurement and trim tests, then signoff run signoff/clasp_delta.toml
 ```
 
-`make trim CORNER=ss_cold` runs the production trim at a corner on the schematic int1, because the drawn core does not exist yet. `make layout` and `make model-sndr` stop with a message until the layout and the real-number model are built.
+`make trim CORNER=ss_cold` runs the production trim at a corner on the schematic int1, because the drawn core does not exist yet. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml). `make layout` and `make model-sndr` stop with a message until the layout and the real-number model are built.
 
 ## Sign-off
 
@@ -59,7 +59,7 @@ The project needs the `signoff` command, which runs every bench at the locked co
 | cells/ | one SPICE subcircuit a block: int1, int2, quantizer, bias, the sequencer's wrapper and the top-level wiring |
 | rtl/ | the trim sequencer in SystemVerilog |
 | trim/ | the production trim procedure |
-| benches/ | the stability deck, and benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset and startup |
+| benches/ | the stability deck, benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset, startup, startup_quarter and trim_sequence, and the long hold record |
 | measure/ | measurement code in Tcl (mean, rail margin, power, phase margin, start-up) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tcltest and unittest suites, planted faults |
