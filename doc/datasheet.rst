@@ -63,8 +63,7 @@ Pins
      - 12.8 MHz clock
    * - RST_N
      - in
-     - sequencer reset, active low; it must be released after the first
-       rising clock edge
+     - sequencer reset, active low
    * - TRIM_EN
      - in
      - asynchronous, starts one trim measurement
@@ -109,7 +108,7 @@ synchroniser, starts one measurement:
      - 8 clocks
      - closed
      - closed
-     - open
+     - closed
      - open
      - 0
    * - INTEGRATE
@@ -129,8 +128,32 @@ synchroniser, starts one measurement:
 
 The test switches close at the start of RESET, while the reset switches hold
 the virtual grounds, so that the tester's pins (up to 10 pF, starting at
-0 V) charge without collapsing the op-amp's common mode. In HOLD nothing sets
-the virtual-ground common mode, so a hold must not last longer than 100 us.
+0 V) charge without collapsing the op-amp's common mode. The input switches
+stay closed through RESET, so the node between each input resistor and its
+switch sits at the virtual ground, and the integration starts when the reset
+switches open. In HOLD nothing sets the virtual-ground common mode, so a hold
+must not last longer than 100 us. A hold of int1 for 100 us at ff_hot, at
+code 24, with the clock running and the test pins loaded by 10 pF and
+10 MOhm, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Five clocks into HOLD
+     - Change over 100 us
+   * - ATP - ATN
+     - -0.2559 V
+     - +0.07 mV
+   * - Virtual-ground common mode
+     - 0.601 V
+     - +17.7 mV
+
+The run is ``make hold`` (``signoff sim benches/hold.toml hold --corner
+ff_hot``) on commit 5d4e718, kept out of CI for its length. The held
+difference moves by 0.03 % of itself, and the virtual grounds' common mode
+by 17.7 mV, small against the 0.2 V that the input pair's tail has at
+0.6 V.
 
 The tester applies Vtest = +0.10 V and then -0.10 V differential at INP and
 INN and reads ATP - ATN in HOLD for each. The op-amp's offset cancels in
@@ -141,13 +164,21 @@ against the nominal Rin C1 = 488.3 ns (0.256 V held at nominal). The
 procedure (``trim/trim.py``) searches the five bits from the top, keeping a
 bit while RC stays at or below nominal, then tries the next code up and
 keeps the nearer. It chooses no code, and reports an error, for a held
-voltage whose magnitude is outside 0.1 V to 0.5 V or for a pair in which
-V(-Vtest) is not above V(+Vtest). Both banks take the chosen code.
+voltage whose magnitude is outside 0.1 V to 0.5 V, for a pair in which
+V(-Vtest) is not above V(+Vtest), and for a die beyond the bank, whose chosen
+code misses the nominal RC by more than half a step. Both banks take the
+chosen code.
 
-One measurement takes 8 + 16 clocks and the read in HOLD, about 2.3 us with
-five clocks of settling before the read, so a search of up to six codes at two
-test levels needs about 28 us of clocked time plus the tester's own settling
-at each level.
+Each measurement takes 2.5 clocks for the synchroniser, 8 clocks of RESET,
+16 clocks of INTEGRATE and 5 clocks in HOLD before ATP - ATN is read, then
+the tester's settling time t_s at the read, and 4 clocks with TRIM_EN low
+before the next request. A search measures at most six codes at two levels,
+so the test time is at most
+
+    t_test = 12 (35.5 T + t_s) = 33.3 us + 12 t_s
+
+which is 153 us for t_s = 10 us and 1.23 ms for t_s = 100 us. Since a hold
+lasts 5 T + t_s, t_s must stay below 99.6 us.
 
 Performance
 -----------
