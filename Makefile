@@ -4,7 +4,7 @@ SIM_FOLDER = build/signoff/clasp_delta.sim.$(1)/spec/$(1)/$(CORNER)
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -n sg13g2 -zz
 
-.PHONY: all rtl typ trim gds layout layout-plot model-sndr test unit signoff plots results
+.PHONY: all rtl typ trim gds layout layout-plot hold model-sndr test unit signoff plots results
 
 all: rtl
 
@@ -31,6 +31,10 @@ layout-plot: gds
 
 trim: rtl gds
 	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+# 100 us hold of int1 at ff_hot, too long for CI
+hold:
+	signoff sim benches/hold.toml hold --corner ff_hot
 
 model-sndr:
 	@echo "make $@: not built yet, listed in signoff/pending"

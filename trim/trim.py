@@ -61,7 +61,8 @@ def rc_from_held(v_plus, v_minus, vtest=VTEST):
 def search(measure, nominal=RC_NOMINAL):
     """Successive approximation from the top bit, then the nearer of the result and the code above it.
 
-    measure(code) returns RC, which rises with code. Returns the code and every RC measured.
+    measure(code) returns RC, which rises with code. Returns the code and every RC measured, or
+    raises TrimError when the chosen code misses nominal by more than half a step.
     """
     measured = {}
 
@@ -79,6 +80,18 @@ def search(measure, nominal=RC_NOMINAL):
     # ties keep the lower code
     candidates = [code] + [code + 1] * (code + 1 < CODES)
     chosen = min(candidates, key=lambda candidate: abs(rc(candidate) - nominal))
+
+    # A die whose RC lies beyond the bank ends at code 0 or 31 with nominal outside the last step.
+    lower = min(code, CODES - 2)
+    step = rc(lower + 1) - rc(lower)
+    if step <= 0:
+        raise TrimError(f"RC does not rise from code {lower} ({rc(lower) * 1e9:.2f} ns) "
+                        f"to code {lower + 1} ({rc(lower + 1) * 1e9:.2f} ns)")
+    residual = rc(chosen) - nominal
+    if abs(residual) > step / 2:
+        raise TrimError(f"RC {rc(chosen) * 1e9:.2f} ns at code {chosen} misses nominal {nominal * 1e9:.2f} ns "
+                        f"by {100 * residual / nominal:+.2f} %, more than half a step ({50 * step / nominal:.2f} %): "
+                        f"the die lies beyond the bank")
     return chosen, measured
 
 
@@ -345,7 +358,8 @@ xdut vdd vss inp inn outp outn atp atn vrefp vrefn vcm ib rst rstb conn connb te
 
 
 def trim(simulator):
-    """The search on held voltages. Returns the code, its RC and held pair."""
+    """The search on held voltages. Returns the code, its RC and held pair, and the visited code
+    with the widest held pair."""
     pairs = {}
 
     def measure(code):
@@ -356,7 +370,8 @@ def trim(simulator):
         return rc
 
     code, measured = search(measure)
-    return code, measured[code], pairs[code]
+    widest = max(pairs, key=lambda visited: pairs[visited][1] - pairs[visited][0])
+    return code, measured[code], pairs[code], widest
 
 
 def main(argv=None):
@@ -390,15 +405,16 @@ def main(argv=None):
                 print(f"{name} = {value:.6g}")
             return 0
 
-        code, rc_held, (v_plus, v_minus) = trim(simulator)
+        code, rc_held, (v_plus, v_minus), widest = trim(simulator)
         search_runs, search_cpu = simulator.runs, simulator.cpu_seconds
         figures = {"code": code, "rc_held_ns": rc_held * 1e9, "rc_error_held_pct": 100 * (rc_held / RC_NOMINAL - 1),
-                   "held_plus_v": v_plus, "held_minus_v": v_minus,
+                   "held_plus_v": v_plus, "held_minus_v": v_minus, "widest_held_code": widest,
                    "search_runs": search_runs, "search_cpu_s": search_cpu}
         if options.verb == "bench":
             rc_ac = simulator.ac_rc()
             steps = steps_pct(rc_ac)
             figures |= {"rc_error_pct": 100 * (rc_ac[code] / RC_NOMINAL - 1),
+                        "rc_held_minus_ac_pct": 100 * (rc_held / rc_ac[code] - 1),
                         "step_min_pct": min(steps), "step_max_pct": max(steps),
                         "rc_code0_ns": rc_ac[0] * 1e9, "rc_code31_ns": rc_ac[-1] * 1e9,
                         "ac_cpu_s": simulator.cpu_seconds - search_cpu}

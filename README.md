@@ -46,7 +46,7 @@ make typ     # the whole modulator in ngspice at tt: bitstream mean against the 
 make test    # measurement and trim tests, the int1 layout, then signoff run on signoff/int1.toml and signoff/clasp_delta.toml
 ```
 
-`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built.
+`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
 
 ## Sign-off
 
@@ -60,7 +60,7 @@ The project needs the `signoff` command, which runs every bench at the locked co
 | layout/ | the int1 layout in KLayout Python, from the PDK's PCells |
 | rtl/ | the trim sequencer in SystemVerilog |
 | trim/ | the production trim procedure |
-| benches/ | the stability deck, and benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset and startup |
+| benches/ | the stability deck, benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset, startup, startup_quarter and trim_sequence, and the long hold record |
 | measure/ | measurement code in Tcl (mean, rail margin, power, phase margin, start-up) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tcltest and unittest suites, planted faults |
