@@ -39,6 +39,9 @@ proc fingers::merge {text} {
     set dropped 0
     foreach line [lines $text] {
         set words [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^\.subckt} [lindex $words 0]]} {
+            lappend out "* fingers merged and dummies dropped by layout/merge_fingers.tcl"
+        }
         if {![regexp -nocase {^x} [lindex $words 0]] || ![regexp {^sg13_(lv|hv)_(n|p)mos$} [lindex $words 5]]} {
             if {[llength $order] && [regexp -nocase {^\.ends} [lindex $words 0]]} {
                 lappend out {*}[emit $groups $order]
