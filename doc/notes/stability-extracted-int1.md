@@ -6,7 +6,7 @@ Once signoff/clasp_delta.toml gave int1 its layout, the stability testbench foun
 
 ## Cause
 
-The deck used the KLU solver, which an earlier version needed at ss_cold. The extracted int1 adds some 900 wiring capacitors. With the capacitors removed from the extracted netlist, KLU converged, and no single half of them was enough to make it fail, so the trouble lies in the matrix that they add up to, not in one net. The default solver converged at tt and ff_hot on the extracted netlist, but not at ss_cold.
+The deck used the KLU solver, which an earlier version needed at ss_cold. The extracted int1 adds some 900 wiring capacitors. With the capacitors removed from the extracted netlist, KLU converged. Half of them were enough to make it fail, but neither quarter of that half was, so the trouble lies in the matrix that they add up to, not in one net. The default solver converged at tt and ff_hot on the extracted netlist, but not at ss_cold.
 
 ## Fix
 
