@@ -4,7 +4,7 @@ SIM_FOLDER = build/signoff/clasp_delta.sim.$(1)/spec/$(1)/$(CORNER)
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -n sg13g2 -zz
 
-.PHONY: all rtl typ trim gds layout layout-plot hold model-sndr test unit signoff plots results
+.PHONY: all rtl typ trim gds netlist layout layout-plot hold model-sndr test unit signoff plots results
 
 all: rtl
 
@@ -22,14 +22,20 @@ typ: rtl
 gds:
 	$(KLAYOUT) -r layout/int1.py
 
-layout: rtl gds
+# Magic writes every finger as a device of its own, which made the modulator
+# runs nearly twice as slow, so the simulated netlist has them merged
+netlist: gds
+	signoff extract signoff/int1.toml int1 -D int1_extracted=
+	tclsh layout/merge_fingers.tcl build/extracted/int1.spice build/layout/int1_merged.spice
+
+layout: rtl netlist
 	signoff run signoff/int1.toml
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 layout-plot: gds
 	$(KLAYOUT) -rd png=doc/plots/int1_layout.png -r layout/int1.py
 
-trim: rtl gds
+trim: rtl netlist
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 # 100 us hold of int1 at ff_hot, too long for CI
@@ -44,13 +50,15 @@ unit:
 	tclsh tests/all.tcl
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-signoff: rtl gds
+signoff: rtl netlist
 	@signoff run signoff/int1.toml | tee build/signoff_int1.log
 	@signoff run $(CONFIG) | tee build/signoff.log
+	@signoff run signoff/crossed.toml | tee build/signoff_crossed.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@tail -n 1 build/signoff_int1.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@tail -n 1 build/signoff_crossed.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: unit signoff
 

@@ -29,7 +29,8 @@ SEQUENCE = 2.5 + 8 + 16
 HELD_FIRST = TRIM_FIRST + SEQUENCE
 HELD_SECOND = TRIM_SECOND + SEQUENCE
 SETTLE = 5
-STOP = HELD_SECOND + SETTLE + 1
+# the run ends between clock edges: one that ended on a rising edge stopped on 'timestep too small'
+STOP = HELD_SECOND + SETTLE + 0.75
 
 NGSPICE_ERRORS = re.compile(
     r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
@@ -222,6 +223,7 @@ rrefn vrefn_source vrefn 10
 crefn vrefn vss 100n
 vcm vcm 0 0.6
 iib vdd ib 10u
+cib ib vss 100f $ bias route and mirror drain
 
 * clock and sequencer pins
 vclk clk_source 0 pulse(0 {self.vdd} {period / 2:.6e} 0.5n 0.5n {period / 2 - 0.5e-9:.6e} {period:.6e})
