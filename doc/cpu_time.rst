@@ -26,6 +26,23 @@ leaner before anything else.
    * - whole CI run
      - 348 CPU-min (48 min of wall time)
      - ``.ci/run`` in a clean clone of commit 541a67b on 8 cores, user time of ``time``
+   * - startup at one corner: trim search, then 128 clocks after the ramp
+     - 7.6 to 8.2 CPU-min
+     - ``signoff sim signoff/clasp_delta.toml startup --corner C`` on commit
+       286f51d at tt, ss_cold and ff_hot, user time of ``time``
+   * - startup_quarter at one corner, the same lengths
+     - 6.3 CPU-min, 9.6 and 10.1 CPU-min with the Gear retry
+     - as above at tt, ff_hot and ss_cold
+   * - trim_sequence at one corner: trim search, then 304 clocks
+     - 10.4 to 11.4 CPU-min
+     - as above
+   * - hold of int1 for 100 us at ff_hot, outside CI
+     - 4.1 CPU-min
+     - ``make hold`` on commit 5d4e718
+
+The benches startup_quarter and trim_sequence add about 65 CPU-min to a CI
+run at three corners, which takes the estimate to about 410 CPU-min, above
+the planned range. No whole CI run has been made with them yet.
 
 One modulator run is over its budget but under the 11 CPU-min limit. The
 whole CI run is at the top of its planned range and takes 48 minutes on 8

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design by reading and hand arithmetic, with
 the ideal normalised loop run in Python. A second reading of the plan and
-the specification added S1 and S2. Each finding below has a failing case,
-its severity, the fix, and the test or run that covers it. A cover that is
-not built yet is named as such and stands in ``signoff/pending``.
+the specification added S1 and S2. The first cut of the whole circuit was
+then read netlist by netlist and bench by bench, which added T1 to T8. Each
+finding below has a failing case, its severity, the fix, and the test or run
+that covers it. A cover that is not built yet is named as such and stands in
+``signoff/pending``. Runs named as ``signoff sim ... BENCH --corner C`` use
+``signoff/clasp_delta.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +109,111 @@ not built yet is named as such and stands in ``signoff/pending``.
        and print the netlist's source with each figure.
      - Not built: the core is not drawn yet. The rows stand in
        ``signoff/pending`` as schematic figures.
+   * - T1
+     - The RC from held voltages read 0.16 % to 0.28 % below the AC RC at
+       tt, ss_cold and ff_hot (0.38 % to 0.52 % with the wider input switch
+       of T3). Node RA sat at the input level through RESET and gave its
+       charge to the virtual ground when the input switch closed.
+     - moderate
+     - The input switches stay closed through RESET, and the integration
+       starts when the reset switches open. Held minus AC now reads
+       -0.075 %, -1.087 % and +0.041 % at tt, ss_cold and ff_hot. At
+       ss_cold the input current through the 3 kOhm reset switch leaves
+       13 ns of integration on C1. Reset switches four times wider read
+       -0.015 % there, and are not made yet, because the drawn int1 must
+       follow them.
+     - ``rc_held_minus_ac_pct`` of ``signoff sim ... trim --corner C`` at
+       the three corners on commit 905b9e9, and
+       ``doc/notes/trim-held-against-ac.md``.
+   * - T2
+     - ``trim/trim.py`` returned code 0 or 31 without an error for a die
+       whose RC lies beyond the bank.
+     - serious
+     - The search chooses no code and fails when the chosen code misses the
+       nominal RC by more than half a step, or when RC does not rise over
+       the bracketing step.
+     - ``tests/test_trim.py`` (dies beyond either end, nominal 0.4 and 0.6
+       of a step beyond each end, a falling last step), commit 2006bce.
+   * - T3
+     - At ss_cold the input switch was 1.0 % of Rin against 0.35 % to
+       0.41 % of Rdac1 for the DAC1 switches, a gain error of -0.65 %.
+       dc_mean_trimmed read -0.35 % FS at +0.5 FS and +0.30 % FS at -0.5 FS.
+     - moderate
+     - The input switch is three times wider and the DAC1 switches one and
+       a half times, so the two shares differ by under 0.09 % at every
+       corner (``doc/notes/input-switch-share.md``).
+     - ``signoff sim ... mod_trim --corner ss_cold --at vin_fs=V``: +0.018 %
+       FS at -0.5 on commit b0ff7ca, and -0.070 % FS at +0.5 on commit
+       905b9e9 with 0.5 pF on the bench's CLK, IBIAS, RST_N and TRIM_EN
+       nets.
+   * - T4
+     - The start-up row read 34 cycles at every corner, the settling of the
+       bench's reference filter (10 Ohm and 100 nF against a 1 us ramp),
+       because the output common mode was judged against a fixed 0.6 V
+       while VCM was still rising.
+     - serious
+     - The output common mode is judged against the live VCM, the
+       references' settling is printed apart as
+       ``reference_settle_cycles``, and the bench startup_quarter powers up
+       at +0.25 FS under a row of the project's own (max 64 cycles).
+     - ``tests/measure.test`` (outputs that follow a slow VCM, common mode
+       above and below VCM, references with known time constants in both
+       orders, missing columns), commit 286f51d.
+       ``signoff sim ... startup --corner C`` on that commit: 20, 35 and
+       18 cycles at tt, ss_cold and ff_hot, references 75 cycles at each;
+       startup_quarter 21, 32 and 22 cycles
+       (``doc/notes/startup-against-live-vcm.md``).
+   * - T5
+     - 4 of 26 modulator runs fell back to Gear after "timestep too small"
+       on stiff nodes, such as CLK driven through 50 Ohm into a few fF.
+     - moderate
+     - CLK, IBIAS, RST_N and TRIM_EN carry a 0.5 pF pad, the clock's behind
+       20 Ohm of ESD resistance. A run that finishes on the Gear retry
+       counts as good, because one run gave the same mean both ways. Of
+       the 12 whole-circuit runs made since, startup_quarter at ss_cold
+       and ff_hot still needed the retry, on the bias block's nodes.
+     - mod_dc at tt on commit 286f51d: -0.00259 % FS with the trapezoidal
+       rule, -0.00249 % FS from the same deck with Gear
+       (``doc/notes/clock-pad.md``).
+   * - T6
+     - TRIM_EN was low in every whole-circuit bench, so DAC1 gating in the
+       quantizer, int2 while x1 is held (up to 1.9 units of x1 against the
+       2 that DAC2 cancels) and the return to RUN never ran at transistor
+       level.
+     - serious
+     - The bench trim_sequence trims int1 at its corner, then sends one
+       TRIM_EN pulse through the sequencer of the whole circuit at the
+       visited code with the widest held pair. Rows of the project's own
+       hold x2's rail margin in HOLD to 150 mV (trim_hold_margin) and the
+       mean after the return to RUN to 1 % FS (trim_return_mean).
+     - ``tests/measure.test`` (hold window, x2 margin over the hold alone,
+       mean window after a given time), commit 286f51d.
+       ``signoff sim ... trim_sequence --corner C`` on that commit: at
+       codes 8, 4 and 16 (tt, ss_cold, ff_hot) x2 keeps 404, 325 and
+       386 mV from the rails in HOLD, and the mean after the return reads
+       +0.160, +0.099 and +0.082 % FS
+       (``doc/notes/trim-through-the-whole-circuit.md``).
+   * - T7
+     - The stability bench runs at code 13, while the trim chooses 4 at
+       ss_cold and 24 at ff_hot, and op-amp 1's common-mode loop is not
+       measured in RESET or HOLD.
+     - moderate
+     - Not fixed. A deck at codes 0 or 1 and 31 with op-amp 1 in every
+       mode met 55 degrees in every case at tt and ff_hot (worst 66.7
+       degrees for op-amp 1 in RESET and 60.5 degrees for its common-mode
+       loop in INTEGRATE, both at ff_hot), but found no operating point
+       at ss_cold at code 0, nor reliably in RESET and HOLD.
+     - ``doc/notes/stability-codes-and-modes.md``. The stability bench is
+       unchanged.
+   * - T8
+     - The pin table gave a limit of the Icarus link (RST_N released after
+       the first rising clock edge) as a product rule, and the 100 us hold
+       limit and the test time rested on estimates.
+     - moderate
+     - The rule is gone from the pin table. A 100 us hold of int1 at
+       ff_hot, clock running and pins loaded, moves the held difference by
+       +0.07 mV and the virtual grounds' common mode by +17.7 mV. The test
+       time is 33.3 us plus 12 times the tester's settling time.
+     - ``make hold`` (``signoff sim benches/hold.toml hold --corner
+       ff_hot``) on commit 5d4e718, recorded in ``doc/datasheet.rst``.
+
