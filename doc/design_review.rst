@@ -170,7 +170,7 @@ that covers it. A cover that is not built yet is named as such and stands in
      - CLK, IBIAS, RST_N and TRIM_EN carry a 0.5 pF pad, the clock's behind
        20 Ohm of ESD resistance. A run that finishes on the Gear retry
        counts as good, because one run gave the same mean both ways. Of
-       the 12 whole-circuit runs made since, startup_quarter at ss_cold
+       the 10 whole-circuit runs made since, startup_quarter at ss_cold
        and ff_hot still needed the retry, on the bias block's nodes.
      - mod_dc at tt on commit 286f51d: -0.00259 % FS with the trapezoidal
        rule, -0.00249 % FS from the same deck with Gear

@@ -16,4 +16,4 @@ The mod_dc run at tt with the pads, which finished on the trapezoidal rule, was 
 
 ## Runs since
 
-Of the whole-circuit runs made with the pads (mod_dc, mod_trim, startup, startup_quarter and trim_sequence at several corners), startup_quarter at ss_cold and at ff_hot stopped on the trapezoidal rule, on the bias block's nodes NREF and PGATE, and finished on the Gear retry. Both are counted as good runs on the strength of the comparison above.
+Of the 10 whole-circuit runs made with the pads as they now stand (mod_dc at tt, and startup, startup_quarter and trim_sequence at tt, ss_cold and ff_hot), startup_quarter at ss_cold and at ff_hot stopped on the trapezoidal rule, on the bias block's nodes NREF and PGATE, and finished on the Gear retry. Both are counted as good runs on the strength of the comparison above.
