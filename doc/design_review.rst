@@ -142,10 +142,11 @@ that covers it. A cover that is not built yet is named as such and stands in
      - The input switch is three times wider and the DAC1 switches one and
        a half times, so the two shares differ by under 0.09 % at every
        corner (``doc/notes/input-switch-share.md``).
-     - ``signoff sim ... mod_trim --corner ss_cold --at vin_fs=V``: +0.018 %
-       FS at -0.5 on commit b0ff7ca, and -0.070 % FS at +0.5 on commit
-       905b9e9 with 0.5 pF on the bench's CLK, IBIAS, RST_N and TRIM_EN
-       nets.
+     - ``signoff sim ... mod_trim --corner C --at vin_fs=V``: at ss_cold
+       +0.018 % FS at -0.5 on commit b0ff7ca and -0.070 % FS at +0.5 on
+       commit 905b9e9 with the bench pads, and on commit ec536b6 +0.052 and
+       +0.044 % FS at tt, +0.034 and +0.007 % FS at ff_hot, at +0.5 and
+       -0.5 (``doc/notes/input-switch-share.md``).
    * - T4
      - The start-up row read 34 cycles at every corner, the settling of the
        bench's reference filter (10 Ohm and 100 nF against a 1 us ramp),

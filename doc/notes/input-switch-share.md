@@ -23,11 +23,15 @@ The wider input switch adds junction capacitance on node RA, which grows the bia
 
 ## Result
 
-mod_trim at ss_cold, code 4, against the figures of the first cut:
+dc_mean_trimmed against the figures of the first cut (clean-clone CI run of commit 541a67b):
 
-| vin_fs | before | after | run |
-|---|---|---|---|
-| -0.5 | +0.298 % FS | +0.018 % FS | commit b0ff7ca |
-| +0.5 | -0.350 % FS | -0.070 % FS | commit 905b9e9, with 0.5 pF on the bench's CLK, IBIAS, RST_N and TRIM_EN nets |
+| corner | vin_fs | before | after | run |
+|---|---|---|---|---|
+| tt | +0.5 | -0.093 % FS | +0.052 % FS | commit ec536b6 |
+| tt | -0.5 | +0.134 % FS | +0.044 % FS | commit ec536b6 |
+| ss_cold | +0.5 | -0.350 % FS | -0.070 % FS | commit 905b9e9, with 0.5 pF on the bench's CLK, IBIAS, RST_N and TRIM_EN nets |
+| ss_cold | -0.5 | +0.298 % FS | +0.018 % FS | commit b0ff7ca |
+| ff_hot | +0.5 | -0.078 % FS | +0.034 % FS | commit ec536b6 |
+| ff_hot | -0.5 | +0.072 % FS | +0.007 % FS | commit ec536b6 |
 
-Both are `signoff sim signoff/clasp_delta.toml mod_trim --corner ss_cold --at vin_fs=V`. The +0.5 run on commit b0ff7ca alone stopped at 18.2 us with "timestep too small" on the bias block's node NREF under both integration methods.
+Each is `signoff sim signoff/clasp_delta.toml mod_trim --corner C --at vin_fs=V`, and every run finished on the trapezoidal rule. The +0.5 run at ss_cold on commit b0ff7ca alone stopped at 18.2 us with "timestep too small" on the bias block's node NREF under both integration methods.
