@@ -12,8 +12,10 @@ The sequencer opened the input switches through RESET. Node RA, between Rin and 
 
 The input switches now stay closed through RESET, so RA sits at the virtual ground, and the integration starts when the reset switches open. The held-minus-AC figures became -0.075 % at tt, -1.087 % at ss_cold and +0.041 % at ff_hot.
 
-At ss_cold a second effect appeared. Through RESET the input current (0.46 uA at +Vtest) flows through the reset switch, which is about 3 kOhm at ss_cold (wn 4u, wp 8u, l 0.3u at 0.6 V), and leaves that drop on C1 when the switch opens. It counts as R_reset C1 = 13 ns of extra integration, 1.1 % of the 16 clocks, and about a quarter of that at tt and ff_hot. With the reset switches four times wider (wn 16u, wp 32u) the ss_cold comparison read -0.015 %. That change has not been made, because the reset switches are part of the drawn int1, which must follow any size change.
+At ss_cold a second effect appeared. Through RESET the input current (0.46 uA at +Vtest) flows through the reset switch, which is about 3 kOhm at ss_cold (wn 4u, wp 8u, l 0.3u at 0.6 V), and leaves that drop on C1 when the switch opens. It counts as R_reset C1 = 13 ns of extra integration, 1.1 % of the 16 clocks, and about a quarter of that at tt and ff_hot. With the reset switches four times wider (wn 16u, wp 32u) the ss_cold comparison read -0.015 % on the schematic. The reset switches are now that size, in the schematic and in the drawn int1.
+
+On the extracted int1 with the narrow reset switches the comparison read -0.46 % at tt, -1.52 % at ss_cold and -0.31 % at ff_hot, and -1.72 % and -0.38 % at the crossed corners ss_rcmin_cold and ff_rcmax_hot. With the wide ones it reads -0.19 % at tt, -0.44 % at ss_cold and -0.13 % at ff_hot, and rc_error_pct after the trim is -0.55 %, -0.37 % and -0.31 %.
 
 ## Runs
 
-The figures after the fix are rc_held_minus_ac_pct of `signoff sim signoff/clasp_delta.toml trim --corner C`. The figures before it and with the wider reset switches came from the held_pair and ac_rc methods of trim/trim.py on the same netlist at the chosen code, with the sequence before the fix or the netlist edited.
+The figures after the fix are rc_held_minus_ac_pct of `signoff sim signoff/clasp_delta.toml trim --corner C`; those on the extracted int1 are from the same command on commit e78537c (narrow reset switches) and dd3d592 (wide ones), and from `signoff sim signoff/crossed.toml trim` on e78537c for the crossed corners. The figures before it and with the wider reset switches came from the held_pair and ac_rc methods of trim/trim.py on the same netlist at the chosen code, with the sequence before the fix or the netlist edited.
