@@ -117,14 +117,15 @@ that covers it. A cover that is not built yet is named as such and stands in
      - moderate
      - The input switches stay closed through RESET, and the integration
        starts when the reset switches open. Held minus AC now reads
-       -0.075 %, -1.087 % and +0.041 % at tt, ss_cold and ff_hot. At
-       ss_cold the input current through the 3 kOhm reset switch leaves
-       13 ns of integration on C1. Reset switches four times wider read
-       -0.015 % there, and are not made yet, because the drawn int1 must
-       follow them.
+       -0.075 %, -1.087 % and +0.041 % at tt, ss_cold and ff_hot on the
+       schematic. At ss_cold the input current through the 3 kOhm reset
+       switch left 13 ns of integration on C1, so the reset switches are
+       four times wider. On the extracted int1 held minus AC then reads
+       -0.19 %, -0.44 % and -0.13 %.
      - ``rc_held_minus_ac_pct`` of ``signoff sim ... trim --corner C`` at
-       the three corners on commit 905b9e9, and
-       ``doc/notes/trim-held-against-ac.md``.
+       the three corners on commit 905b9e9 (schematic) and dd3d592
+       (extracted), and ``doc/notes/trim-held-against-ac.md``. CI prints
+       the figure in every trim run.
    * - T2
      - ``trim/trim.py`` returned code 0 or 31 without an error for a die
        whose RC lies beyond the bank.
