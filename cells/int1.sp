@@ -134,8 +134,8 @@ XMI4N C4B C4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMI4P C4B C4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * reset and test switches
-XSRA GA OUTP RST RSTB VDD VSS int1_tg wn=4u wp=8u l=0.3u
-XSRB GB OUTN RST RSTB VDD VSS int1_tg wn=4u wp=8u l=0.3u
+XSRA GA OUTP RST RSTB VDD VSS int1_tg wn=16u wp=32u l=0.3u
+XSRB GB OUTN RST RSTB VDD VSS int1_tg wn=16u wp=32u l=0.3u
 XSTA OUTP ATP TEST TESTB VDD VSS int1_tg wn=1u wp=2u l=0.3u $ small on purpose, isolates the pin capacitance
 XSTB OUTN ATN TEST TESTB VDD VSS int1_tg wn=1u wp=2u l=0.3u $ small on purpose, isolates the pin capacitance
 

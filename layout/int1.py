@@ -711,6 +711,19 @@ for row, channel in zip(rows, faces):
             far = pin == "far"
             channels[3 if far else channel].add(net)
 
+# test pins beside the rail
+# The test switches are closed while int1 integrates in the trim. With ATN next to DA, the
+# opposite output reached GA through RDA and read as a smaller C1 in the held voltages, so the
+# pins and their gate get tracks away from every net that leads to a virtual ground.
+for channel in channels:
+    if "ATN" in channel.nets:
+        gate = "TEST" if "TEST" in channel.nets else "TESTB"
+        for net in ("ATP", gate, "ATN"):
+            channel.nets.remove(net)
+        rail = max(("VDD", "VSS"), key=channel.nets.index)
+        position = channel.nets.index(rail) + 1
+        channel.nets[position:position] = ["ATP", gate, "ATN"]
+
 y = 0.0
 channels[0].bottom = y
 y += channels[0].height() + MARGIN

@@ -12,7 +12,7 @@ The sequencer opened the input switches through RESET. Node RA, between Rin and 
 
 The input switches now stay closed through RESET, so RA sits at the virtual ground, and the integration starts when the reset switches open. The held-minus-AC figures became -0.075 % at tt, -1.087 % at ss_cold and +0.041 % at ff_hot.
 
-At ss_cold a second effect appeared. Through RESET the input current (0.46 uA at +Vtest) flows through the reset switch, which is about 3 kOhm at ss_cold (wn 4u, wp 8u, l 0.3u at 0.6 V), and leaves that drop on C1 when the switch opens. It counts as R_reset C1 = 13 ns of extra integration, 1.1 % of the 16 clocks, and about a quarter of that at tt and ff_hot. With the reset switches four times wider (wn 16u, wp 32u) the ss_cold comparison read -0.015 %. That change has not been made, because the reset switches are part of the drawn int1, which must follow any size change.
+At ss_cold a second effect appeared. Through RESET the input current (0.46 uA at +Vtest) flows through the reset switch, which is about 3 kOhm at ss_cold (wn 4u, wp 8u, l 0.3u at 0.6 V), and leaves that drop on C1 when the switch opens. It counts as R_reset C1 = 13 ns of extra integration, 1.1 % of the 16 clocks, and about a quarter of that at tt and ff_hot. With the reset switches four times wider (wn 16u, wp 32u) the ss_cold comparison read -0.015 %. The reset switches now have that size, in the schematic and the drawn int1 (trim-held-extracted.md).
 
 ## Runs
 
