@@ -23,15 +23,17 @@ These candidates were tested and ruled out:
 
 ## Fix
 
-The reset switches XSRA and XSRB are now wn 16u, wp 32u (l 0.3u) in cells/int1.sp, which the layout follows. In layout/int1.py, ATP, ATN and their test gate get the tracks right after the supply rail in channels B and C, away from DA, DB and every other net that leads to a virtual ground. The largest test-pin wiring capacitor to GA, GB, RA, RB, DA or DB is now 1.1 fF. DRC and LVS pass (`signoff run signoff/int1.toml --only drc,lvs`), and the area is unchanged.
+The reset switches XSRA and XSRB are now wn 16u, wp 32u (l 0.3u) in cells/int1.sp, which the layout follows. In layout/int1.py, ATP, ATN and their test gate get the tracks right after the supply rail in channels B and C, away from DA, DB and every other net that leads to a virtual ground. The largest test-pin wiring capacitor to GA, GB, RA, RB, DA or DB is now 1.1 fF. DRC and LVS pass (`signoff run signoff/int1.toml --only drc,lvs`), and the area is unchanged. The stability bench on the new schematic gave pm_opamp1 = 74.8 deg at ff_hot and 89.4 deg at ss_cold.
 
 | corner | code before | held minus AC before (%) | AC RC error before (%) | code after | held minus AC after (%) | AC RC error after (%) |
 |---|---|---|---|---|---|---|
 | tt | 11 | -0.462 | +1.410 | 10 | +0.142 | -0.552 |
 | ss_cold | 3 | -1.517 | +2.002 | 2 | -0.073 | -0.372 |
+| ff_hot | | | | 21 | +0.173 | -0.305 |
+| ff_rcmax_hot | | | | 1 | +0.145 | -0.710 |
 
-The AC RC error is rc_error_pct, the error of the AC RC at the chosen code against nominal.
+The AC RC error is rc_error_pct, the error of the AC RC at the chosen code against nominal. ff_hot and the crossed corner ff_rcmax_hot (signoff/crossed.toml) were run after the fix only.
 
 ## Runs
 
-The figures in the last table come from `signoff sim signoff/clasp_delta.toml trim --corner C --out DIR` on the extracted netlist from `make netlist`. The figures before are at commit e78537c, and those after on the commit that adds this note. The single-code figures came from the held_pair and ac_rc methods of trim/trim.py on the same netlists at code 3, with the netlist or the deck edited as stated.
+The figures in the last table come from `signoff sim signoff/clasp_delta.toml trim --corner C --out DIR` (signoff/crossed.toml for ff_rcmax_hot) on the extracted netlist from `make netlist`. The figures before are at commit e78537c, and those after on the commit that adds this note. The single-code figures came from the held_pair and ac_rc methods of trim/trim.py on the same netlists at code 3, with the netlist or the deck edited as stated.
