@@ -120,12 +120,16 @@ that covers it. A cover that is not built yet is named as such and stands in
        -0.075 %, -1.087 % and +0.041 % at tt, ss_cold and ff_hot on the
        schematic. At ss_cold the input current through the 3 kOhm reset
        switch left 13 ns of integration on C1, so the reset switches are
-       four times wider. On the extracted int1 held minus AC then reads
-       -0.19 %, -0.44 % and -0.13 %.
+       four times wider. The drawn int1 added 25.6 fF from the ATN track
+       to DA, which fed the opposite output into the virtual ground while
+       the test switches were closed, so the test-pin tracks moved to the
+       channel edges. On the extracted int1 held minus AC then reads
+       +0.14 %, -0.07 % and +0.17 %.
      - ``rc_held_minus_ac_pct`` of ``signoff sim ... trim --corner C`` at
-       the three corners on commit 905b9e9 (schematic) and dd3d592
-       (extracted), and ``doc/notes/trim-held-against-ac.md``. CI prints
-       the figure in every trim run.
+       the three corners on commit 905b9e9 (schematic) and 62dbecb
+       (extracted), ``doc/notes/trim-held-against-ac.md`` and
+       ``doc/notes/trim-held-extracted.md``. CI prints the figure in every
+       trim run.
    * - T2
      - ``trim/trim.py`` returned code 0 or 31 without an error for a die
        whose RC lies beyond the bank.

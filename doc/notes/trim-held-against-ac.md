@@ -12,9 +12,9 @@ The sequencer opened the input switches through RESET. Node RA, between Rin and 
 
 The input switches now stay closed through RESET, so RA sits at the virtual ground, and the integration starts when the reset switches open. The held-minus-AC figures became -0.075 % at tt, -1.087 % at ss_cold and +0.041 % at ff_hot.
 
-At ss_cold a second effect appeared. Through RESET the input current (0.46 uA at +Vtest) flows through the reset switch, which is about 3 kOhm at ss_cold (wn 4u, wp 8u, l 0.3u at 0.6 V), and leaves that drop on C1 when the switch opens. It counts as R_reset C1 = 13 ns of extra integration, 1.1 % of the 16 clocks, and about a quarter of that at tt and ff_hot. With the reset switches four times wider (wn 16u, wp 32u) the ss_cold comparison read -0.015 % on the schematic. The reset switches are now that size, in the schematic and in the drawn int1.
+At ss_cold a second effect appeared. Through RESET the input current (0.46 uA at +Vtest) flows through the reset switch, which is about 3 kOhm at ss_cold (wn 4u, wp 8u, l 0.3u at 0.6 V), and leaves that drop on C1 when the switch opens. It counts as R_reset C1 = 13 ns of extra integration, 1.1 % of the 16 clocks, and about a quarter of that at tt and ff_hot. With the reset switches four times wider (wn 16u, wp 32u) the ss_cold comparison read -0.015 %. The reset switches now have that size, in the schematic and the drawn int1 (trim-held-extracted.md).
 
-On the extracted int1 with the narrow reset switches the comparison read -0.46 % at tt, -1.52 % at ss_cold and -0.31 % at ff_hot, and -1.72 % and -0.38 % at the crossed corners ss_rcmin_cold and ff_rcmax_hot. With the wide ones it reads -0.19 % at tt, -0.44 % at ss_cold and -0.13 % at ff_hot, and rc_error_pct after the trim is -0.55 %, -0.37 % and -0.31 %.
+On the extracted int1 with the narrow reset switches the comparison read -0.46 % at tt, -1.52 % at ss_cold and -0.31 % at ff_hot. With the wide reset switches and the test-pin tracks moved away from DA and DB it reads +0.14 % at tt, -0.07 % at ss_cold and +0.17 % at ff_hot (trim-held-extracted.md).
 
 ## Runs
 
