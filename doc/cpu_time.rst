@@ -27,9 +27,28 @@ leaner before anything else.
      - 9.5 CPU-min at tt, 12.0 CPU-min at ss_cold
      - ``search_cpu_s`` = 568 and 720 from ``signoff sim signoff/clasp_delta.toml trim``
        at each corner on commit 271b102
-   * - whole CI run
+   * - whole CI run, schematic int1
      - 348 CPU-min (48 min of wall time)
      - ``.ci/run`` in a clean clone of commit 541a67b on 8 cores, user time of ``time``
+   * - mod_dc at tt on int1 as Magic extracts it, and with its fingers merged
+     - 18.2 and 15.2 CPU-min, against 9.9 CPU-min on the schematic
+     - ``signoff sim signoff/clasp_delta.toml mod_dc --corner tt`` on copies of
+       the drawn int1 at commits 0cdeb54 and 0c4f441 (the merged netlist named
+       as int1's ``extracted``), and on commit 40c630a, each with other runs
+       on the machine
+   * - first 6 us of the mod_dc deck: schematic, merged netlist, merged
+       netlist without its wiring capacitors
+     - 122, 139 and 126 CPU-s
+     - ngspice on the three netlists at once, trapezoidal rule, with the
+       drawn int1 of commit 0c4f441
+   * - trim search at one corner on the merged netlist, five codes
+     - 5.5 to 7.4 CPU-min
+     - ``search_cpu_s`` of the trim runs of the CI run below
+   * - whole CI run, extracted int1
+     - 537 CPU-min (92.5 min of wall time)
+     - ``.ci/run`` in a clean clone of commit 74e555f on 8 cores, user time of
+       ``time``; SIGNOFF PASS for int1 and crossed, SIGNOFF OPEN for
+       clasp_delta
    * - startup at one corner: trim search, then 128 clocks after the ramp
      - 7.6 to 8.2 CPU-min
      - ``signoff sim signoff/clasp_delta.toml startup --corner C`` on commit
@@ -44,19 +63,27 @@ leaner before anything else.
      - 4.1 CPU-min
      - ``make hold`` on commit 5d4e718
 
-The benches startup_quarter and trim_sequence add about 65 CPU-min to a CI
-run at three corners, which takes the estimate to about 410 CPU-min, above
-the planned range. No whole CI run has been made with them yet.
+The whole CI run on the extracted int1 took 92.5 minutes on 8 cores, above
+the 90 minutes that the project allows itself and far above the 30-minute
+aim. For its first half hour, other simulations of about 50 CPU-min shared the
+machine, so the run alone would take about 86 minutes, which is still too
+close to the limit. The time stands in ``signoff/pending`` as ci_time.
 
-One modulator run is over its budget but under the 11 CPU-min limit. The
-whole CI run is at the top of its planned range and takes 48 minutes on 8
-cores, above the 30-minute aim, of which the 16 offset samples take about
-170 CPU-min. Four of its 26 modulator runs stopped on "timestep too small" and
-were repeated with Gear integration (``attempts = 2``). The netlist holds
-about 270 MOS devices, of which the sequencer's kit cells, the bank switches
-and the code inverters do no work during a run but are evaluated at every
-Newton iteration like the others. The extracted int1 adds some 900 wiring
-capacitors and splits every multi-finger device into its fingers, which made
-the trim search at tt 3.2 to 3.8 times slower than on the schematic. The
-integration settings and the accuracy that they were checked against are in
-``doc/notes/simulation-speed.md``.
+Magic writes every finger of a transistor as a device of its own, which made
+the int1 netlist 197 MOS instances against the schematic's 82 and a modulator
+run nearly twice as slow. ``layout/merge_fingers.tcl`` merges them again
+(``doc/notes/extracted-finger-devices.md``), and a modulator run on the
+extracted int1 now costs about 15 % more than on the schematic, most of it the
+wiring capacitors.
+
+The largest costs left are the 16 offset samples (about 200 CPU-min) and the
+trim search, which every bench that trims runs again at its corner: 22
+searches in one CI run, about 130 CPU-min. The three trim_sequence runs are
+scheduled last and take 16 minutes each on a loaded machine, so the run ends
+on a tail in which most cores are idle. These are the next causes to cut.
+In the CI run above, 3 of the 32 modulator runs stopped on "timestep too
+small" and were repeated with Gear integration (4 of 26 in the first cut).
+A Gear retry gives the same mean as the trapezoidal rule within
+0.0001 % FS (T5 of the design review), so a retried run counts.
+The integration settings and the accuracy that they were checked against are
+in ``doc/notes/simulation-speed.md``.

@@ -6,7 +6,9 @@ largest RC, and fast transistors with high supply, heat and the smallest RC.
 The specification's ranges also allow the crossings below, where a block can
 lose headroom, gain or trim range that the locked corners do not show. Each
 block's shortest bench was run once at each of them, outside CI, from
-``signoff/crossed.toml``, which holds these corners.
+``signoff/crossed.toml``, which holds these corners. The same
+configuration keeps the op-amp 1 reset sweep and the trim of the extracted
+int1 at the crossings as rows, which CI runs.
 
 .. list-table::
    :header-rows: 1
@@ -135,3 +137,104 @@ locked corners.
 At ff_rcmax_hot the trim chose code 3, three codes from the end of the bank,
 which is the corner that sets the bank's range. The start-up run there
 stopped once on "timestep too small" and passed with Gear integration.
+
+Drawn int1
+----------
+
+The same benches were run again with the extracted int1 (its fingers merged,
+``make netlist``), the switch sizes of the design review (input, DAC1 and
+reset switches) and the sequence with the input switches closed through
+RESET. The stability and start-up figures are from
+``signoff sim signoff/crossed.toml BENCH --corner CORNER`` on commit
+dd3d592. Op-amp 1's own loop in the stability bench is the schematic, and
+path b and every other bench use the extracted int1. Nothing failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_lowv_hot
+     - ss_highv_cold
+     - ss_rcmin_cold
+     - ff_rcmax_hot
+   * - stability pm_opamp1_deg (run / test pins)
+     - 78.4 / 80.9
+     - 85.5 / 87.4
+     - 79.1 / 79.4
+     - 83.2 / 84.2
+   * - stability pm_opamp2_deg
+     - 93.7
+     - 102.3
+     - 95.5
+     - 98.9
+   * - stability pm_cmfb1_deg / pm_cmfb2_deg
+     - 70.8 / 75.4
+     - 66.2 / 74.0
+     - 64.5 / 72.4
+     - 69.4 / 76.6
+   * - startup code
+     - 10
+     - 11
+     - 23
+     - 1
+   * - startup settle_cycles
+     - 17
+     - 25
+     - 30
+     - 18
+   * - startup attempts
+     - 1
+     - 1
+     - 1
+     - 1
+
+The extracted bank is about 3 % larger than the schematic's at every code,
+from the wiring of the array, so every corner trims about two codes lower.
+At ff_rcmax_hot the trim now chooses code 1, whose RC is within 1 % of
+nominal, and code 0 still lies 3 % below nominal, so the range holds at the
+largest RC with one code to spare.
+
+The rows of ``signoff/crossed.toml`` were run by ``.ci/run`` in a clean
+clone of commit 74e555f (``signoff run signoff/crossed.toml``, SIGNOFF
+PASS), with the extracted int1 in the trim and int1_reset benches and the
+bias block's schematic beside it. Limits: common-mode error at most 0.1 V,
+RC within 3 % of nominal, steps from 1 % to 3 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_lowv_hot
+     - ss_highv_cold
+     - ss_rcmin_cold
+     - ff_rcmax_hot
+   * - int1_reset cm_error_open (mV)
+     - 8.2
+     - 13.7
+     - 13.7
+     - 8.2
+   * - int1_reset cm_error_closed (mV)
+     - 8.2
+     - 13.7
+     - 13.7
+     - 8.2
+   * - trim code
+     - 10
+     - 11
+     - 22
+     - 1
+   * - trim rc_error_pct
+     - +0.81
+     - +0.28
+     - -0.64
+     - -0.71
+   * - trim rc_held_minus_ac_pct
+     - +0.20
+     - +0.08
+     - -0.10
+     - +0.15
+   * - trim step_min_pct / step_max_pct
+     - 1.37 / 2.57
+     - 1.37 / 2.58
+     - 1.35 / 2.58
+     - 1.38 / 2.56

@@ -183,7 +183,7 @@ lasts 5 T + t_s, t_s must stay below 99.6 us.
 Performance
 -----------
 
-Every figure below is from the schematic, from ``signoff run signoff/clasp_delta.toml`` on commit 541a67b run by ``.ci/run`` in a clean clone, printed by ``doc/results.tcl`` from that run's values. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS) both are given. The offset is the mean plus or minus 3 sigma of 16 mismatch samples at tt. Rows that have no bench yet are not in the table: the SNDR of the real-number model, its agreement with the transistors, and the sequencer's bench, reset test and flow. Noise was not simulated; the thermal-noise budget of 29 uVrms in 100 kHz is an estimate that no run has checked yet.
+Every figure below is from ``signoff run signoff/clasp_delta.toml`` on commit 74e555f, run by ``.ci/run`` in a clean clone, printed by ``doc/results.tcl`` from that run's values. int1 is its extracted layout in every figure except op-amp 1's own loop gain in the stability rows, which is taken on the schematic subcircuit; int2, the quantizer and the bias block are schematics. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS) both are given. The offset is the mean plus or minus 3 sigma of 16 mismatch samples at tt. Rows that have no bench yet are not in the table: the SNDR of the real-number model, its agreement with the transistors, and the sequencer's bench, reset test and flow. Noise was not simulated; the thermal-noise budget of 29 uVrms in 100 kHz is an estimate that no run has checked yet.
 
 .. list-table::
    :header-rows: 1
@@ -197,81 +197,99 @@ Every figure below is from the schematic, from ``signoff run signoff/clasp_delta
    * - dc_mean_typ
      - min -0.5, max 0.5
      - % FS
-     - -0.0412
+     - -0.001292
      - 
      - 
    * - power
      - max 1.3
      - mW
-     - 0.7208
+     - 0.7217
      - 
      - 
    * - dc_mean_trimmed
      - min -1.0, max 1.0
      - % FS
-     - -0.09337 / 0.1337
-     - -0.3499 / 0.2982
-     - -0.07846 / 0.07151
+     - -0.002437 / -0.004096
+     - -0.06739 / 0.06514
+     - -0.01481 / 0.008613
    * - no_clipping
      - min 150
      - mV
-     - 396.1 / 398.2
-     - 272 / 270.7
-     - 393 / 394.7
+     - 378.7 / 374.7
+     - 282.1 / 268
+     - 379.1 / 380.4
    * - rc_trimmed
      - min -3.0, max 3.0
      - %
-     - 1.157
-     - 1.024
-     - 0.2175
+     - -0.5515
+     - -0.3721
+     - -0.3047
    * - trim_step_min
      - min 1.0
      - %
-     - 1.421
-     - 1.423
-     - 1.419
+     - 1.371
+     - 1.382
+     - 1.347
    * - trim_step_max
      - max 3.0
      - %
-     - 2.478
-     - 2.482
-     - 2.472
+     - 2.574
+     - 2.57
+     - 2.578
    * - offset
      - min -6.0, max 6.0
      - mV
-     - 3.482
+     - 5.114
      - 
      - 
    * - pm_opamp1
      - min 55
      - deg
-     - 79.89
-     - 88.52
-     - 73.36
+     - 80.98
+     - 89.42
+     - 74.82
    * - pm_opamp2
      - min 55
      - deg
-     - 96.74
+     - 96.73
      - 107
-     - 89.59
+     - 89.57
    * - pm_cmfb1
      - min 55
      - deg
-     - 66.64
-     - 70.25
-     - 63.36
+     - 66.96
+     - 70.65
+     - 63.5
    * - pm_cmfb2
      - min 55
      - deg
-     - 74.72
-     - 76.67
-     - 72.77
+     - 74.74
+     - 76.69
+     - 72.78
    * - startup
      - max 64
      - cycles
-     - 34
-     - 34
-     - 34
+     - 23
+     - 27
+     - 17
+   * - startup_quarter
+     - max 64
+     - cycles
+     - 28
+     - 32
+     - 22
+   * - trim_hold_margin
+     - min 150
+     - mV
+     - 408.1
+     - 314.3
+     - 396.5
+   * - trim_return_mean
+     - min -1.0, max 1.0
+     - % FS
+     - 0.02211
+     - -0.01894
+     - 0.04572
 
 
 .. image:: plots/modulator_tt.png
@@ -284,4 +302,8 @@ Rin C1 against code at the three corners, from the trim bench's AC analyses. The
 
 .. image:: plots/loop_opamp1_tt.png
 
-Loop gain of op-amp 1 in its integrator, run mode, tt. The plots are written by ``doc/plots/plots.tcl`` from the run named above.
+Loop gain of op-amp 1 in its integrator, run mode, tt. These three plots were written by ``doc/plots/plots.tcl`` from the clean-clone run of commit 541a67b, on the schematic int1, and have not been redrawn from the run above.
+
+.. image:: plots/int1_layout.png
+
+The drawn int1 (536 um by 252 um): the resistor units of Rin, Rdac1 and the common-mode sense resistors at the upper left, the Miller and common-mode capacitors beside them, op-amp 1 and the switches at the lower left, and the C1 array with its switches at the right. Written by ``make layout-plot``.

@@ -10,18 +10,23 @@ if {![file exists $path]} {
     exit 1
 }
 
-# limits and units from the locked rows
+# limits from the locked rows and the project's own
 set limits [dict create]
-set channel [open [file join $root signoff clasp_delta.limits.toml] r]
-set row {}
-foreach line [split [read $channel] \n] {
-    if {[regexp {^name = "(.*)"} $line -> row]} {
-        dict set limits $row {}
-    } elseif {$row ne {} && [regexp {^(min|max) = (\S+)} $line -> bound value]} {
-        dict lappend limits $row "$bound $value"
+foreach file {clasp_delta.limits.toml clasp_delta.toml} {
+    set channel [open [file join $root signoff $file] r]
+    set row {}
+    set section {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\[\[?(\w+)\]?\]} $line -> section]} {
+            set row {}
+        } elseif {$section eq "spec" && [regexp {^name = "(.*)"} $line -> row]} {
+            dict set limits $row {}
+        } elseif {$row ne {} && [regexp {^(min|max) = (\S+)} $line -> bound value]} {
+            dict lappend limits $row "$bound $value"
+        }
     }
+    close $channel
 }
-close $channel
 
 set channel [open $path r]
 gets $channel

@@ -15,27 +15,30 @@ clasp-delta is a hard macro for the low-IF receiver of a sub-GHz radio on IHP SG
 
 ## Results
 
-The table gives the worst figure of each row at each corner from `signoff run signoff/clasp_delta.toml` on commit 541a67b, run by `.ci/run` in a clean clone, and was printed by `make results` (doc/results.tcl) from that run's values. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given, and offset is the mean plus or minus 3 sigma of 16 mismatch samples at tt. The rows sndr_model, model_agreement and the five sequencer rows have no bench yet and are not in the table.
+The table gives the worst figure of each row at each corner from `signoff run signoff/clasp_delta.toml` on commit 74e555f, run by `.ci/run` in a clean clone (SIGNOFF OPEN, exit 0), and was printed by `make results` (doc/results.tcl) from that run's values. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given, and offset is the mean plus or minus 3 sigma of 16 mismatch samples at tt. The last three rows are the project's own (start-up at +0.25 FS, and one trim measurement through the whole circuit). The rows sndr_model, model_agreement and the five sequencer rows have no bench yet and are not in the table.
 
 | row | limit | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| dc_mean_typ | min -0.5, max 0.5 | % FS | -0.0412 |  |  |
-| power | max 1.3 | mW | 0.7208 |  |  |
-| dc_mean_trimmed | min -1.0, max 1.0 | % FS | -0.09337 / 0.1337 | -0.3499 / 0.2982 | -0.07846 / 0.07151 |
-| no_clipping | min 150 | mV | 396.1 / 398.2 | 272 / 270.7 | 393 / 394.7 |
-| rc_trimmed | min -3.0, max 3.0 | % | 1.157 | 1.024 | 0.2175 |
-| trim_step_min | min 1.0 | % | 1.421 | 1.423 | 1.419 |
-| trim_step_max | max 3.0 | % | 2.478 | 2.482 | 2.472 |
-| offset | min -6.0, max 6.0 | mV | 3.482 |  |  |
-| pm_opamp1 | min 55 | deg | 79.89 | 88.52 | 73.36 |
-| pm_opamp2 | min 55 | deg | 96.74 | 107 | 89.59 |
-| pm_cmfb1 | min 55 | deg | 66.64 | 70.25 | 63.36 |
-| pm_cmfb2 | min 55 | deg | 74.72 | 76.67 | 72.77 |
-| startup | max 64 | cycles | 34 | 34 | 34 |
+| dc_mean_typ | min -0.5, max 0.5 | % FS | -0.001292 |  |  |
+| power | max 1.3 | mW | 0.7217 |  |  |
+| dc_mean_trimmed | min -1.0, max 1.0 | % FS | -0.002437 / -0.004096 | -0.06739 / 0.06514 | -0.01481 / 0.008613 |
+| no_clipping | min 150 | mV | 378.7 / 374.7 | 282.1 / 268 | 379.1 / 380.4 |
+| rc_trimmed | min -3.0, max 3.0 | % | -0.5515 | -0.3721 | -0.3047 |
+| trim_step_min | min 1.0 | % | 1.371 | 1.382 | 1.347 |
+| trim_step_max | max 3.0 | % | 2.574 | 2.57 | 2.578 |
+| offset | min -6.0, max 6.0 | mV | 5.114 |  |  |
+| pm_opamp1 | min 55 | deg | 80.98 | 89.42 | 74.82 |
+| pm_opamp2 | min 55 | deg | 96.73 | 107 | 89.57 |
+| pm_cmfb1 | min 55 | deg | 66.96 | 70.65 | 63.5 |
+| pm_cmfb2 | min 55 | deg | 74.74 | 76.69 | 72.78 |
+| startup | max 64 | cycles | 23 | 27 | 17 |
+| startup_quarter | max 64 | cycles | 28 | 32 | 22 |
+| trim_hold_margin | min 150 | mV | 408.1 | 314.3 | 396.5 |
+| trim_return_mean | min -1.0, max 1.0 | % FS | 0.02211 | -0.01894 | 0.04572 |
 
-Every figure in the table is from the schematic and from the run named above it, which came before the drawn int1 core. A row that is not met or not measured stands in `signoff/pending` with its reason, and so does every part of the specification that is not built yet: the real-number model and its SNDR rows, and the sequencer's bench, reset test and OpenROAD flow.
+int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`), except op-amp 1's own loop in the stability bench, which is opened inside the schematic subcircuit. int2, the quantizer and the bias block are not drawn and are simulated from their schematics, which is why signoff's netlist column reads "schematic" for every bench that holds them and "configured" for the trim bench, which holds int1 alone. The same run gave `signoff run signoff/int1.toml` SIGNOFF PASS (zero DRC errors, LVS match, trim steps 1.35 % to 2.58 % over the three corners, the bank-bit fault caught) and `signoff run signoff/crossed.toml` SIGNOFF PASS (doc/crossed_corners.rst). A row that is not met or not measured stands in `signoff/pending` with its reason, and so does every part of the specification that is not built yet: the real-number model and its SNDR rows, and the sequencer's bench, reset test and OpenROAD flow.
 
-The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and its plots in doc/plots/ are written by `make plots` (doc/plots/plots.tcl) from the same run.
+The datasheet (doc/datasheet.rst) states the trim procedure and its test time. doc/plots/int1_layout.png shows the drawn int1 (`make layout-plot`); the other plots in doc/plots/ were written by `make plots` (doc/plots/plots.tcl) from the clean-clone run of commit 541a67b, on the schematic, and have not been redrawn.
 
 ## Setting up
 
@@ -43,10 +46,10 @@ Two commands, from the project's root on a machine with the `chip` image (ngspic
 
 ```
 make typ     # the whole modulator in ngspice at tt: bitstream mean against the input
-make test    # measurement and trim tests, the int1 layout, then signoff run on signoff/int1.toml and signoff/clasp_delta.toml
+make test    # measurement, trim and netlist tests, the int1 layout, then signoff run on signoff/int1.toml, signoff/clasp_delta.toml and signoff/crossed.toml
 ```
 
-`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
+`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, `make netlist` also extracts it and writes build/layout/int1_merged.spice, the netlist that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
 
 ## Sign-off
 
@@ -57,11 +60,11 @@ The project needs the `signoff` command, which runs every bench at the locked co
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: int1, int2, quantizer, bias, the sequencer's wrapper and the top-level wiring |
-| layout/ | the int1 layout in KLayout Python, from the PDK's PCells |
+| layout/ | the int1 layout in KLayout Python from the PDK's PCells, and the finger merge of its extracted netlist |
 | rtl/ | the trim sequencer in SystemVerilog |
 | trim/ | the production trim procedure |
 | benches/ | the stability deck, benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset, startup, startup_quarter and trim_sequence, and the long hold record |
 | measure/ | measurement code in Tcl (mean, rail margin, power, phase margin, start-up) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (the modulator, the drawn int1 and the crossed corners), the locked limits and the pending list |
 | tests/ | tcltest and unittest suites, planted faults |
 | doc/ | datasheet, design review, CPU time and design notes |
