@@ -210,14 +210,15 @@ that covers it. A cover that is not built yet is named as such and stands in
        loop in INTEGRATE, both at ff_hot), but found no operating point
        at ss_cold at code 0, nor reliably in RESET and HOLD.
      - ``doc/notes/stability-codes-and-modes.md``. The stability bench is
-       unchanged. A second trial deck, with a copy of each path at code 0
-       and at code 31 and the virtual grounds' common mode tied to VCM
-       through 1 GH in RESET only, converged at tt, ss_cold and ff_hot on
-       commit 74e555f with every case above 55 degrees (worst op-amp 1
-       71.5 degrees and its common-mode loop 59.9 degrees, both at
-       ff_hot), at 5 to 9 CPU-min a corner. It is not in the project,
-       because the CI run is already above its time limit; the item stands
-       in ``signoff/pending`` as stability_codes_modes.
+       unchanged. ``benches/stability_modes.sp``, with a copy of each path
+       at code 0 and at code 31 and the virtual grounds' common mode tied
+       to VCM through 1 GH in RESET only, converged at tt, ss_cold and
+       ff_hot on commit 74e555f with every case above 55 degrees (worst
+       op-amp 1 71.5 degrees and its common-mode loop 59.9 degrees, both
+       at ff_hot), at 5 to 9 CPU-min a corner. It runs outside CI
+       (``make stability-modes``), because the CI run is already above its
+       time limit; the item stands in ``signoff/pending`` as
+       stability_codes_modes.
    * - T8
      - The pin table gave a limit of the Icarus link (RST_N released after
        the first rising clock edge) as a product rule, and the 100 us hold

@@ -72,9 +72,37 @@ proc report_stability {folder} {
     figure pm_opamp1_deg [expr {min($margin(opamp1_run), $margin(opamp1_test))}]
 }
 
+# op-amp 1 in every mode and both op-amps at both ends of the code range;
+# each locked figure is the worst of its cases
+proc report_stability_modes {folder} {
+    set groups {
+        opamp1 {opamp1_run opamp1_integrate opamp1_hold opamp1_reset}
+        cmfb1 {cmfb1_run cmfb1_integrate cmfb1_hold cmfb1_reset}
+        opamp2 {opamp2}
+        cmfb2 {cmfb2}
+    }
+    foreach {figure_name cases} $groups {
+        set worst {}
+        foreach case $cases {
+            foreach code {0 31} {
+                set name ${case}_code$code
+                set result [loop::margin {*}[loop::read [file join $folder loop_$name.txt]]]
+                set margin [dict get $result margin]
+                figure unity_${name}_mhz [expr {[dict get $result unity] / 1e6}]
+                figure gain_${name}_db [dict get $result gain_db]
+                figure pm_${name}_deg $margin
+                if {$worst eq {} || $margin < $worst} {
+                    set worst $margin
+                }
+            }
+        }
+        figure pm_${figure_name}_deg $worst
+    }
+}
+
 set kind [lindex $argv 0]
-if {$kind ni {modulator offset startup trim_sequence stability}} {
-    puts stderr "usage: report.tcl modulator|offset|startup|trim_sequence|stability ?folder?"
+if {$kind ni {modulator offset startup trim_sequence stability stability_modes}} {
+    puts stderr "usage: report.tcl modulator|offset|startup|trim_sequence|stability|stability_modes ?folder?"
     exit 2
 }
 if {[catch {report_$kind [run_folder $argv]} message]} {

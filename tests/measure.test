@@ -336,4 +336,58 @@ test margin-band-pass {an integrator-like loop rising from below 1 takes the mar
     format %.1f [dict get $result margin]
 } -result 95.7
 
+# a stability run folder with every case at 76.4 deg, one case at 51.9 deg
+proc stability_folder {name worse} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set cases {}
+    foreach case {opamp1_run opamp1_integrate opamp1_hold opamp1_reset cmfb1_run cmfb1_integrate
+            cmfb1_hold cmfb1_reset opamp2 cmfb2} {
+        foreach code {0 31} {
+            set file [file join $name loop_${case}_code$code.txt]
+            if {"${case}_code$code" eq $worse} {
+                two_pole $file 1000 1e3 1e6
+            } else {
+                two_pole $file 1000 1e3 4e6
+            }
+        }
+    }
+    return $folder
+}
+
+proc stability_figures {folder} {
+    set output [exec tclsh [file join $::root measure report.tcl] stability_modes $folder]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^pm_(opamp1|opamp2|cmfb1|cmfb2)_deg = (\S+)$} $line -> name value]} {
+            lappend figures $name [format %.1f $value]
+        }
+    }
+    return $figures
+}
+
+test stability-worst-first {op-amp 1 at code 0 in RESET sets pm_opamp1 alone} -body {
+    stability_figures [stability_folder first opamp1_reset_code0]
+} -result {opamp1 51.9 cmfb1 76.4 opamp2 76.4 cmfb2 76.4}
+
+test stability-worst-last {op-amp 1 at code 31 in run mode sets pm_opamp1 alone} -body {
+    stability_figures [stability_folder last opamp1_run_code31]
+} -result {opamp1 51.9 cmfb1 76.4 opamp2 76.4 cmfb2 76.4}
+
+test stability-worst-cmfb1 {the common-mode loop in HOLD sets pm_cmfb1} -body {
+    stability_figures [stability_folder hold cmfb1_hold_code31]
+} -result {opamp1 76.4 cmfb1 51.9 opamp2 76.4 cmfb2 76.4}
+
+test stability-case-figure {every case is printed} -body {
+    set output [exec tclsh [file join $::root measure report.tcl] stability_modes [stability_folder each cmfb2_code0]]
+    regexp -line {^pm_cmfb2_code0_deg = (\S+)$} $output -> value
+    format %.1f $value
+} -result 51.9
+
+test stability-missing {a missing case table fails the report} -body {
+    set folder [stability_folder missing none]
+    file delete [file join $folder loop_opamp1_hold_code31.txt]
+    exec tclsh [file join $::root measure report.tcl] stability_modes $folder
+} -returnCodes error -match glob -result {*loop_opamp1_hold_code31.txt is missing*}
+
 cleanupTests

@@ -49,7 +49,7 @@ make typ     # the whole modulator in ngspice at tt: bitstream mean against the 
 make test    # measurement, trim and netlist tests, the int1 layout, then signoff run on signoff/int1.toml, signoff/clasp_delta.toml and signoff/crossed.toml
 ```
 
-`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, `make netlist` also extracts it and writes build/layout/int1_merged.spice, the netlist that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
+`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, `make netlist` also extracts it and writes build/layout/int1_merged.spice, the netlist that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built. `make hold` holds int1 for 100 us at ff_hot with the clock running, and `make stability-modes CORNER=ss_cold` measures every loop at codes 0 and 31 with op-amp 1 in every mode, two records too long for CI (benches/hold.toml, benches/stability_modes.toml).
 
 ## Sign-off
 

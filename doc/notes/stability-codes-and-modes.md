@@ -1,30 +1,43 @@
 # Stability at the ends of the code range and in every mode
 
-The stability testbench runs at code 13, while the trim chooses code 4 at ss_cold and 24 at ff_hot, and it measures op-amp 1's common-mode loop in run mode only. A version of the deck that swept codes at both ends of the range, and op-amp 1 in run, RESET, INTEGRATE and HOLD, was tried and is not in use.
+The stability testbench of CI (benches/stability.sp) runs at code 13, op-amp 1 in run mode and with the test pins connected, while the trim chooses codes from 1 to 22 over the corners on the extracted int1, and op-amp 1's common-mode loop is measured in run mode only. A second testbench, benches/stability_modes.sp, measures every loop at codes 0 and 31, which bound every code that the trim can choose, with op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET. It costs 5 to 9 CPU-min a corner against about 1.4 for the CI deck, and the CI run is already above its time limit, so it is run outside CI with `make stability-modes CORNER=C` (benches/stability_modes.toml). The item stands in signoff/pending as stability_codes_modes until it can join CI.
 
-## What it gave
+## Modes
 
-Each code drove the code pins of both paths from sources, path b kept its own run-mode controls, and in HOLD 10 MOhm from each virtual ground to VCM stood in for the held charge (with 1 GOhm the operating point settled with the virtual grounds at 0.43 V). Phase margins in degrees:
+Each path is placed twice, once at each code. Both copies of path a share one set of control sources, which are stepped from mode to mode. Path b has its own sources and stays in run mode.
 
-| loop | tt, code 0 | tt, code 31 | ff_hot, code 1 | ff_hot, code 31 |
-|---|---|---|---|---|
-| op-amp 1, run | 80.3 | 76.5 | 74.2 | 70.1 |
-| op-amp 1, INTEGRATE | 82.8 | 79.9 | 78.1 | 75.5 |
-| op-amp 1, HOLD | 83.9 | 82.1 | 78.4 | 76.8 |
-| op-amp 1, RESET | 72.2 | 74.1 | 66.7 | 67.3 |
-| op-amp 1 common mode, run | 66.3 | 66.4 | 63.0 | 63.2 |
-| op-amp 1 common mode, INTEGRATE | 66.3 | 66.2 | 60.5 | 60.5 |
-| op-amp 1 common mode, HOLD | 67.0 | 66.9 | 61.2 | 61.2 |
-| op-amp 1 common mode, RESET | 66.5 | 66.4 | 60.6 | 60.6 |
-| op-amp 2 | | | 91.0 | 87.8 |
-| op-amp 2 common mode | | | 72.5 | 72.9 |
+| mode | RST | CONN | TEST | DACEN | common mode of the virtual grounds at DC |
+|---|---|---|---|---|---|
+| run | 0 | 1 | 0 | 1 | input and DAC1 resistors |
+| INTEGRATE | 0 | 1 | 1 | 0 | input resistors |
+| HOLD | 0 | 0 | 1 | 0 | 10 MOhm to VCM from each virtual ground |
+| RESET | 1 | 0 | 1 | 0 | common-mode hold against VCM (cmhold) |
 
-Every case meets 55 degrees. RESET, where the reset switches close the loop at unity feedback, is the worst mode for op-amp 1, and INTEGRATE, with the test pins on, for its common-mode loop. At tt the op-amp 2 loops were swept after op-amp 1's RESET and met an operating point at which their loop gain never reached 1. Swept first, with path a in run mode, they read 105.5 to 108.0 degrees at ss_cold.
+In HOLD nothing in the circuit sets the common mode of the virtual grounds, so 10 MOhm from each stands in for the held charge. In RESET the closed reset switches tie each input of op-amp 1 to its output, which closes the positive common-mode loop through the tail of the input pair (stability-operating-point.md), and no operating point was found at ss_cold. The deck therefore closes a common-mode hold in RESET only: a 1 GH inductor carries the common mode of the two virtual grounds against VCM. At ss_cold it carries 1.5 uA and sets the virtual grounds 3 mV above the outputs, and at tt it lowered op-amp 1's RESET margin by about 1.3 degrees.
 
-## Why it is not in use
+Each mode takes one pair of sweeps (series voltage, then shunt current) for the differential loops of every copy and a second pair for the common-mode loops, 16 AC sweeps a corner at 10 points a decade. Each sweep finds its own operating point, which is most of the cost.
 
-At ss_cold the operating points did not converge reliably. No operating point was found at code 0, from scratch or from code 8. At code 1 it converged in one run and not in the next, after a change of sweep order, and RESET and HOLD failed at both ends of the range in most orders, because the reset switches tie each input of op-amp 1 to its output at DC, which closes the positive common-mode loop through the input pair's tail that doc/notes/stability-operating-point.md describes. Stepping the switch gates from one mode to the next in sixths of the supply reached INTEGRATE and then stalled in HOLD. A deck that fails at a corner would leave the locked phase-margin rows unmeasured there, so the testbench stays at code 13 in run and INTEGRATE mode.
+## Figures
 
-## Runs
+Phase margins in degrees, code 0 / code 31, from `signoff sim signoff/clasp_delta.toml stability` at each corner with this deck in place of benches/stability.sp on commit 74e555f (the extracted int1 of `make netlist` in path b, op-amp 1's own loop on its schematic subcircuit). Every case meets 55 degrees.
 
-`signoff sim signoff/clasp_delta.toml stability --corner C` on the trial deck, at tt with codes 0 and 31 and at ff_hot with codes 1 and 31 (7.5 CPU-min, against 1.4 for the deck in use). The ss_cold runs failed as described.
+| loop | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| opamp1, run | 82.9 / 79.2 | 91.4 / 87.5 | 76.9 / 72.8 |
+| opamp1, integrate | 84.5 / 81.8 | 91.5 / 87.8 | 79.5 / 77.0 |
+| opamp1, hold | 86.0 / 84.5 | 94.1 / 92.2 | 80.0 / 78.6 |
+| opamp1, reset | 76.3 / 75.2 | 86.7 / 86.5 | 72.6 / 71.5 |
+| cmfb1, run | 66.8 / 66.9 | 70.5 / 70.6 | 63.3 / 63.5 |
+| cmfb1, integrate | 66.3 / 66.2 | 71.3 / 71.3 | 60.2 / 60.2 |
+| cmfb1, hold | 66.9 / 66.3 | 71.9 / 71.3 | 60.9 / 60.6 |
+| cmfb1, reset | 65.9 / 65.8 | 71.7 / 71.7 | 59.9 / 59.9 |
+| opamp2 | 98.1 / 95.1 | 108.1 / 105.5 | 91.1 / 87.8 |
+| cmfb2 | 74.4 / 74.9 | 76.4 / 76.8 | 72.5 / 72.9 |
+| pm_opamp1_deg (worst) | 75.2 | 86.5 | 71.5 |
+| pm_cmfb1_deg (worst) | 65.8 | 70.5 | 59.9 |
+| pm_opamp2_deg (worst) | 95.1 | 105.5 | 87.8 |
+| pm_cmfb2_deg (worst) | 74.4 | 76.4 | 72.5 |
+
+The worst case of op-amp 1 is RESET at code 31, and of its common-mode loop RESET at ff_hot. A first trial without the common-mode hold met 55 degrees in every case at tt and ff_hot (narrower reset switches) but found no operating point at ss_cold at code 0, nor reliably in RESET and HOLD.
+
+The Miller-capacitor fault (tests/faults/opamp1_half_miller.patch) read 50.4 degrees for op-amp 1 in run mode at code 31 at ff_hot with this deck, before the reset switches were widened, so it would be caught; that run was stopped after the run and INTEGRATE cases, and the whole fault check was not run with it.
