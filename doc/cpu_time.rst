@@ -33,7 +33,7 @@ leaner before anything else.
    * - mod_dc at tt on int1 as Magic extracts it, and with its fingers merged
      - 18.2 and 15.2 CPU-min, against 9.9 CPU-min on the schematic
      - ``signoff sim signoff/clasp_delta.toml mod_dc --corner tt`` on copies of
-       the drawn int1 at commits 0cdeb54 and 0c4f441 (the merged netlist named
+       the drawn int1 (the working tree on top of commit 0cdeb54, and commit 0c4f441 with the merged netlist named
        as int1's ``extracted``), and on commit 40c630a, each with other runs
        on the machine
    * - first 6 us of the mod_dc deck: schematic, merged netlist, merged
@@ -68,6 +68,10 @@ the 90 minutes that the project allows itself and far above the 30-minute
 aim. For its first half hour, other simulations of about 50 CPU-min shared the
 machine, so the run alone would take about 86 minutes, which is still too
 close to the limit. The time stands in ``signoff/pending`` as ci_time.
+The commits after 74e555f change documents, add the stability record outside
+CI (``make stability-modes``) with its report mode and five tcltest cases,
+and were checked with ``make unit`` and one ``make stability-modes`` run at
+tt, not with a whole CI run.
 
 Magic writes every finger of a transistor as a device of its own, which made
 the int1 netlist 197 MOS instances against the schematic's 82 and a modulator
