@@ -256,9 +256,16 @@ vd1nb d1nb 0 0
 
 xdut vdd vss inp inn outp outn atp atn vrefp vrefn vcm ib rst rstb conn connb test testb d1pa d1na d1pb d1nb c0 c1 c2 c3 c4 int1
 
+* Until the first clock edge the sequencer's pins are all low, so int1 has no defined operating
+* point: Newton, gmin and source stepping failed at every code and corner, and ngspice then found
+* it by a transient. It goes there straight away; the measurement starts after 8 clocks of RESET.
+.options noopiter gminsteps=0 srcsteps=0
+
 .control
 save v(atp) v(atn) v(held)
-tran 0.5n {STOP * period:.6e}
+* 10 ns largest step: without it ngspice takes the 0.5 ns print step as its largest, and a run
+* took 12700 time points instead of 2500 for the same held pair within 1 uV
+tran 0.5n {STOP * period:.6e} 0 10n
 meas tran held_plus_at when v(held)={self.vdd / 2} rise=1
 meas tran held_minus_at when v(held)={self.vdd / 2} rise=2
 let read_plus = held_plus_at + {SETTLE * period:.6e}
