@@ -4,7 +4,7 @@ SIM_FOLDER = build/signoff/clasp_delta.sim.$(1)/spec/$(1)/$(CORNER)
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -n sg13g2 -zz
 
-.PHONY: all rtl typ trim gds netlist layout layout-plot stability-modes hold model-sndr test unit signoff plots results
+.PHONY: all rtl typ trim gds netlist layout layout-plot stability hold model-sndr test unit signoff plots results
 
 all: rtl
 
@@ -38,9 +38,9 @@ layout-plot: gds
 trim: rtl netlist
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
-# stability at both ends of the code range in every mode, too long for CI
-stability-modes: rtl netlist
-	signoff sim benches/stability_modes.toml stability --corner $(CORNER)
+# op-amp and common-mode loops at both ends of the code range, op-amp 1 in every mode
+stability: rtl netlist
+	signoff sim $(CONFIG) stability --corner $(CORNER)
 
 # 100 us hold of int1 at ff_hot, too long for CI
 hold:

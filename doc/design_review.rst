@@ -204,21 +204,18 @@ that covers it. A cover that is not built yet is named as such and stands in
        ss_cold and 24 at ff_hot, and op-amp 1's common-mode loop is not
        measured in RESET or HOLD.
      - moderate
-     - Not fixed. A deck at codes 0 or 1 and 31 with op-amp 1 in every
-       mode met 55 degrees in every case at tt and ff_hot (worst 66.7
-       degrees for op-amp 1 in RESET and 60.5 degrees for its common-mode
-       loop in INTEGRATE, both at ff_hot), but found no operating point
-       at ss_cold at code 0, nor reliably in RESET and HOLD.
-     - ``doc/notes/stability-codes-and-modes.md``. The stability bench is
-       unchanged. ``benches/stability_modes.sp``, with a copy of each path
-       at code 0 and at code 31 and the virtual grounds' common mode tied
-       to VCM through 1 GH in RESET only, converged at tt, ss_cold and
-       ff_hot on commit 74e555f with every case above 55 degrees (worst
-       op-amp 1 71.5 degrees and its common-mode loop 59.9 degrees, both
-       at ff_hot), at 5 to 9 CPU-min a corner. It runs outside CI
-       (``make stability-modes``), because the CI run is already above its
-       time limit; the item stands in ``signoff/pending`` as
-       stability_codes_modes.
+     - The stability bench (``benches/stability.sp``) now places each
+       path once at code 0 and once at code 31, which bound every code
+       that the trim can choose, and measures op-amp 1 and its
+       common-mode loop in run, INTEGRATE, HOLD and RESET, the test pins
+       connected in the last three. In RESET the virtual grounds' common mode is tied
+       to VCM through 1 GH, without which no operating point was found at
+       ss_cold. A first deck at code 13 in run mode only was replaced.
+     - ``doc/notes/stability-codes-and-modes.md``; rows pm_opamp1,
+       pm_opamp2, pm_cmfb1 and pm_cmfb2 at every corner, each the worst
+       of its cases, and the Miller-capacitor fault of
+       ``signoff/clasp_delta.toml``. Figures in that note, 5 to 9 CPU-min
+       a corner.
    * - T8
      - The pin table gave a limit of the Icarus link (RST_N released after
        the first rising clock edge) as a product rule, and the 100 us hold

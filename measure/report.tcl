@@ -61,20 +61,9 @@ proc report_trim_sequence {folder} {
     figure return_mean_error_pct_fs [expr {100.0 * [dict get $result error]}]
 }
 
-proc report_stability {folder} {
-    foreach name {opamp1_run opamp1_test opamp2 cmfb1 cmfb2} {
-        set result [loop::margin {*}[loop::read [file join $folder loop_$name.txt]]]
-        set margin($name) [dict get $result margin]
-        figure unity_${name}_mhz [expr {[dict get $result unity] / 1e6}]
-        figure gain_${name}_db [dict get $result gain_db]
-        figure pm_${name}_deg $margin($name)
-    }
-    figure pm_opamp1_deg [expr {min($margin(opamp1_run), $margin(opamp1_test))}]
-}
-
 # op-amp 1 in every mode and both op-amps at both ends of the code range;
 # each locked figure is the worst of its cases
-proc report_stability_modes {folder} {
+proc report_stability {folder} {
     set groups {
         opamp1 {opamp1_run opamp1_integrate opamp1_hold opamp1_reset}
         cmfb1 {cmfb1_run cmfb1_integrate cmfb1_hold cmfb1_reset}
@@ -101,8 +90,8 @@ proc report_stability_modes {folder} {
 }
 
 set kind [lindex $argv 0]
-if {$kind ni {modulator offset startup trim_sequence stability stability_modes}} {
-    puts stderr "usage: report.tcl modulator|offset|startup|trim_sequence|stability|stability_modes ?folder?"
+if {$kind ni {modulator offset startup trim_sequence stability}} {
+    puts stderr "usage: report.tcl modulator|offset|startup|trim_sequence|stability ?folder?"
     exit 2
 }
 if {[catch {report_$kind [run_folder $argv]} message]} {

@@ -356,7 +356,7 @@ proc stability_folder {name worse} {
 }
 
 proc stability_figures {folder} {
-    set output [exec tclsh [file join $::root measure report.tcl] stability_modes $folder]
+    set output [exec tclsh [file join $::root measure report.tcl] stability $folder]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^pm_(opamp1|opamp2|cmfb1|cmfb2)_deg = (\S+)$} $line -> name value]} {
@@ -379,7 +379,7 @@ test stability-worst-cmfb1 {the common-mode loop in HOLD sets pm_cmfb1} -body {
 } -result {opamp1 76.4 cmfb1 51.9 opamp2 76.4 cmfb2 76.4}
 
 test stability-case-figure {every case is printed} -body {
-    set output [exec tclsh [file join $::root measure report.tcl] stability_modes [stability_folder each cmfb2_code0]]
+    set output [exec tclsh [file join $::root measure report.tcl] stability [stability_folder each cmfb2_code0]]
     regexp -line {^pm_cmfb2_code0_deg = (\S+)$} $output -> value
     format %.1f $value
 } -result 51.9
@@ -387,7 +387,7 @@ test stability-case-figure {every case is printed} -body {
 test stability-missing {a missing case table fails the report} -body {
     set folder [stability_folder missing none]
     file delete [file join $folder loop_opamp1_hold_code31.txt]
-    exec tclsh [file join $::root measure report.tcl] stability_modes $folder
+    exec tclsh [file join $::root measure report.tcl] stability $folder
 } -returnCodes error -match glob -result {*loop_opamp1_hold_code31.txt is missing*}
 
 cleanupTests

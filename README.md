@@ -49,7 +49,7 @@ make typ     # the whole modulator in ngspice at tt: bitstream mean against the 
 make test    # measurement, trim and netlist tests, the int1 layout, then signoff run on signoff/int1.toml, signoff/clasp_delta.toml and signoff/crossed.toml
 ```
 
-`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, `make netlist` also extracts it and writes build/layout/int1_merged.spice, the netlist that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built. `make hold` holds int1 for 100 us at ff_hot with the clock running, and `make stability-modes CORNER=ss_cold` measures every loop at codes 0 and 31 with op-amp 1 in every mode, two records too long for CI (benches/hold.toml, benches/stability_modes.toml).
+`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, `make netlist` also extracts it and writes build/layout/int1_merged.spice, the netlist that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built. `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
 
 ## Sign-off
 
@@ -63,7 +63,7 @@ The project needs the `signoff` command, which runs every bench at the locked co
 | layout/ | the int1 layout in KLayout Python from the PDK's PCells, and the finger merge of its extracted netlist |
 | rtl/ | the trim sequencer in SystemVerilog |
 | trim/ | the production trim procedure |
-| benches/ | the stability deck, benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset, startup, startup_quarter and trim_sequence, and the long hold record |
+| benches/ | the stability deck (both ends of the code range, op-amp 1 in every mode), benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset, startup, startup_quarter and trim_sequence, and the long hold record |
 | measure/ | measurement code in Tcl (mean, rail margin, power, phase margin, start-up) |
 | signoff/ | the configurations (the modulator, the drawn int1 and the crossed corners), the locked limits and the pending list |
 | tests/ | tcltest and unittest suites, planted faults |

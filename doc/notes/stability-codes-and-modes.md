@@ -1,6 +1,6 @@
 # Stability at the ends of the code range and in every mode
 
-The stability testbench of CI (benches/stability.sp) runs at code 13, op-amp 1 in run mode and with the test pins connected, while the trim chooses codes from 1 to 22 over the corners on the extracted int1, and op-amp 1's common-mode loop is measured in run mode only. A second testbench, benches/stability_modes.sp, measures every loop at codes 0 and 31, which bound every code that the trim can choose, with op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET. It costs 5 to 9 CPU-min a corner against about 1.4 for the CI deck, and the CI run is already above its time limit, so it is run outside CI with `make stability-modes CORNER=C` (benches/stability_modes.toml). The item stands in signoff/pending as stability_codes_modes until it can join CI.
+The first stability testbench ran at code 13, op-amp 1 in run mode and with the test pins connected, while the trim chooses codes from 1 to 22 over the corners on the extracted int1, and op-amp 1's common-mode loop was measured in run mode only. The testbench of CI, benches/stability.sp, now measures every loop at codes 0 and 31, which bound every code that the trim can choose, with op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET. It costs 5 to 9 CPU-min a corner against about 1.4 for the first deck. It was first kept outside CI because the CI run was above its time limit; once the trim search had been made six times cheaper (simulation-speed.md) it replaced the first deck (`make stability CORNER=C` runs it at one corner).
 
 ## Modes
 
@@ -15,11 +15,11 @@ Each path is placed twice, once at each code. Both copies of path a share one se
 
 In HOLD nothing in the circuit sets the common mode of the virtual grounds, so 10 MOhm from each stands in for the held charge. In RESET the closed reset switches tie each input of op-amp 1 to its output, which closes the positive common-mode loop through the tail of the input pair (stability-operating-point.md), and no operating point was found at ss_cold. The deck therefore closes a common-mode hold in RESET only: a 1 GH inductor carries the common mode of the two virtual grounds against VCM. At ss_cold it carries 1.5 uA and sets the virtual grounds 3 mV above the outputs, and at tt it lowered op-amp 1's RESET margin by about 1.3 degrees.
 
-Each mode takes one pair of sweeps (series voltage, then shunt current) for the differential loops of every copy and a second pair for the common-mode loops, 16 AC sweeps a corner at 10 points a decade. Each sweep finds its own operating point, which is most of the cost.
+Each mode takes one pair of sweeps (series voltage, then shunt current) for the differential loops of every copy and a second pair for the common-mode loops, 16 AC sweeps a corner at 10 points a decade. Each sweep finds its own operating point, which is most of the cost: on the first sweep at tt (`rusage all`), Newton failed after 100 iterations and dynamic gmin stepping took about 1 400 more, 24 of the sweep's 25 CPU-s, and the AC points took 0.4 CPU-s. With spice3 gmin stepping, which failed, and then source stepping the same sweep found the same operating point within 1e-8 in 680 iterations; that order was tried on that one sweep only, not in every mode and at every corner, and is not used.
 
 ## Figures
 
-Phase margins in degrees, code 0 / code 31, from `signoff sim signoff/clasp_delta.toml stability` at each corner with this deck in place of benches/stability.sp on commit 74e555f (the extracted int1 of `make netlist` in path b, op-amp 1's own loop on its schematic subcircuit). Every case meets 55 degrees.
+Phase margins in degrees, code 0 / code 31, from `signoff sim signoff/clasp_delta.toml stability --corner tt,ss_cold,ff_hot` with this deck as benches/stability.sp on the working tree of commit 422302b (the same figures as a first run of the deck outside CI on commit 74e555f) (the extracted int1 of `make netlist` in path b, op-amp 1's own loop on its schematic subcircuit). Every case meets 55 degrees.
 
 | loop | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -40,4 +40,4 @@ Phase margins in degrees, code 0 / code 31, from `signoff sim signoff/clasp_delt
 
 The worst case of op-amp 1 is RESET at code 31, and of its common-mode loop RESET at ff_hot. A first trial without the common-mode hold met 55 degrees in every case at tt and ff_hot (narrower reset switches) but found no operating point at ss_cold at code 0, nor reliably in RESET and HOLD.
 
-The Miller-capacitor fault (tests/faults/opamp1_half_miller.patch) read 50.4 degrees for op-amp 1 in run mode at code 31 at ff_hot with this deck, before the reset switches were widened, so it would be caught; that run was stopped after the run and INTEGRATE cases, and the whole fault check was not run with it.
+The Miller-capacitor fault (tests/faults/opamp1_half_miller.patch) is caught by this deck: `signoff run signoff/clasp_delta.toml --only faults` on the same working tree planted it and read pm_opamp1 = 50.2 degrees at ff_hot, below 55 at two of the three corners (values 50.2 to 61.2 degrees). The same command also started a clean run of every row, which was stopped; the whole CI run repeats the fault check.

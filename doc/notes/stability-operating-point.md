@@ -1,5 +1,7 @@
 # Stability testbench
 
+This note is on the first testbench, at code 13. Its successor, with copies at codes 0 and 31 and op-amp 1 in every mode, keeps the same arrangement and holds (stability-codes-and-modes.md).
+
 ## Arrangement
 
 The testbench holds two copies of the modulator path at code 13, each with its own references, bias block and input source. Path a opens op-amp 1 and loads it with a whole int2 and the quantizer. Path b opens op-amp 2 and drives it from a whole int1. Both int1 and int2 are therefore instantiated as cells, which the sign-off tool requires of a bench that lists them, while the opened op-amp of each path is the opamp1 or opamp2 subcircuit with its int1_network or int2_network.
