@@ -64,6 +64,18 @@ proc report_trim_sequence {folder} {
 # op-amp 1 in every mode and both op-amps at both ends of the code range;
 # each locked figure is the worst of its cases
 proc report_stability {folder} {
+    # An AC sweep about a point that ngspice found only by a transient is not
+    # about the DC point: the 1 GH holds have not settled in its few microseconds.
+    set log [file join $folder run.log]
+    if {![file exists $log]} {
+        error "$log is missing"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -nocase {transient op started} $text]} {
+        error "ngspice found an operating point only by a transient (see $log), so the loop gains after it are not about the DC point"
+    }
     set groups {
         opamp1 {opamp1_run opamp1_integrate opamp1_hold opamp1_reset}
         cmfb1 {cmfb1_run cmfb1_integrate cmfb1_hold cmfb1_reset}

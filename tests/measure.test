@@ -352,6 +352,7 @@ proc stability_folder {name worse} {
             }
         }
     }
+    write_table [file join $name run.log] "Note: Dynamic gmin stepping completed" {}
     return $folder
 }
 
@@ -389,5 +390,17 @@ test stability-missing {a missing case table fails the report} -body {
     file delete [file join $folder loop_opamp1_hold_code31.txt]
     exec tclsh [file join $::root measure report.tcl] stability $folder
 } -returnCodes error -match glob -result {*loop_opamp1_hold_code31.txt is missing*}
+
+test stability-transient-op {an operating point found by a transient fails the report} -body {
+    set folder [stability_folder transient none]
+    write_table [file join transient run.log] "Warning: source stepping failed" {{Note: Transient op started}}
+    exec tclsh [file join $::root measure report.tcl] stability $folder
+} -returnCodes error -match glob -result {*only by a transient*}
+
+test stability-no-log {a run folder without ngspice's log fails the report} -body {
+    set folder [stability_folder nolog none]
+    file delete [file join $folder run.log]
+    exec tclsh [file join $::root measure report.tcl] stability $folder
+} -returnCodes error -match glob -result {*run.log is missing*}
 
 cleanupTests
