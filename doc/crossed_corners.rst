@@ -194,6 +194,93 @@ At ff_rcmax_hot the trim now chooses code 1, whose RC is within 1 % of
 nominal, and code 0 still lies 3 % below nominal, so the range holds at the
 largest RC with one code to spare.
 
+Stability at both ends of the code range
+-----------------------------------------
+
+The stability bench that replaced the code-13 deck (every loop at codes 0
+and 31, op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET)
+was run once at the four crossings:
+``signoff sim signoff/crossed.toml stability --corner
+ff_lowv_hot,ss_highv_cold,ss_rcmin_cold,ff_rcmax_hot`` on commit 3ad7683
+(2 720 CPU-s in all). Phase margins in degrees, code 0 / code 31:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - ff_lowv_hot
+     - ss_highv_cold
+     - ss_rcmin_cold
+     - ff_rcmax_hot
+   * - opamp1, run
+     - 80.4 / 76.6
+     - 87.3 / 83.8
+     - 81.6 / 76.7
+     - 84.8 / 81.6
+   * - opamp1, integrate
+     - 82.4 / 79.5
+     - 88.6 / 86.2
+     - 81.9 / 77.2
+     - 85.0 / 83.3
+   * - opamp1, hold
+     - not measured
+     - 90.5 / 89.5
+     - 83.3 / 81.0
+     - 86.4 / 85.3
+   * - opamp1, reset
+     - 82.0 / 81.0
+     - 59.8 / 58.8
+     - 74.3 / 74.3
+     - 80.6 / 79.6
+   * - cmfb1, run
+     - 70.5 / 70.9
+     - 66.1 / 66.1
+     - 64.3 / 64.4
+     - 69.3 / 69.4
+   * - cmfb1, integrate
+     - 69.1 / 69.2
+     - 65.3 / 65.2
+     - 65.4 / 65.3
+     - 65.1 / 65.0
+   * - cmfb1, hold
+     - not measured
+     - 65.6 / 64.9
+     - 65.9 / 65.4
+     - 65.8 / 65.5
+   * - cmfb1, reset
+     - 70.0 / 70.0
+     - 61.0 / 60.9
+     - 65.8 / 65.8
+     - 64.7 / 64.6
+   * - opamp2
+     - 95.1 / 92.1
+     - 103.6 / 100.8
+     - 96.7 / 93.9
+     - 100.3 / 97.4
+   * - cmfb2
+     - 75.0 / 75.5
+     - 73.7 / 74.2
+     - 72.1 / 72.6
+     - 76.3 / 76.7
+
+Every measured case meets 55 degrees. The lowest is op-amp 1 in RESET at
+ss_highv_cold, 58.8 degrees at code 31, against 86.5 degrees for the same
+case at ss_cold and 1.2 V; its common-mode loop in RESET is lowest there
+too, 60.9 degrees. Why the higher supply costs op-amp 1 so much margin in
+RESET was not analysed.
+
+At ff_lowv_hot the four HOLD sweeps found no DC operating point: Newton,
+gmin stepping and source stepping failed, and ngspice fell back to a
+transient, whose few microseconds do not settle the deck's 1 GH holds. The
+bench's report refuses such a run (``measure/report.tcl stability``), so the
+HOLD cases at ff_lowv_hot are not measured; the figures of the other modes
+there were read from the same run's loop tables with ``loop::margin``, since
+each sweep finds its own operating point. Whether the circuit or the deck's
+10 MOhm stand-in for the held charge lacks the operating point was not
+found. The modulator, trim and start-up benches ran at that corner without
+trouble (above). The item stands in ``signoff/pending`` as
+crossed_stability_hold_lowv.
+
 The rows of ``signoff/crossed.toml`` were run by ``.ci/run`` in a clean
 clone of commit 74e555f (``signoff run signoff/crossed.toml``, SIGNOFF
 PASS), with the extracted int1 in the trim and int1_reset benches and the
