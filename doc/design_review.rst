@@ -204,7 +204,7 @@ that covers it. A cover that is not built yet is named as such and stands in
        ss_cold and 24 at ff_hot, and op-amp 1's common-mode loop is not
        measured in RESET or HOLD.
      - moderate
-     - The stability bench (``benches/stability.sp``) now places each
+     - The stability bench (``benches/stability.tcl``) now places each
        path once at code 0 and once at code 31, which bound every code
        that the trim can choose, and measures op-amp 1 and its
        common-mode loop in run, INTEGRATE, HOLD and RESET, the test pins

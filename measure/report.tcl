@@ -66,15 +66,17 @@ proc report_trim_sequence {folder} {
 proc report_stability {folder} {
     # An AC sweep about a point that ngspice found only by a transient is not
     # about the DC point: the 1 GH holds have not settled in its few microseconds.
-    set log [file join $folder run.log]
-    if {![file exists $log]} {
-        error "$log is missing"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -nocase {transient op started} $text]} {
-        error "ngspice found an operating point only by a transient (see $log), so the loop gains after it are not about the DC point"
+    foreach path {a b} {
+        set log [file join $folder path_$path.log]
+        if {![file exists $log]} {
+            error "$log is missing"
+        }
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        if {[regexp -nocase {transient op started} $text]} {
+            error "ngspice found an operating point only by a transient (see $log), so the loop gains after it are not about the DC point"
+        }
     }
     set groups {
         opamp1 {opamp1_run opamp1_integrate opamp1_hold opamp1_reset}

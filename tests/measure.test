@@ -352,7 +352,9 @@ proc stability_folder {name worse} {
             }
         }
     }
-    write_table [file join $name run.log] "Note: Dynamic gmin stepping completed" {}
+    foreach path {a b} {
+        write_table [file join $name path_$path.log] "Note: Dynamic gmin stepping completed" {}
+    }
     return $folder
 }
 
@@ -393,14 +395,14 @@ test stability-missing {a missing case table fails the report} -body {
 
 test stability-transient-op {an operating point found by a transient fails the report} -body {
     set folder [stability_folder transient none]
-    write_table [file join transient run.log] "Warning: source stepping failed" {{Note: Transient op started}}
+    write_table [file join transient path_b.log] "Warning: source stepping failed" {{Note: Transient op started}}
     exec tclsh [file join $::root measure report.tcl] stability $folder
 } -returnCodes error -match glob -result {*only by a transient*}
 
 test stability-no-log {a run folder without ngspice's log fails the report} -body {
     set folder [stability_folder nolog none]
-    file delete [file join $folder run.log]
+    file delete [file join $folder path_a.log]
     exec tclsh [file join $::root measure report.tcl] stability $folder
-} -returnCodes error -match glob -result {*run.log is missing*}
+} -returnCodes error -match glob -result {*path_a.log is missing*}
 
 cleanupTests

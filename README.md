@@ -63,7 +63,7 @@ The project needs the `signoff` command, which runs every bench at the locked co
 | layout/ | the int1 layout in KLayout Python from the PDK's PCells, and the finger merge of its extracted netlist |
 | rtl/ | the trim sequencer in SystemVerilog |
 | trim/ | the production trim procedure |
-| benches/ | the stability deck (both ends of the code range, op-amp 1 in every mode), benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset, startup, startup_quarter and trim_sequence, and the long hold record |
+| benches/ | the stability bench (benches/stability.tcl with its decks: both ends of the code range, op-amp 1 in every mode), benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset, startup, startup_quarter and trim_sequence, and the long hold record |
 | measure/ | measurement code in Tcl (mean, rail margin, power, phase margin, start-up) |
 | signoff/ | the configurations (the modulator, the drawn int1 and the crossed corners), the locked limits and the pending list |
 | tests/ | tcltest and unittest suites, planted faults |

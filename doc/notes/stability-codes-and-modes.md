@@ -1,6 +1,6 @@
 # Stability at the ends of the code range and in every mode
 
-The first stability testbench ran at code 13, op-amp 1 in run mode and with the test pins connected, while the trim chooses codes from 1 to 22 over the corners on the extracted int1, and op-amp 1's common-mode loop was measured in run mode only. The testbench of CI, benches/stability.sp, now measures every loop at codes 0 and 31, which bound every code that the trim can choose, with op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET. It costs 5 to 9 CPU-min a corner against about 1.4 for the first deck. It was first kept outside CI because the CI run was above its time limit; once the trim search had been made six times cheaper (simulation-speed.md) it replaced the first deck (`make stability CORNER=C` runs it at one corner).
+The first stability testbench ran at code 13, op-amp 1 in run mode and with the test pins connected, while the trim chooses codes from 1 to 22 over the corners on the extracted int1, and op-amp 1's common-mode loop was measured in run mode only. The testbench of CI, benches/stability.tcl, now measures every loop at codes 0 and 31, which bound every code that the trim can choose, with op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET. As one deck it cost 5 to 9 CPU-min a corner against about 1.4 for the first deck, and was first kept outside CI because the CI run was above its time limit. Once the trim search had been made six times cheaper (simulation-speed.md) it replaced the first deck. Its paths now run as two decks (below), about 1.6 CPU-min a corner. `make stability CORNER=C` runs it at one corner.
 
 ## Modes
 
@@ -16,6 +16,10 @@ Each path is placed twice, once at each code. Both copies of path a share one se
 In HOLD nothing in the circuit sets the common mode of the virtual grounds, so 10 MOhm from each stands in for the held charge. In RESET the closed reset switches tie each input of op-amp 1 to its output, which closes the positive common-mode loop through the tail of the input pair (stability-operating-point.md), and no operating point was found at ss_cold. The deck therefore closes a common-mode hold in RESET only: a 1 GH inductor carries the common mode of the two virtual grounds against VCM. At ss_cold it carries 1.5 uA and sets the virtual grounds 3 mV above the outputs, and at tt it lowered op-amp 1's RESET margin by about 1.3 degrees.
 
 Each mode takes one pair of sweeps (series voltage, then shunt current) for the differential loops of every copy and a second pair for the common-mode loops, 16 AC sweeps a corner at 10 points a decade. Each sweep finds its own operating point, which is most of the cost: on the first sweep at tt (`rusage all`), Newton failed after 100 iterations and dynamic gmin stepping took about 1 400 more, 24 of the sweep's 25 CPU-s, and the AC points took 0.4 CPU-s. With spice3 gmin stepping, which failed, and then source stepping the same sweep found the same operating point within 1e-8 in 680 iterations; that order was tried on that one sweep only, not in every mode and at every corner, and is not used.
+
+## Two decks
+
+Path b's copies are needed in run mode only, but in one deck they took part in the operating point of all 16 sweeps. benches/stability.tcl now runs path a (op-amp 1, 16 sweeps) and path b (op-amp 2, 4 sweeps) as two decks from one set of subcircuits (benches/stability_paths.inc, stability_a.inc, stability_b.inc). Alone, path a's operating points converge by dynamic gmin stepping in far fewer iterations: `signoff sim signoff/clasp_delta.toml stability --corner tt,ss_cold,ff_hot` took 286 CPU-s for the three corners against 1 235 CPU-s for the one deck, and every case's margin is the same within 0.1 degree. With the Miller-capacitor fault planted in a copy of the tree (and its netlist made again), the same command read pm_opamp1 = 50.2 degrees at ff_hot, below 55 at two corners, in 272 CPU-s; as one deck, the planted fault at ss_cold had needed source stepping on every sweep and about 20 minutes in the CI run of commit afe52bd.
 
 ## Figures
 
