@@ -62,16 +62,54 @@ leaner before anything else.
    * - hold of int1 for 100 us at ff_hot, outside CI
      - 4.1 CPU-min
      - ``make hold`` on commit 5d4e718
+   * - one code of the trim search at tt: 0.5 ns largest step, then 10 ns
+       and the transient operating point straight away
+     - 64 and 12 CPU-s
+     - ngspice with ``rusage all`` on the code-10 deck of the CI run of
+       74e555f and on a copy with the two changes
+       (``doc/notes/simulation-speed.md``)
+   * - trim search at one corner, five codes, after that change
+     - 57 to 62 CPU-s (66 to 70 CPU-s in the CI run of afe52bd)
+     - ``search_cpu_s`` of ``signoff sim signoff/clasp_delta.toml trim
+       --corner tt,ss_cold,ff_hot`` on commit 422302b
+   * - stability at codes 0 and 31 in every mode, three corners
+     - 1 235 CPU-s as one deck, 286 CPU-s as two decks
+     - ``signoff sim signoff/clasp_delta.toml stability --corner
+       tt,ss_cold,ff_hot`` on the working trees of commits 422302b and
+       afe52bd, user time of ``time``
+   * - whole CI run, faster trim search, stability in every mode as one deck
+     - 524 CPU-min (96.8 min of wall time)
+     - ``.ci/run`` in a clean clone of commit afe52bd on 8 cores, user time
+       of ``time``; exit 0
+   * - whole CI run, stability as two decks
+     - 461 CPU-min (75.5 min of wall time)
+     - ``.ci/run`` in a clean clone of commit 8664838 on 8 cores, user time
+       of ``time``; exit 0, SIGNOFF PASS for int1 and crossed, SIGNOFF OPEN
+       for clasp_delta
 
-The whole CI run on the extracted int1 took 92.5 minutes on 8 cores, above
-the 90 minutes that the project allows itself and far above the 30-minute
-aim. For its first half hour, other simulations of about 50 CPU-min shared the
-machine, so the run alone would take about 86 minutes, which is still too
-close to the limit. The time stands in ``signoff/pending`` as ci_time.
-The commits after 74e555f change documents, add the stability record outside
-CI (``make stability-modes``) with its report mode and five tcltest cases,
-and were checked with ``make unit`` and one ``make stability-modes`` run at
-tt, not with a whole CI run.
+The whole CI run on the extracted int1 took 92.5 minutes on 8 cores (commit
+74e555f), and 97.9 minutes in the CI run of commit cf6ac2c, above the 90
+minutes that the project allows itself. Two causes were cut:
+
+- The trim search, which every bench that trims runs again at its corner
+  (22 searches a run), took the 0.5 ns print step as its largest time step
+  and spent 5 400 Newton iterations on an operating point that always ended
+  as a transient one. With a 10 ns largest step and the transient operating
+  point straight away it costs a sixth as much, with the same codes and held
+  pairs (``doc/notes/simulation-speed.md``).
+- The stability bench at codes 0 and 31 in every mode first ran as one deck,
+  in which path b's copies took part in all 16 operating points. With the
+  Miller-capacitor fault planted, the deck at ss_cold needed source stepping
+  on every sweep, and the fault check alone took 21.8 minutes at the end of
+  the CI run of afe52bd, which took 96.8 minutes. As two decks the bench
+  costs a quarter as much with the same margins
+  (``doc/notes/stability-codes-and-modes.md``).
+
+The clean-clone CI run of commit 8664838, with both changes, took 75.5
+minutes and 461 CPU-min on 8 cores: 72 minutes for the rows of
+``signoff/clasp_delta.toml`` (int1.toml and crossed.toml beside them) and
+3.2 minutes for the fault check. That is 14.5 minutes inside the 90 that the
+project allows itself. The run was alone on the machine.
 
 Magic writes every finger of a transistor as a device of its own, which made
 the int1 netlist 197 MOS instances against the schematic's 82 and a modulator
@@ -80,14 +118,17 @@ run nearly twice as slow. ``layout/merge_fingers.tcl`` merges them again
 extracted int1 now costs about 15 % more than on the schematic, most of it the
 wiring capacitors.
 
-The largest costs left are the 16 offset samples (about 200 CPU-min) and the
-trim search, which every bench that trims runs again at its corner: 22
-searches in one CI run, about 130 CPU-min. The three trim_sequence runs are
-scheduled last and take 16 minutes each on a loaded machine, so the run ends
-on a tail in which most cores are idle. These are the next causes to cut.
-In the CI run above, 3 of the 32 modulator runs stopped on "timestep too
-small" and were repeated with Gear integration (4 of 26 in the first cut).
-A Gear retry gives the same mean as the trapezoidal rule within
-0.0001 % FS (T5 of the design review), so a retried run counts.
+The largest cost left is the modulator runs themselves, about 12.5 CPU-min
+each for 384 cycles on the extracted int1: 32 a run, 16 of them the offset
+samples, about 400 CPU-min. The three trim_sequence runs are scheduled last
+(the project's own rows follow the specification's), so the run ends on a
+tail in which most cores are idle. In the CI run of afe52bd, 3 of the 32
+modulator runs stopped on "timestep too small", each time at a node of the
+bias block (xbias.nref twice, xbias.pgate once), and were repeated with Gear
+integration, which nearly doubles a run; one of them was the last
+trim_sequence run. A Gear retry gives the same mean as the trapezoidal rule
+within 0.0001 % FS (T5 of the design review), so a retried run counts. The
+bias block's nodes and the cost of a modulator run are the next causes to
+cut.
 The integration settings and the accuracy that they were checked against are
 in ``doc/notes/simulation-speed.md``.

@@ -202,7 +202,9 @@ and 31, op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET)
 was run once at the four crossings:
 ``signoff sim signoff/crossed.toml stability --corner
 ff_lowv_hot,ss_highv_cold,ss_rcmin_cold,ff_rcmax_hot`` on commit 3ad7683
-(2 720 CPU-s in all). Phase margins in degrees, code 0 / code 31:
+(2 720 CPU-s in all), when the bench was still one deck; as two decks it
+gave the same margins within 0.1 degree at the locked corners, and was not
+run again at the crossings. Phase margins in degrees, code 0 / code 31:
 
 .. list-table::
    :header-rows: 1

@@ -183,7 +183,7 @@ lasts 5 T + t_s, t_s must stay below 99.6 us.
 Performance
 -----------
 
-Every figure below is from ``signoff run signoff/clasp_delta.toml`` on commit 74e555f, run by ``.ci/run`` in a clean clone, printed by ``doc/results.tcl`` from that run's values. int1 is its extracted layout in every figure except op-amp 1's own loop gain in the stability rows, which is taken on the schematic subcircuit; int2, the quantizer and the bias block are schematics. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS) both are given. The offset is the mean plus or minus 3 sigma of 16 mismatch samples at tt. Rows that have no bench yet are not in the table: the SNDR of the real-number model, its agreement with the transistors, and the sequencer's bench, reset test and flow. Noise was not simulated; the thermal-noise budget of 29 uVrms in 100 kHz is an estimate that no run has checked yet.
+Every figure below is from ``signoff run signoff/clasp_delta.toml`` on commit 8664838, run by ``.ci/run`` in a clean clone, printed by ``doc/results.tcl`` from that run's values. int1 is its extracted layout in every figure except op-amp 1's own loop gain in the stability rows, which is taken on the schematic subcircuit; int2, the quantizer and the bias block are schematics. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS) both are given. Each stability row is the worst of its cases: codes 0 and 31, and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET. The offset is the mean plus or minus 3 sigma of 16 mismatch samples at tt. Rows that have no bench yet are not in the table: the SNDR of the real-number model, its agreement with the transistors, and the sequencer's bench, reset test and flow. Noise was not simulated; the thermal-noise budget of 29 uVrms in 100 kHz is an estimate that no run has checked yet.
 
 .. list-table::
    :header-rows: 1
@@ -245,27 +245,27 @@ Every figure below is from ``signoff run signoff/clasp_delta.toml`` on commit 74
    * - pm_opamp1
      - min 55
      - deg
-     - 80.98
-     - 89.42
-     - 74.82
+     - 75.24
+     - 86.53
+     - 71.51
    * - pm_opamp2
      - min 55
      - deg
-     - 96.73
-     - 107
-     - 89.57
+     - 95.13
+     - 105.5
+     - 87.82
    * - pm_cmfb1
      - min 55
      - deg
-     - 66.96
-     - 70.65
-     - 63.5
+     - 65.84
+     - 70.51
+     - 59.85
    * - pm_cmfb2
      - min 55
      - deg
-     - 74.74
-     - 76.69
-     - 72.78
+     - 74.4
+     - 76.41
+     - 72.47
    * - startup
      - max 64
      - cycles
@@ -290,7 +290,6 @@ Every figure below is from ``signoff run signoff/clasp_delta.toml`` on commit 74
      - 0.02211
      - -0.01894
      - 0.04572
-
 
 .. image:: plots/modulator_tt.png
 

@@ -214,8 +214,9 @@ that covers it. A cover that is not built yet is named as such and stands in
      - ``doc/notes/stability-codes-and-modes.md``; rows pm_opamp1,
        pm_opamp2, pm_cmfb1 and pm_cmfb2 at every corner, each the worst
        of its cases, and the Miller-capacitor fault of
-       ``signoff/clasp_delta.toml``. Figures in that note, 5 to 9 CPU-min
-       a corner.
+       ``signoff/clasp_delta.toml``, which still fails pm_opamp1
+       (50.2 degrees at ff_hot). Figures in that note; about 1.6 CPU-min a
+       corner.
    * - T8
      - The pin table gave a limit of the Icarus link (RST_N released after
        the first rising clock edge) as a product rule, and the 100 us hold

@@ -15,7 +15,7 @@ clasp-delta is a hard macro for the low-IF receiver of a sub-GHz radio on IHP SG
 
 ## Results
 
-The table gives the worst figure of each row at each corner from `signoff run signoff/clasp_delta.toml` on commit 74e555f, run by `.ci/run` in a clean clone (SIGNOFF OPEN, exit 0), and was printed by `make results` (doc/results.tcl) from that run's values. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given, and offset is the mean plus or minus 3 sigma of 16 mismatch samples at tt. The last three rows are the project's own (start-up at +0.25 FS, and one trim measurement through the whole circuit). The rows sndr_model, model_agreement and the five sequencer rows have no bench yet and are not in the table.
+The table gives the worst figure of each row at each corner from `signoff run signoff/clasp_delta.toml` on commit 8664838, run by `.ci/run` in a clean clone (SIGNOFF OPEN, exit 0), and was printed by `make results` (doc/results.tcl) from that run's values. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given, and offset is the mean plus or minus 3 sigma of 16 mismatch samples at tt. The last three rows are the project's own (start-up at +0.25 FS, and one trim measurement through the whole circuit). The rows sndr_model, model_agreement and the five sequencer rows have no bench yet and are not in the table.
 
 | row | limit | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -27,16 +27,16 @@ The table gives the worst figure of each row at each corner from `signoff run si
 | trim_step_min | min 1.0 | % | 1.371 | 1.382 | 1.347 |
 | trim_step_max | max 3.0 | % | 2.574 | 2.57 | 2.578 |
 | offset | min -6.0, max 6.0 | mV | 5.114 |  |  |
-| pm_opamp1 | min 55 | deg | 80.98 | 89.42 | 74.82 |
-| pm_opamp2 | min 55 | deg | 96.73 | 107 | 89.57 |
-| pm_cmfb1 | min 55 | deg | 66.96 | 70.65 | 63.5 |
-| pm_cmfb2 | min 55 | deg | 74.74 | 76.69 | 72.78 |
+| pm_opamp1 | min 55 | deg | 75.24 | 86.53 | 71.51 |
+| pm_opamp2 | min 55 | deg | 95.13 | 105.5 | 87.82 |
+| pm_cmfb1 | min 55 | deg | 65.84 | 70.51 | 59.85 |
+| pm_cmfb2 | min 55 | deg | 74.4 | 76.41 | 72.47 |
 | startup | max 64 | cycles | 23 | 27 | 17 |
 | startup_quarter | max 64 | cycles | 28 | 32 | 22 |
 | trim_hold_margin | min 150 | mV | 408.1 | 314.3 | 396.5 |
 | trim_return_mean | min -1.0, max 1.0 | % FS | 0.02211 | -0.01894 | 0.04572 |
 
-int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`), except op-amp 1's own loop in the stability bench, which is opened inside the schematic subcircuit. int2, the quantizer and the bias block are not drawn and are simulated from their schematics, which is why signoff's netlist column reads "schematic" for every bench that holds them and "configured" for the trim bench, which holds int1 alone. The same run gave `signoff run signoff/int1.toml` SIGNOFF PASS (zero DRC errors, LVS match, trim steps 1.35 % to 2.58 % over the three corners, the bank-bit fault caught) and `signoff run signoff/crossed.toml` SIGNOFF PASS (doc/crossed_corners.rst). A row that is not met or not measured stands in `signoff/pending` with its reason, and so does every part of the specification that is not built yet: the real-number model and its SNDR rows, and the sequencer's bench, reset test and OpenROAD flow.
+Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET (doc/notes/stability-codes-and-modes.md). int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`), except op-amp 1's own loop in the stability bench, which is opened inside the schematic subcircuit. int2, the quantizer and the bias block are not drawn and are simulated from their schematics, which is why signoff's netlist column reads "schematic" for every bench that holds them and "configured" for the trim bench, which holds int1 alone. The same run gave `signoff run signoff/int1.toml` SIGNOFF PASS (zero DRC errors, LVS match, trim steps 1.35 % to 2.58 % over the three corners, the bank-bit fault caught) and `signoff run signoff/crossed.toml` SIGNOFF PASS (doc/crossed_corners.rst). A row that is not met or not measured stands in `signoff/pending` with its reason, and so does every part of the specification that is not built yet: the real-number model and its SNDR rows, and the sequencer's bench, reset test and OpenROAD flow.
 
 The datasheet (doc/datasheet.rst) states the trim procedure and its test time. doc/plots/int1_layout.png shows the drawn int1 (`make layout-plot`); the other plots in doc/plots/ were written by `make plots` (doc/plots/plots.tcl) from the clean-clone run of commit 541a67b, on the schematic, and have not been redrawn.
 
