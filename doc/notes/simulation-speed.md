@@ -16,6 +16,6 @@ The configuration therefore runs `method=trap reltol=1e-4 xtrtol=7 xmu=0.4` with
 On the extracted int1 a search of five codes cost 5.5 to 7.4 CPU-min, and CI runs it again in every bench that trims at its corner, 22 times in all. `rusage all` on one code's deck (code 10 at tt, commit 74e555f) showed two causes:
 
 - `tran 0.5n STOP` with no largest step: ngspice then takes the 0.5 ns print step as its largest, and the run took 12 700 time points, 168 in every clock whether anything moved or not. With a 10 ns largest step, as the modulator decks have, it took 2 540, and the held pair moved by less than 1 uV in 257 mV.
-- Until the first clock edge the sequencer's pins are all low, which leaves int1 with no defined operating point. Newton, dynamic and true gmin stepping and source stepping all failed, 5 400 iterations, before ngspice found the point by a transient. The deck now goes to the transient straight away (`.options noopiter gminsteps=0 srcsteps=0`); the held pair is the same within 0.2 uV, since the measurement starts after 8 clocks of RESET.
+- Until the first clock edge the sequencer's pins are all low, which leaves int1 with no defined operating point. Newton, dynamic and true gmin stepping and source stepping all failed, 5 400 iterations, before ngspice found the point by a transient. The error logs of all 47 code runs of the earlier deck kept in build/ (tt, ss_cold, ff_hot, ss_rcmin_cold and ff_rcmax_hot) show the same fall-back. The deck now goes to the transient straight away (`.options noopiter gminsteps=0 srcsteps=0`); the held pair is the same within 0.2 uV, since the measurement starts after 8 clocks of RESET.
 
 One code's deck went from 64 CPU-s to 12 CPU-s. `signoff sim signoff/clasp_delta.toml trim --corner tt,ss_cold,ff_hot` on commit 422302b chose the same codes as the CI run of 74e555f (10, 2 and 21) with the same figures within 0.001 %, at 57 to 62 CPU-s a search instead of 338 to 388.
