@@ -50,6 +50,18 @@ model-sndr:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@false
 
+# trim sequencer: self-checking bench, reset test in Icarus, stock OpenROAD flow
+.PHONY: seq-bench seq-reset seq-flow
+
+seq-bench:
+	tclsh tb/seq.tcl bench
+
+seq-reset:
+	tclsh tb/seq.tcl reset
+
+seq-flow:
+	tclsh flow/seq_flow.tcl
+
 unit:
 	tclsh tests/all.tcl
 	python3 -m unittest discover -s tests -p 'test_*.py'
