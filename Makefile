@@ -70,9 +70,13 @@ signoff: rtl netlist
 
 test: unit signoff
 
-# datasheet plots and results table, from the folders of the last signoff run
+# datasheet plots and results table, from the run folders of a signoff run;
+# PLOTS picks some of spectrum, trim_rc, modulator and loop
+RUNS ?= build/signoff/clasp_delta/spec
+FORMAT ?= markdown
+
 plots:
-	tclsh doc/plots/plots.tcl
+	tclsh doc/plots/plots.tcl $(RUNS) $(PLOTS)
 
 results:
-	tclsh doc/results.tcl markdown
+	tclsh doc/results.tcl $(FORMAT) $(RUNS)/values.csv
