@@ -2,40 +2,66 @@ clasp-delta datasheet
 =====================
 
 clasp-delta is a second-order continuous-time delta-sigma modulator for the
-low-IF receiver of a sub-GHz radio, on IHP SG13G2. The loop is a cascade of
-two active-RC integrators with feedback (CIFB), closed by a single-bit
-quantizer and NRZ resistor DACs switched to a bench reference. The
-comparator decides on the rising clock edge and the DACs follow at the
-falling edge, so the excess loop delay is exactly half a period, and a third
-DAC summed at the quantizer input restores the loop. The integrating
-capacitors are MIM banks on a 5-bit code, trimmed in production so that the
-RC products hold although the poly resistors and MIM capacitors spread
-independently.
+low-IF receiver of a sub-GHz radio, on IHP SG13G2. It digitises a 100 kHz
+channel at a 12.8 MHz clock (OSR 64). The loop is a cascade of two active-RC
+integrators with feedback (CIFB), closed by a single-bit quantizer and NRZ
+resistor DACs switched to a bench reference. The integrating capacitors are
+MIM banks on a 5-bit code, trimmed in production by the macro's sequencer and
+a Python procedure, so that the RC products hold although the poly resistors
+and MIM capacitors spread independently.
 
-Operating conditions
---------------------
+Design
+------
+
+With T = 1 and the states in normalised units the loop is
+
+    x1' = c1 (u - v),   x2' = c2 x1 - b v,   y = x2 - k0 v
+
+with c1 c2 = 1, b = 2 and k0 = 0.875, the pulse-invariant equivalent of
+NTF = (1 - z^-1)^2. The comparator decides on the rising clock edge, and a
+latch that is transparent while the clock is low passes the decision to the
+DACs at the falling edge. The excess loop delay is therefore half a period
+whatever the comparator's regeneration time, and a third DAC summed at the
+quantizer input restores the loop. The summing network realises k0 = 0.909.
+The DAC gains are resistor ratios, so they hold over the corners, and the
+trim holds the RC products.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - Value
-   * - Supply VDD
-     - 1.08 V to 1.32 V
-   * - Temperature
-     - -40 C to 85 C
-   * - Clock
-     - 12.8 MHz (T = 78.125 ns)
-   * - Band, oversampling ratio
-     - 100 kHz, 64
-   * - Full scale
-     - 1 V peak differential, 0.6 V input common mode
-   * - References VREFP, VREFN
-     - 1.0 V and 0.2 V. VREFP must never exceed VDD by more than 0.3 V,
-       also during power-up, because the VREFP switches are PMOS devices in
-       the VDD well.
-   * - Bias
-     - 10 uA into IBIAS
+   * - Block
+     - Contents
+   * - int1 (drawn)
+     - op-amp 1, Rin 100 kOhm with its series switch at the virtual-ground
+       end, Rdac1 80 kOhm with its VREFP and VREFN switches, the C1 bank,
+       the reset switches across C1, the test switches to ATP and ATN
+   * - int2
+     - op-amp 2, R2 40 kOhm, Rdac2 100 kOhm with its switches, the C2 bank
+       on the same code
+   * - quantizer
+     - clock buffer, summing network (10 kOhm from x2, 110 kOhm from the ELD
+       DAC), StrongARM comparator, NAND SR latch, retiming latch, DAC
+       drivers, DOUT buffer
+   * - bias
+     - IBIAS mirrors to both op-amps, VCM divider (2 x 200 kOhm rppd
+       between the references)
+   * - trim_seq
+     - the trim sequencer in SystemVerilog, with kit buffer cells driving
+       its pins
+
+Both op-amps are two-stage Miller amplifiers with an NMOS input pair and
+resistor-averaging common-mode feedback to VCM. Each bank holds 40 fixed
+units and binary bits of 1, 2, 4, 8 and 16 units, switched at the
+virtual-ground side. The C1 unit is 92.1 fF and the C2 unit 73.7 fF, so that
+at code 13 Rin C1 is 488.3 ns, R2 C2 156.3 ns and Rdac2 C2 390.6 ns. One
+code sets both banks, because both use the same rppd and MIM and track over
+the corners.
+
+Every resistive node sits at 0.6 V (VCM), so no common-mode current flows
+through Rin, Rdac or R2. The input common mode and the op-amps' input and
+output common modes are 0.6 V as well. Switches at the 0.6 V nodes have L of
+0.3 um to 0.5 um, because a transmission gate there has little overdrive at
+ss_cold.
 
 Pins
 ----
@@ -81,11 +107,44 @@ Pins
      - out
      - first integrator output through the test switches
 
-Trim procedure
---------------
+Operating conditions
+--------------------
 
-The sequencer rests in RUN. A rising TRIM_EN, after a two-flop
-synchroniser, starts one measurement:
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply VDD
+     - 1.08 V to 1.32 V
+   * - Temperature
+     - -40 C to 85 C
+   * - Clock
+     - 12.8 MHz (T = 78.125 ns)
+   * - Band, oversampling ratio
+     - 100 kHz, 64
+   * - Full scale
+     - 1 V peak differential, 0.6 V input common mode
+   * - References VREFP, VREFN
+     - 1.0 V and 0.2 V. VREFP must never exceed VDD by more than 0.3 V,
+       also during power-up, because the VREFP switches are PMOS devices in
+       the VDD well.
+   * - Bias
+     - 10 uA into IBIAS
+
+The figures below are taken at three corners: tt (1.2 V, 27 C), ss_cold
+(ss, 1.08 V, -40 C, the largest RC) and ff_hot (ff, 1.32 V, 85 C, the
+smallest RC), with VREFP and VREFN fixed.
+
+Sequencer
+---------
+
+The sequencer (``rtl/trim_seq.sv``) rests in RUN, which RST_N low also sets.
+A rising TRIM_EN, after a two-flop synchroniser, starts one measurement.
+Each output is set with the state it belongs to, so every pin comes straight
+from a flop. The pins drive the reset switches (RST and RSTB), the input
+switches (CONN and CONNB), the test switches (TEST and TESTB), the DAC1
+switches (DACEN) and HELD, each through a kit buffer or inverter.
 
 .. list-table::
    :header-rows: 1
@@ -131,10 +190,41 @@ the virtual grounds, so that the tester's pins (up to 10 pF, starting at
 0 V) charge without collapsing the op-amp's common mode. The input switches
 stay closed through RESET, so the node between each input resistor and its
 switch sits at the virtual ground, and the integration starts when the reset
-switches open. In HOLD nothing sets the virtual-ground common mode, so a hold
-must not last longer than 100 us. A hold of int1 for 100 us at ff_hot, at
-code 24, with the clock running and the test pins loaded by 10 pF and
-10 MOhm, gave:
+switches open. DAC2 and the ELD DAC run in every state, which keeps x2
+bounded while x1 is held.
+
+In the whole-modulator benches the sequencer runs as RTL in ngspice (Icarus
+through d_cosim), with the kit cells at its pins. It has rows of its own
+(sequencer_bench, sequencer_reset, sequencer_setup_slack,
+sequencer_hold_slack and sequencer_route under Performance): a
+self-checking testbench around the model (seq_bench), a reset test in
+Icarus that fails on any unknown output (seq_reset), and the kit's stock
+OpenROAD flow with a 5 % derate, timed at its slow and fast corners
+(seq_flow).
+
+Trim procedure
+--------------
+
+The tester applies Vtest = +0.10 V and then -0.10 V differential at INP and
+INN and reads ATP - ATN in HOLD for each. The op-amp's offset cancels in
+
+    RC = 2 Vtest 16 T / (V(-Vtest) - V(+Vtest))
+
+against the nominal Rin C1 = 488.3 ns (0.256 V held at nominal). The
+procedure (``trim/trim.py``) searches the five bits from the top, keeping a
+bit while RC stays at or below nominal, then tries the next code up and
+keeps the nearer. It chooses no code, and reports an error, for a held
+voltage whose magnitude is outside 0.1 V to 0.5 V, for a pair in which
+V(-Vtest) is not above V(+Vtest), and for a die beyond the bank, whose chosen
+code misses the nominal RC by more than half a step. Both banks take the
+chosen code. On the extracted int1 the search chose code 10 at tt, 2 at
+ss_cold and 21 at ff_hot, measuring five codes at each
+(``signoff sim signoff/clasp_delta.toml trim --corner tt,ss_cold,ff_hot``
+on commit 308f9bf).
+
+In HOLD nothing sets the virtual-ground common mode, so a hold must not last
+longer than 100 us. A hold of int1 for 100 us at ff_hot, at code 24, with
+the clock running and the test pins loaded by 10 pF and 10 MOhm, gave:
 
 .. list-table::
    :header-rows: 1
@@ -155,20 +245,6 @@ difference moves by 0.03 % of itself, and the virtual grounds' common mode
 by 17.7 mV, small against the 0.2 V that the input pair's tail has at
 0.6 V.
 
-The tester applies Vtest = +0.10 V and then -0.10 V differential at INP and
-INN and reads ATP - ATN in HOLD for each. The op-amp's offset cancels in
-
-    RC = 2 Vtest 16 T / (V(-Vtest) - V(+Vtest))
-
-against the nominal Rin C1 = 488.3 ns (0.256 V held at nominal). The
-procedure (``trim/trim.py``) searches the five bits from the top, keeping a
-bit while RC stays at or below nominal, then tries the next code up and
-keeps the nearer. It chooses no code, and reports an error, for a held
-voltage whose magnitude is outside 0.1 V to 0.5 V, for a pair in which
-V(-Vtest) is not above V(+Vtest), and for a die beyond the bank, whose chosen
-code misses the nominal RC by more than half a step. Both banks take the
-chosen code.
-
 Each measurement takes 2.5 clocks for the synchroniser, 8 clocks of RESET,
 16 clocks of INTEGRATE and 5 clocks in HOLD before ATP - ATN is read, then
 the tester's settling time t_s at the read, and 4 clocks with TRIM_EN low
@@ -180,10 +256,77 @@ so the test time is at most
 which is 153 us for t_s = 10 us and 1.23 ms for t_s = 100 us. Since a hold
 lasts 5 T + t_s, t_s must stay below 99.6 us.
 
+Real-number model
+-----------------
+
+The real-number model (``model/clasp_delta.sv``) is the loop above in
+SystemVerilog, used for the records that are too long for transistors: the
+SNDR over 2^15 samples and the agreement with the transistors on the DC
+mean. Its parameters come from block simulations at each corner, on the
+same netlists as the transistor benches (int1 extracted, int2, the quantizer
+and the bias block from their schematics), at the code that the trim chose
+at that corner. They are the integrator gains (op-amp gain and bandwidth
+with the bank capacitance), the input-referred noise, the offsets, the
+comparator delay and the DAC resistances.
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so no transistor bench contains noise. The model's noise is an
+estimate from ``.noise`` on each integrator at its operating point, and
+leaves out the noise that the clocked switches and the comparator fold into
+the band. The thermal-noise budget of the design is 29 uVrms in 100 kHz,
+82 dB below a -6 dBFS tone. The model leaves out mismatch, clock jitter, and
+the nonlinearity of the op-amps, switches and resistors.
+
+The model's SNDR (rows sndr_model and sndr_model_stretch) is taken with a
+-6 dBFS 20 kHz tone in 100 kHz, and its agreement (row model_agreement) is
+the model's mean minus the transistors' mean in the mod_trim runs, at the
+same corner, code and inputs.
+
 Performance
 -----------
 
-Every figure below is from ``signoff run signoff/clasp_delta.toml`` on commit 8664838, run by ``.ci/run`` in a clean clone, printed by ``doc/results.tcl`` from that run's values. int1 is its extracted layout in every figure except op-amp 1's own loop gain in the stability rows, which is taken on the schematic subcircuit; int2, the quantizer and the bias block are schematics. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS) both are given. Each stability row is the worst of its cases: codes 0 and 31, and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET. The offset is the mean plus or minus 3 sigma of 16 mismatch samples at tt. Rows that have no bench yet are not in the table: the SNDR of the real-number model, its agreement with the transistors, and the sequencer's bench, reset test and flow. Noise was not simulated; the thermal-noise budget of 29 uVrms in 100 kHz is an estimate that no run has checked yet.
+Every row of the specification is listed with its limit, its figure at each
+corner and the source of the figure. The figures are those of
+``signoff run signoff/clasp_delta.toml`` on commit 8664838, run by
+``.ci/run`` in a clean clone (SIGNOFF OPEN, exit 0), in the layout that
+``doc/results.tcl`` prints from a run's ``spec/values.csv``. Where a row has
+two runs at a corner (vin_fs = +0.5 and -0.5 FS) both are given, in that
+order. Each stability row is the worst of its cases: codes 0 and 31, and
+op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET. The
+offset row is judged on the mean minus and plus 3 sigma of 16 mismatch
+samples at tt. The table of that run kept mean + 3 sigma only, which is
+given here. The last three rows are the project's own (start-up at +0.25 FS,
+and one trim measurement through the whole circuit).
+
+The source column tells what was simulated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Netlists
+   * - transistors: int1 extracted, others schematic
+     - int1 is its extracted layout with each transistor's fingers merged
+       (``make netlist``). int2, the quantizer and the bias block are
+       schematics with estimated wire loads. In the whole-modulator
+       benches the sequencer runs as RTL in ngspice.
+   * - transistors: int1 extracted
+     - the trim bench, which holds int1 alone
+   * - transistors: schematic
+     - op-amp 1 and its common-mode loop, opened inside the schematic int1
+       (path a of ``benches/stability.tcl``)
+   * - model from block simulations
+     - the real-number model with its parameters from that corner
+   * - RTL in Icarus, OpenROAD flow
+     - the sequencer's RTL, and its routed layout, with no process corner
+
+Rows marked not yet run have no figure in that run, because their benches
+were not built: the real-number model (sndr_model, sndr_model_stretch and
+model_agreement) and the sequencer's testbench, reset test and flow. They
+will be filled by the first clean-clone run of ``signoff run
+signoff/clasp_delta.toml`` that holds the benches model_sndr, seq_bench,
+seq_reset and seq_flow, whose ``build/signoff/clasp_delta/spec/values.csv``
+gives the table with ``make results``.
 
 .. list-table::
    :header-rows: 1
@@ -194,115 +337,214 @@ Every figure below is from ``signoff run signoff/clasp_delta.toml`` on commit 86
      - tt
      - ss_cold
      - ff_hot
+     - source
    * - dc_mean_typ
      - min -0.5, max 0.5
      - % FS
      - -0.001292
-     - 
-     - 
+     -
+     -
+     - transistors: int1 extracted, others schematic
    * - power
      - max 1.3
      - mW
      - 0.7217
-     - 
-     - 
+     -
+     -
+     - transistors: int1 extracted, others schematic
    * - dc_mean_trimmed
      - min -1.0, max 1.0
      - % FS
      - -0.002437 / -0.004096
      - -0.06739 / 0.06514
      - -0.01481 / 0.008613
+     - transistors: int1 extracted, others schematic
    * - no_clipping
      - min 150
      - mV
      - 378.7 / 374.7
      - 282.1 / 268
      - 379.1 / 380.4
+     - transistors: int1 extracted, others schematic
+   * - model_agreement
+     - min -0.5, max 0.5
+     - % FS
+     - not yet run
+     - not yet run
+     - not yet run
+     - model from block simulations, against transistors
    * - rc_trimmed
      - min -3.0, max 3.0
      - %
      - -0.5515
      - -0.3721
      - -0.3047
+     - transistors: int1 extracted
    * - trim_step_min
      - min 1.0
      - %
      - 1.371
      - 1.382
      - 1.347
+     - transistors: int1 extracted
    * - trim_step_max
      - max 3.0
      - %
      - 2.574
      - 2.57
      - 2.578
+     - transistors: int1 extracted
    * - offset
      - min -6.0, max 6.0
      - mV
-     - 5.114
-     - 
-     - 
+     - 5.114 (mean + 3 sigma)
+     -
+     -
+     - transistors: int1 extracted, others schematic
    * - pm_opamp1
      - min 55
      - deg
      - 75.24
      - 86.53
      - 71.51
+     - transistors: schematic
    * - pm_opamp2
      - min 55
      - deg
      - 95.13
      - 105.5
      - 87.82
+     - transistors: int1 extracted, others schematic
    * - pm_cmfb1
      - min 55
      - deg
      - 65.84
      - 70.51
      - 59.85
+     - transistors: schematic
    * - pm_cmfb2
      - min 55
      - deg
      - 74.4
      - 76.41
      - 72.47
+     - transistors: int1 extracted, others schematic
    * - startup
      - max 64
      - cycles
      - 23
      - 27
      - 17
+     - transistors: int1 extracted, others schematic
+   * - sndr_model
+     - min 68
+     - dB
+     - not yet run
+     - not yet run
+     - not yet run
+     - model from block simulations
+   * - sndr_model_stretch
+     - min 72 (stretch)
+     - dB
+     - not yet run
+     - not yet run
+     - not yet run
+     - model from block simulations
+   * - sequencer_bench
+     - max 0
+     -
+     - not yet run
+     -
+     -
+     - RTL in Icarus, no corner
+   * - sequencer_reset
+     - max 0
+     -
+     - not yet run
+     -
+     -
+     - RTL in Icarus, no corner
+   * - sequencer_setup_slack
+     - min 0
+     - ns
+     - not yet run
+     -
+     -
+     - OpenROAD flow, no corner
+   * - sequencer_hold_slack
+     - min 0
+     - ns
+     - not yet run
+     -
+     -
+     - OpenROAD flow, no corner
+   * - sequencer_route
+     - max 0
+     -
+     - not yet run
+     -
+     -
+     - OpenROAD flow, no corner
    * - startup_quarter
      - max 64
      - cycles
      - 28
      - 32
      - 22
+     - transistors: int1 extracted, others schematic
    * - trim_hold_margin
      - min 150
      - mV
      - 408.1
      - 314.3
      - 396.5
+     - transistors: int1 extracted, others schematic
    * - trim_return_mean
      - min -1.0, max 1.0
      - % FS
      - 0.02211
      - -0.01894
      - 0.04572
+     - transistors: int1 extracted, others schematic
 
-.. image:: plots/modulator_tt.png
-
-The states x1 and x2 and DOUT of the mod_dc run at +0.25 FS, tt.
+Plots
+-----
 
 .. image:: plots/trim_rc.png
 
-Rin C1 against code at the three corners, from the trim bench's AC analyses. The dashed line is the nominal 488.3 ns.
+Rin C1 against code at the three corners on the extracted int1, from the AC
+analyses of the trim bench. The dashed line is the nominal 488.3 ns. The run
+is ``signoff sim signoff/clasp_delta.toml trim --corner tt,ss_cold,ff_hot``
+after ``make netlist``, on commit 308f9bf, and gave the same trim rows as
+the table.
 
 .. image:: plots/loop_opamp1_tt.png
 
-Loop gain of op-amp 1 in its integrator, run mode, tt. These three plots were written by ``doc/plots/plots.tcl`` from the clean-clone run of commit 541a67b, on the schematic int1, and have not been redrawn from the run above.
+Loop gain of op-amp 1 in its integrator, run mode, at codes 0 and 31, tt,
+on the schematic int1. The run is ``signoff sim signoff/clasp_delta.toml
+stability --corner tt`` on commit 308f9bf, which gave the four stability
+rows at tt as in the table.
+
+.. image:: plots/modulator_tt.png
+
+The states x1 and x2 and DOUT at +0.25 FS, tt, with int1 extracted and the
+other blocks schematic. The run is ``signoff sim signoff/clasp_delta.toml
+mod_dc --corner tt`` on commit 308f9bf, which gave dc_mean_typ and power as
+in the table.
+
+The spectrum of the model at tt (``plots/model_spectrum_tt.png``) is drawn
+from ``spectrum.csv`` of the model_sndr run at tt. No model_sndr run exists
+yet, so it is not drawn.
 
 .. image:: plots/int1_layout.png
 
-The drawn int1 (536 um by 252 um): the resistor units of Rin, Rdac1 and the common-mode sense resistors at the upper left, the Miller and common-mode capacitors beside them, op-amp 1 and the switches at the lower left, and the C1 array with its switches at the right. Written by ``make layout-plot``.
+The drawn int1 (536 um by 252 um): the resistor units of Rin, Rdac1 and the
+common-mode sense resistors at the upper left, the Miller and common-mode
+capacitors beside them, op-amp 1 and the switches at the lower left, and the
+C1 array with its switches at the right. Written by ``make layout-plot``
+from ``layout/int1.py``.
+
+The other plots are drawn by ``make plots RUNS=FOLDER``
+(``doc/plots/plots.tcl``, gnuplot) from the run folders of a signoff run,
+for example ``build/signoff/clasp_delta/spec`` after a whole
+``signoff run``.

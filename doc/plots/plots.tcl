@@ -151,7 +151,7 @@ set ylabel 'differential state (V)'
 set y2label 'DOUT (V)'
 set y2tics
 set ytics nomirror
-set key top left
+set key outside top center horizontal
 set xrange \[6:8\]
 plot '$table' every ::1 using (\$$t*1e6):(\$$x1p-\$$x1n) with lines title 'x1', \\
      '' every ::1 using (\$$t*1e6):(\$$x2p-\$$x2n) with lines title 'x2', \\

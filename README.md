@@ -15,30 +15,38 @@ clasp-delta is a hard macro for the low-IF receiver of a sub-GHz radio on IHP SG
 
 ## Results
 
-The table gives the worst figure of each row at each corner from `signoff run signoff/clasp_delta.toml` on commit 8664838, run by `.ci/run` in a clean clone (SIGNOFF OPEN, exit 0), and was printed by `make results` (doc/results.tcl) from that run's values. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given, and offset is the mean plus or minus 3 sigma of 16 mismatch samples at tt. The last three rows are the project's own (start-up at +0.25 FS, and one trim measurement through the whole circuit). The rows sndr_model, model_agreement and the five sequencer rows have no bench yet and are not in the table.
+The table lists every row of the specification with its limit, its figure at each corner and the source of the figure (doc/datasheet.rst explains the sources). The figures are those of `signoff run signoff/clasp_delta.toml` on commit 8664838, run by `.ci/run` in a clean clone (SIGNOFF OPEN, exit 0), in the layout that `make results` (doc/results.tcl) prints from a run's values. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given. The offset row is judged on the mean minus and plus 3 sigma of 16 mismatch samples at tt, and the table of that run kept mean + 3 sigma only. The last three rows are the project's own (start-up at +0.25 FS, and one trim measurement through the whole circuit). Rows marked not yet run had no bench in that run: the real-number model's rows and the sequencer's testbench, reset test and flow.
 
-| row | limit | unit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| dc_mean_typ | min -0.5, max 0.5 | % FS | -0.001292 |  |  |
-| power | max 1.3 | mW | 0.7217 |  |  |
-| dc_mean_trimmed | min -1.0, max 1.0 | % FS | -0.002437 / -0.004096 | -0.06739 / 0.06514 | -0.01481 / 0.008613 |
-| no_clipping | min 150 | mV | 378.7 / 374.7 | 282.1 / 268 | 379.1 / 380.4 |
-| rc_trimmed | min -3.0, max 3.0 | % | -0.5515 | -0.3721 | -0.3047 |
-| trim_step_min | min 1.0 | % | 1.371 | 1.382 | 1.347 |
-| trim_step_max | max 3.0 | % | 2.574 | 2.57 | 2.578 |
-| offset | min -6.0, max 6.0 | mV | 5.114 |  |  |
-| pm_opamp1 | min 55 | deg | 75.24 | 86.53 | 71.51 |
-| pm_opamp2 | min 55 | deg | 95.13 | 105.5 | 87.82 |
-| pm_cmfb1 | min 55 | deg | 65.84 | 70.51 | 59.85 |
-| pm_cmfb2 | min 55 | deg | 74.4 | 76.41 | 72.47 |
-| startup | max 64 | cycles | 23 | 27 | 17 |
-| startup_quarter | max 64 | cycles | 28 | 32 | 22 |
-| trim_hold_margin | min 150 | mV | 408.1 | 314.3 | 396.5 |
-| trim_return_mean | min -1.0, max 1.0 | % FS | 0.02211 | -0.01894 | 0.04572 |
+| row | limit | unit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|---|
+| dc_mean_typ | min -0.5, max 0.5 | % FS | -0.001292 | | | transistors: int1 extracted, others schematic |
+| power | max 1.3 | mW | 0.7217 | | | transistors: int1 extracted, others schematic |
+| dc_mean_trimmed | min -1.0, max 1.0 | % FS | -0.002437 / -0.004096 | -0.06739 / 0.06514 | -0.01481 / 0.008613 | transistors: int1 extracted, others schematic |
+| no_clipping | min 150 | mV | 378.7 / 374.7 | 282.1 / 268 | 379.1 / 380.4 | transistors: int1 extracted, others schematic |
+| model_agreement | min -0.5, max 0.5 | % FS | not yet run | not yet run | not yet run | model from block simulations, against transistors |
+| rc_trimmed | min -3.0, max 3.0 | % | -0.5515 | -0.3721 | -0.3047 | transistors: int1 extracted |
+| trim_step_min | min 1.0 | % | 1.371 | 1.382 | 1.347 | transistors: int1 extracted |
+| trim_step_max | max 3.0 | % | 2.574 | 2.57 | 2.578 | transistors: int1 extracted |
+| offset | min -6.0, max 6.0 | mV | 5.114 (mean + 3 sigma) | | | transistors: int1 extracted, others schematic |
+| pm_opamp1 | min 55 | deg | 75.24 | 86.53 | 71.51 | transistors: schematic |
+| pm_opamp2 | min 55 | deg | 95.13 | 105.5 | 87.82 | transistors: int1 extracted, others schematic |
+| pm_cmfb1 | min 55 | deg | 65.84 | 70.51 | 59.85 | transistors: schematic |
+| pm_cmfb2 | min 55 | deg | 74.4 | 76.41 | 72.47 | transistors: int1 extracted, others schematic |
+| startup | max 64 | cycles | 23 | 27 | 17 | transistors: int1 extracted, others schematic |
+| sndr_model | min 68 | dB | not yet run | not yet run | not yet run | model from block simulations |
+| sndr_model_stretch | min 72 (stretch) | dB | not yet run | not yet run | not yet run | model from block simulations |
+| sequencer_bench | max 0 | | not yet run | | | RTL in Icarus, no corner |
+| sequencer_reset | max 0 | | not yet run | | | RTL in Icarus, no corner |
+| sequencer_setup_slack | min 0 | ns | not yet run | | | OpenROAD flow, no corner |
+| sequencer_hold_slack | min 0 | ns | not yet run | | | OpenROAD flow, no corner |
+| sequencer_route | max 0 | | not yet run | | | OpenROAD flow, no corner |
+| startup_quarter | max 64 | cycles | 28 | 32 | 22 | transistors: int1 extracted, others schematic |
+| trim_hold_margin | min 150 | mV | 408.1 | 314.3 | 396.5 | transistors: int1 extracted, others schematic |
+| trim_return_mean | min -1.0, max 1.0 | % FS | 0.02211 | -0.01894 | 0.04572 | transistors: int1 extracted, others schematic |
 
-Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET (doc/notes/stability-codes-and-modes.md). int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`), except op-amp 1's own loop in the stability bench, which is opened inside the schematic subcircuit. int2, the quantizer and the bias block are not drawn and are simulated from their schematics, which is why signoff's netlist column reads "schematic" for every bench that holds them and "configured" for the trim bench, which holds int1 alone. The same run gave `signoff run signoff/int1.toml` SIGNOFF PASS (zero DRC errors, LVS match, trim steps 1.35 % to 2.58 % over the three corners, the bank-bit fault caught) and `signoff run signoff/crossed.toml` SIGNOFF PASS (doc/crossed_corners.rst). A row that is not met or not measured stands in `signoff/pending` with its reason, and so does every part of the specification that is not built yet: the real-number model and its SNDR rows, and the sequencer's bench, reset test and OpenROAD flow.
+Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET (doc/notes/stability-codes-and-modes.md). int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`), except op-amp 1 and its common-mode loop in the stability bench (pm_opamp1 and pm_cmfb1), which are opened inside the schematic int1. int2, the quantizer and the bias block are not drawn and are simulated from their schematics. The same run gave `signoff run signoff/int1.toml` SIGNOFF PASS (zero DRC errors, LVS match, trim steps 1.35 % to 2.58 % over the three corners, the bank-bit fault caught) and `signoff run signoff/crossed.toml` SIGNOFF PASS (doc/crossed_corners.rst). A row that is not met or not measured stands in `signoff/pending` with its reason, and so does every part of the specification that is not built yet: the real-number model and its SNDR rows, and the sequencer's bench, reset test and OpenROAD flow.
 
-The datasheet (doc/datasheet.rst) states the trim procedure and its test time. doc/plots/int1_layout.png shows the drawn int1 (`make layout-plot`); the other plots in doc/plots/ were written by `make plots` (doc/plots/plots.tcl) from the clean-clone run of commit 541a67b, on the schematic, and have not been redrawn.
+After a whole `signoff run signoff/clasp_delta.toml`, `make results` prints this table from `build/signoff/clasp_delta/spec/values.csv` (`make results FORMAT=rst` for the datasheet), and `make plots` draws the plots in doc/plots/ from the run folders beside it. `RUNS=FOLDER` takes the `spec` folder of another run, and `PLOTS=` picks some of spectrum, trim_rc, modulator and loop. Both fail on a missing or garbled file. The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and names the run that drew each plot: trim_rc.png, loop_opamp1_tt.png and modulator_tt.png are from `signoff sim` runs of the trim, stability and mod_dc benches on commit 308f9bf, and int1_layout.png is from `make layout-plot`. The model's spectrum is not drawn yet, since no model_sndr run exists.
 
 ## Setting up
 
@@ -49,7 +57,7 @@ make typ     # the whole modulator in ngspice at tt: bitstream mean against the 
 make test    # measurement, trim and netlist tests, the int1 layout, then signoff run on signoff/int1.toml, signoff/clasp_delta.toml and signoff/crossed.toml
 ```
 
-`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, `make netlist` also extracts it and writes build/layout/int1_merged.spice, the netlist that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built. `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
+`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, `make netlist` also extracts it and writes build/layout/int1_merged.spice, the netlist that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built. `make plots` also needs gnuplot (the Debian package gnuplot-nox), which the image lacks. `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
 
 ## Sign-off
 
@@ -67,4 +75,4 @@ The project needs the `signoff` command, which runs every bench at the locked co
 | measure/ | measurement code in Tcl (mean, rail margin, power, phase margin, start-up) |
 | signoff/ | the configurations (the modulator, the drawn int1 and the crossed corners), the locked limits and the pending list |
 | tests/ | tcltest and unittest suites, planted faults |
-| doc/ | datasheet, design review, CPU time and design notes |
+| doc/ | datasheet, design review, CPU time, design notes, the results table and plot generators, and the plots |
