@@ -260,27 +260,28 @@ Real-number model
 -----------------
 
 The real-number model (``model/clasp_delta.sv``) is the loop above in
-SystemVerilog, used for the records that are too long for transistors: the
-SNDR over 2^15 samples and the agreement with the transistors on the DC
-mean. Its parameters come from block simulations at each corner, on the
-same netlists as the transistor benches (int1 extracted, int2, the quantizer
-and the bias block from their schematics), at the code that the trim chose
-at that corner. They are the integrator gains (op-amp gain and bandwidth
-with the bank capacitance), the input-referred noise, the offsets, the
-comparator delay and the DAC resistances.
+SystemVerilog, for the records that are too long for transistors: the SNDR
+over 2^15 samples and the agreement with the transistors on the DC mean.
+Its parameters come from block simulations (``model/blocks.tcl``) at each
+corner, on the same netlists as the transistor benches (int1 extracted,
+int2, the quantizer and the bias block from their schematics), at the code
+that the trim search chose at that corner. They are the input and DAC
+resistances, the bank capacitances, each op-amp's DC gain, gain-bandwidth,
+offset and input noise, the comparator's offset and delay, and the delays
+of the DAC drivers. Each op-amp is modelled with a single pole.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so no transistor bench contains noise. The model's noise is an
 estimate from ``.noise`` on each integrator at its operating point, and
 leaves out the noise that the clocked switches and the comparator fold into
 the band. The thermal-noise budget of the design is 29 uVrms in 100 kHz,
-82 dB below a -6 dBFS tone. The model leaves out mismatch, clock jitter, and
-the nonlinearity of the op-amps, switches and resistors.
+82 dB below a -6 dBFS tone. The model leaves out mismatch, clock jitter,
+slewing, and the nonlinearity of the op-amps, switches and resistors.
 
-The model's SNDR (rows sndr_model and sndr_model_stretch) is taken with a
--6 dBFS 20 kHz tone in 100 kHz, and its agreement (row model_agreement) is
-the model's mean minus the transistors' mean in the mod_trim runs, at the
-same corner, code and inputs.
+The model's SNDR (rows sndr_model and sndr_model_stretch) is taken in
+100 kHz with a -6 dBFS tone near 20 kHz, and its agreement (row
+model_agreement) is the model's mean minus the transistors' mean in the
+mod_trim runs, at the same corner, code and inputs.
 
 Performance
 -----------
