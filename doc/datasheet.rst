@@ -197,10 +197,9 @@ In the whole-modulator benches the sequencer runs as RTL in ngspice (Icarus
 through d_cosim), with the kit cells at its pins. It has rows of its own
 (sequencer_bench, sequencer_reset, sequencer_setup_slack,
 sequencer_hold_slack and sequencer_route under Performance): a
-self-checking testbench around the model (seq_bench), a reset test in
-Icarus that fails on any unknown output (seq_reset), and the kit's stock
-OpenROAD flow with a 5 % derate, timed at its slow and fast corners
-(seq_flow).
+self-checking testbench in Icarus (seq_bench), a reset test in Icarus that
+fails on any unknown output (seq_reset), and the kit's stock OpenROAD flow
+with a 5 % derate, timed at its slow and fast corners (seq_flow).
 
 Trim procedure
 --------------
