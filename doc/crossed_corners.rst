@@ -225,7 +225,7 @@ run again at the crossings. Phase margins in degrees, code 0 / code 31:
      - 81.9 / 77.2
      - 85.0 / 83.3
    * - opamp1, hold
-     - not measured
+     - 83.3 / 81.6 (variant)
      - 90.5 / 89.5
      - 83.3 / 81.0
      - 86.4 / 85.3
@@ -245,7 +245,7 @@ run again at the crossings. Phase margins in degrees, code 0 / code 31:
      - 65.4 / 65.3
      - 65.1 / 65.0
    * - cmfb1, hold
-     - not measured
+     - 70.1 / 69.4 (variant)
      - 65.6 / 64.9
      - 65.9 / 65.4
      - 65.8 / 65.5
@@ -271,17 +271,49 @@ case at ss_cold and 1.2 V; its common-mode loop in RESET is lowest there
 too, 60.9 degrees. Why the higher supply costs op-amp 1 so much margin in
 RESET was not analysed.
 
-At ff_lowv_hot the four HOLD sweeps found no DC operating point: Newton,
-gmin stepping and source stepping failed, and ngspice fell back to a
-transient, whose few microseconds do not settle the deck's 1 GH holds. The
-bench's report refuses such a run (``measure/report.tcl stability``), so the
-HOLD cases at ff_lowv_hot are not measured; the figures of the other modes
-there were read from the same run's loop tables with ``loop::margin``, since
-each sweep finds its own operating point. Whether the circuit or the deck's
-10 MOhm stand-in for the held charge lacks the operating point was not
-found. The modulator, trim and start-up benches ran at that corner without
-trouble (above). The item stands in ``signoff/pending`` as
-crossed_stability_hold_lowv.
+At ff_lowv_hot the four HOLD sweeps of the bench found no DC operating
+point: Newton, gmin stepping and source stepping failed, and ngspice fell
+back to a transient, whose few microseconds do not settle the deck's 1 GH
+holds. The bench's report refuses such a run (``measure/report.tcl
+stability``). The figures of the other modes there were read from the same
+run's loop tables with ``loop::margin``, since each sweep finds its own
+operating point. Three changes of the deck were tried at the crossings on
+commit 60e6d5f:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - The common-mode hold of RESET (1 GH to VCM) in HOLD, in place of the
+       10 MOhm stand-in for the held charge
+     - HOLD at ff_lowv_hot still fell back to a transient
+   * - The 10 MOhm stand-in kept, 1000 Newton iterations in place of 100
+       (``itl1``), HOLD solved from the nodesets (``reset`` before it, with
+       the controls set again) instead of from the INTEGRATE solution
+     - HOLD solved at ff_lowv_hot by dynamic gmin stepping, but RESET,
+       which follows, then fell back to a transient at ss_rcmin_cold
+   * - The same, with RESET also solved from the nodesets
+     - every case solved at ff_lowv_hot, ss_highv_cold and ff_rcmax_hot;
+       RESET at ss_rcmin_cold fell back to a transient. Two more orders
+       were tried on that corner alone with ``op``: RESET from the
+       INTEGRATE solution fell back to a transient, and so did the
+       common-mode hold closed in INTEGRATE as a step towards RESET (also at
+       ff_lowv_hot)
+
+Of the starts tried, RESET at ss_rcmin_cold was solved only from the HOLD
+solution that the committed deck reaches from INTEGRATE, and HOLD at
+ff_lowv_hot only from the nodesets, so no order of the sweeps that was
+tried serves both corners. The
+third attempt (the variant in the table above), run at the four crossings
+with ``signoff sim signoff/crossed.toml stability``, gave every case that
+both decks solved within 0.1 degree of the committed deck: op-amp 1 in
+HOLD at ff_lowv_hot has 83.3 and 81.6 degrees and its common-mode loop 70.1
+and 69.4 degrees, at codes 0 and 31. The committed bench, which CI runs at
+the locked corners, still cannot solve HOLD at ff_lowv_hot, so the item
+stays in ``signoff/pending`` as crossed_stability_hold_lowv with those
+figures. The modulator, trim and start-up benches ran at that corner
+without trouble (above).
 
 The rows of ``signoff/crossed.toml`` were run by ``.ci/run`` in a clean
 clone of commit 74e555f (``signoff run signoff/crossed.toml``, SIGNOFF
