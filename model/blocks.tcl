@@ -1,0 +1,478 @@
+# Block simulations for the real-number model, run at the corner that
+# $SIGNOFF_HEADER sets, on the cells of $SIGNOFF_NETLIST, at one trim code.
+# Every model parameter is printed as "name = value" in SI units.
+#
+#   tclsh model/blocks.tcl CODE ?FOLDER?
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure waveform.tcl]
+
+proc fail {message} {
+    puts stderr "blocks.tcl: $message"
+    exit 1
+}
+
+if {[llength $argv] < 1 || [llength $argv] > 2 || ![string is integer -strict [lindex $argv 0]]
+        || [lindex $argv 0] < 0 || [lindex $argv 0] > 31} {
+    fail "usage: blocks.tcl CODE ?FOLDER? (CODE 0 to 31)"
+}
+set code [lindex $argv 0]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VREFP SIGNOFF_VREFN} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
+}
+set folder [file join $env(SIGNOFF_DIR) blocks]
+if {[llength $argv] == 2} {
+    set folder [lindex $argv 1]
+}
+file mkdir $folder
+set folder [file normalize $folder]
+cd $folder
+
+set vdd $env(SIGNOFF_VDD)
+set vrefp $env(SIGNOFF_VREFP)
+set vrefn $env(SIGNOFF_VREFN)
+set vcm [expr {0.5 * ($vrefp + $vrefn)}]
+set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
+set period 78.125e-9
+set boltzmann 1.380649e-23
+
+set figures [dict create]
+set cpu_seconds 0.0
+
+proc figure {name value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        fail "$name is not a number: $value"
+    }
+    dict set ::figures $name $value
+}
+
+# One ngspice run a deck. A failed measure only prints a message and
+# leaves no value, so every expected name must be printed once.
+proc simulate {name body expected} {
+    global env folder cpu_seconds
+    set channel [open $name.sp w]
+    puts $channel "clasp-delta block simulation, $name"
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+
+    set status [catch {exec sh -c "ngspice -b $name.sp > $name.log 2>&1; status=\$?; times; exit \$status"} times]
+    set times [lindex [split [string trim $times] \n] end]
+    foreach {match minutes seconds} [regexp -all -inline {(\d+)m([0-9.]+)s} $times] {
+        set cpu_seconds [expr {$cpu_seconds + $minutes * 60 + $seconds}]
+    }
+    set channel [open $name.log r]
+    set log [read $channel]
+    close $channel
+    set errors {(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|mismatched|no such command|undefined parameter|too (few|many) parameters for subcircuit|transient op started|measure .* failed|meas.*failed}
+    if {$status || [regexp $errors $log match]} {
+        fail "ngspice failed on $name.sp ([string trim $match]), see [file join $folder $name.log]"
+    }
+    set values [dict create]
+    foreach key $expected {
+        set found [regexp -all -inline -line "^\\s*$key\\s*=\\s*(\\S+)" $log]
+        if {[llength $found] != 2} {
+            fail "$name.sp printed [expr {[llength $found] / 2}] values of $key, not one; see [file join $folder $name.log]"
+        }
+        set value [string trimright [lindex $found 1] ,]
+        if {![string is double -strict $value]} {
+            fail "$name.sp printed $key = $value"
+        }
+        dict set values $key $value
+    }
+    return $values
+}
+
+proc code_sources {code} {
+    global vdd
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines "vc$bit c$bit 0 [expr {$code >> $bit & 1 ? $vdd : 0}]"
+    }
+    return [join $lines \n]
+}
+
+# integrator stimulus
+# The integrators have no DC feedback of their own, so a differential hold
+# sets the operating point: through 1 GH the input pins follow hold_gain
+# times the output differential, with the common mode held at VCM, and at the
+# measured frequencies it carries nothing. The test signal comes through 1 F.
+# The DAC stands with side A at VREFP and side B at VREFN, as in the loop, so
+# the hold settles the output where the input cancels the DAC current.
+# With mode at 0 the pins instead sit 0.1 V apart about VCM.
+proc integrator_stimulus {hold_gain} {
+    global vdd vrefp vrefn vcm
+    return [string map [list @vdd $vdd @vrefp $vrefp @vrefn $vrefn @vcm $vcm @gain $hold_gain] {
+vdd vdd 0 @vdd
+vrefp vrefp 0 @vrefp
+vrefn vrefn 0 @vrefn
+vcm vcm 0 @vcm
+iib vdd ib 10u
+vmode mode 0 1
+bhp hp 0 v = @vcm + v(mode) * @gain * 0.5 * (v(outp) - v(outn)) + (1 - v(mode)) * 0.05
+bhn hn 0 v = @vcm - v(mode) * @gain * 0.5 * (v(outp) - v(outn)) - (1 - v(mode)) * 0.05
+lhp hp pinp 1g
+lhn hn pinn 1g
+vsignal signal 0 dc 0 ac 1
+esignal signal_n 0 signal 0 -1
+csp signal pinp 1
+csn signal_n pinn 1
+vip pinp inp 0
+vin pinn inn 0
+}]
+}
+
+# op-amp gain from the integrator's own AC: A = -(output)/(virtual ground),
+# both differential. Its GBW is |A| f in the one-pole part of the response,
+# and C is the bank current over the voltage across it, less the DAC
+# resistors' share of the input current.
+proc integrator_measures {index ground plot} {
+    return [string map [list @i $index @g $ground @p $plot] {
+ac dec 20 10 1g
+let a@i = -(v(outp) - v(outn)) / (v(@g.ga) - v(@g.gb))
+let a@i_mag = mag(a@i)
+let a@i_db = db(a@i)
+let a@i_gbw = a@i_mag * frequency
+meas ac a@i_db find a@i_db at=100
+meas ac gbw@i_hz find a@i_gbw at=4e6
+meas ac f_unity@i_hz when a@i_mag=1
+let bank_current = i(vip) - i(vin) - v(@g.ga) / @p.r_dac@i_high_ohm + v(@g.gb) / @p.r_dac@i_low_ohm
+let bank = imag(bank_current / (v(@g.ga) - v(@g.gb) - v(outp) + v(outn))) / (2 * pi * frequency)
+meas ac c@i_f find bank at=2e5
+noise v(outp, outn) vsignal dec 10 1k 100k 1
+print inoise_total
+}]
+}
+
+# int1, the extracted core
+# The resistances come from an operating point in RESET, where the reset
+# switches close the loop and the input and DAC currents flow. Then the hold
+# takes over for the offset, the AC and the noise.
+set deck [integrator_stimulus 4]
+append deck [string map [list @vdd $vdd] {
+vrst rst 0 @vdd
+vrstb rstb 0 0
+vconn conn 0 @vdd
+vconnb connb 0 0
+vtest test 0 0
+vtestb testb 0 @vdd
+vd1pa d1pa 0 0
+vd1na d1na 0 0
+vd1pb d1pb 0 @vdd
+vd1nb d1nb 0 @vdd
+catp atp 0 10p
+ratp atp 0 10meg
+catn atn 0 10p
+ratn atn 0 10meg
+xloadp outp vcm 0 rppd w=1u l=153.8u b=0
+xloadn outn vcm 0 rppd w=1u l=153.8u b=0
+}]
+append deck [code_sources $code]\n
+append deck {xdut vdd 0 inp inn outp outn atp atn vrefp vrefn vcm ib rst rstb conn connb test testb d1pa d1na d1pb d1nb c0 c1 c2 c3 c4 int1
+
+* a lone rppd of 100 kOhm for the noise check
+irppd 0 rppd_node dc 1u ac 1
+xrppd rppd_node 0 0 rppd w=1u l=388.95u b=0
+
+* the kit's .noise fails under KLU
+.options sparse
+
+.control
+alter vmode dc=0
+op
+let r_in1_a_ohm = (v(inp) - v(xdut.ga)) / i(vip)
+let r_in1_b_ohm = (v(inn) - v(xdut.gb)) / i(vin)
+let r_dac1_high_ohm = (v(vrefp) - v(xdut.ga)) / (-i(vrefp))
+let r_dac1_low_ohm = (v(xdut.gb) - v(vrefn)) / i(vrefn)
+let r_rppd_ohm = v(rppd_node) / 1u
+print r_in1_a_ohm r_in1_b_ohm r_dac1_high_ohm r_dac1_low_ohm r_rppd_ohm
+alter vrst dc=0
+alter vrstb dc=}
+append deck $vdd
+append deck {
+alter vmode dc=1
+op
+let g1_v = v(xdut.ga) - v(xdut.gb)
+let x1_v = v(outp) - v(outn)
+print g1_v x1_v
+}
+append deck [integrator_measures 1 xdut op1]
+append deck {noise v(rppd_node) irppd lin 2 9k 11k 1
+let rppd_density = onoise_total / sqrt(2k)
+print rppd_density
+.endc
+}
+set int1 [simulate int1 $deck {r_in1_a_ohm r_in1_b_ohm r_dac1_high_ohm r_dac1_low_ohm r_rppd_ohm
+    g1_v x1_v a1_db gbw1_hz f_unity1_hz c1_f inoise_total rppd_density}]
+
+# kit check: rppd must make its thermal noise in .noise
+set expected [expr {sqrt(4 * $boltzmann * $kelvin * [dict get $int1 r_rppd_ohm])}]
+set ratio [expr {[dict get $int1 rppd_density] / $expected}]
+if {abs($ratio - 1) > 0.1} {
+    fail "a lone rppd of [format %.4g [dict get $int1 r_rppd_ohm]] Ohm reads [format %.3g [dict get $int1 rppd_density]] V/rtHz in .noise,\
+        not 4kTR = [format %.3g $expected]"
+}
+figure rppd_noise_ratio $ratio
+
+figure r_in1_ohm [expr {0.5 * ([dict get $int1 r_in1_a_ohm] + [dict get $int1 r_in1_b_ohm])}]
+foreach name {r_dac1_high_ohm r_dac1_low_ohm c1_f a1_db gbw1_hz f_unity1_hz} {
+    figure $name [dict get $int1 $name]
+}
+# output = -A (g - vos) at the hold's point; the noise source drives both
+# pins in opposition, so the differential input noise is twice inoise
+set a1 [expr {pow(10, [dict get $int1 a1_db] / 20.0)}]
+figure vos1_v [expr {[dict get $int1 g1_v] + [dict get $int1 x1_v] / $a1}]
+figure en1_v_rthz [expr {2 * [dict get $int1 inoise_total] / sqrt(99e3)}]
+
+# int2, from its schematic
+# The load is the summing resistor of the quantizer.
+set deck [integrator_stimulus 2]
+append deck [string map [list @vdd $vdd] {
+vd2pa d2pa 0 0
+vd2na d2na 0 0
+vd2pb d2pb 0 @vdd
+vd2nb d2nb 0 @vdd
+xloadp outp vcm 0 rppd w=0.5u l=19.42u b=0
+xloadn outn vcm 0 rppd w=0.5u l=19.42u b=0
+}]
+append deck [code_sources $code]\n
+append deck {xdut vdd 0 inp inn outp outn vrefp vrefn vcm ib d2pa d2na d2pb d2nb c0 c1 c2 c3 c4 int2
+.options sparse
+
+.control
+op
+let r_in2_a_ohm = (v(inp) - v(xdut.ga)) / i(vip)
+let r_in2_b_ohm = (v(inn) - v(xdut.gb)) / i(vin)
+let r_dac2_high_ohm = (v(vrefp) - v(xdut.ga)) / (-i(vrefp))
+let r_dac2_low_ohm = (v(xdut.gb) - v(vrefn)) / i(vrefn)
+let g2_v = v(xdut.ga) - v(xdut.gb)
+let x2_v = v(outp) - v(outn)
+print r_in2_a_ohm r_in2_b_ohm r_dac2_high_ohm r_dac2_low_ohm g2_v x2_v
+}
+append deck [integrator_measures 2 xdut op1]
+append deck .endc\n
+set int2 [simulate int2 $deck {r_in2_a_ohm r_in2_b_ohm r_dac2_high_ohm r_dac2_low_ohm g2_v x2_v
+    a2_db gbw2_hz f_unity2_hz c2_f inoise_total}]
+figure r_in2_ohm [expr {0.5 * ([dict get $int2 r_in2_a_ohm] + [dict get $int2 r_in2_b_ohm])}]
+foreach name {r_dac2_high_ohm r_dac2_low_ohm c2_f a2_db gbw2_hz f_unity2_hz} {
+    figure $name [dict get $int2 $name]
+}
+set a2 [expr {pow(10, [dict get $int2 a2_db] / 20.0)}]
+figure vos2_v [expr {[dict get $int2 g2_v] + [dict get $int2 x2_v] / $a2}]
+figure en2_v_rthz [expr {2 * [dict get $int2 inoise_total] / sqrt(99e3)}]
+
+# quantizer, from its schematic, in two transients with the same bench: the
+# first toggles at x2 = 0 for the delays and resistances, the second steps x2
+# through the comparator's thresholds
+proc quantizer_deck {name levels} {
+    global vdd vrefp vrefn vcm period
+    set pwl {}
+    set k 0
+    foreach x2 $levels {
+        lappend pwl [expr {$k * $period + 0.2e-9}] $x2 [expr {($k + 1) * $period}] $x2
+        incr k
+    }
+    set stop [expr {([llength $levels] + 0.25) * $period}]
+    set deck [string map [list @vdd $vdd @vrefp $vrefp @vrefn $vrefn @vcm $vcm @period $period @half [expr {$period / 2}] \
+            @high [expr {$period / 2 - 0.5e-9}] @stop $stop @pwl [join $pwl] @name $name] {
+vdd vdd 0 @vdd
+vrefp vrefp 0 @vrefp
+vrefn vrefn 0 @vrefn
+vden dacen 0 @vdd
+
+* clock as the modulator bench feeds it: 50 Ohm, 0.5 ns edges, pad and ESD resistor
+vclk clk_s 0 pulse(0 @vdd @half 0.5n 0.5n @high @period)
+rclk clk_s clk_pad 50
+cclk clk_pad 0 0.5p
+rclk_esd clk_pad clk 20
+
+* x2 from int2's outputs, whose closed-loop impedance is taken as zero
+vx2 x2 0 pwl(0 0 @pwl)
+bxp xp 0 v = @vcm + 0.5 * v(x2)
+bxn xn 0 v = @vcm - 0.5 * v(x2)
+
+* DAC switch gates and pins
+cd1pa d1pa 0 25f
+cd1na d1na 0 10f
+cd1pb d1pb 0 25f
+cd1nb d1nb 0 10f
+cv v 0 15f
+cvb vb 0 15f
+cdout dout 0 50f
+xq vdd 0 clk xp xn vrefp vrefn dacen d1pa d1na d1pb d1nb v vb dout quantizer
+
+.control
+save v(clk) v(xq.clk_comp) v(xq.q) v(v) v(vb) v(d1pa) v(d1na) v(d1pb) v(d1nb) v(xp) v(xn) v(xq.suma) v(xq.sumb) i(vrefp) i(vrefn)
+tran 0.1n @stop 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata @name.txt v(clk) v(xq.clk_comp) v(xq.q) v(v) v(vb) v(d1pa) v(d1na) v(d1pb) v(d1nb) v(xp) v(xn) v(xq.suma) v(xq.sumb) i(vrefp) i(vrefn)
+.endc
+}]
+    simulate $name $deck {}
+    set wave [waveform::read [file join [pwd] $name.txt]]
+    set middle [expr {0.5 * $vdd}]
+    set rising [waveform::crossings $wave v(clk) $middle rise]
+    set falling [waveform::crossings $wave v(clk) $middle fall]
+    if {[llength $rising] != [llength $levels] || [llength $falling] < [llength $levels] - 1} {
+        fail "the quantizer's clock in $name has [llength $rising] rising and [llength $falling] falling edges"
+    }
+
+    # each decision read three quarters of a clock after its edge
+    set bits {}
+    foreach rise $rising {
+        set t [expr {min($rise + 0.75 * $period, $stop - 0.1e-9)}]
+        lappend bits [expr {[waveform::at $wave v(xq.q) $t] > $middle ? 1 : -1}]
+    }
+    return [dict create wave $wave rising $rising falling $falling bits $bits]
+}
+
+# first crossing of any of the nodes, either way, after t
+proc first_crossing {wave nodes t limit} {
+    global vdd
+    set first Inf
+    foreach node $nodes {
+        foreach direction {rise fall} {
+            foreach crossing [waveform::crossings $wave $node [expr {0.5 * $vdd}] $direction] {
+                if {$crossing > $t} {
+                    set first [expr {min($first, $crossing)}]
+                    break
+                }
+            }
+        }
+    }
+    if {$first - $t > $limit} {
+        fail "[join $nodes {, }] did not switch within [format %.3g $limit] s of the clock edge at [format %.4g $t] s"
+    }
+    return [expr {$first - $t}]
+}
+
+set toggles 5
+set run [quantizer_deck quantizer_toggle [lrepeat $toggles 0.0]]
+set wave [dict get $run wave]
+set bits [dict get $run bits]
+for {set k 1} {$k < $toggles} {incr k} {
+    if {[lindex $bits $k] == [lindex $bits [expr {$k - 1}]]} {
+        fail "the quantizer does not toggle at x2 = 0, as the ELD DAC must make it: bits $bits"
+    }
+}
+
+# delays over the clocks after the first, each DAC gate on its own
+set delays [dict create t_sample_s {} t_comp_s {} t_dac1_s {} t_dac2_s {}]
+set legs [dict create r_sum_ohm {} r_eld_high_ohm {} r_eld_low_ohm {}]
+for {set k 1} {$k < $toggles} {incr k} {
+    set rise [lindex [dict get $run rising] $k]
+    set fall [lindex [dict get $run falling] $k]
+    dict lappend delays t_sample_s [first_crossing $wave v(xq.clk_comp) $rise $period]
+    dict lappend delays t_comp_s [first_crossing $wave v(xq.q) $rise $period]
+    foreach node {v(d1pa) v(d1na) v(d1pb) v(d1nb)} {
+        dict lappend delays t_dac1_s [first_crossing $wave $node $fall $period]
+    }
+    foreach node {v(v) v(vb)} {
+        dict lappend delays t_dac2_s [first_crossing $wave $node $fall $period]
+    }
+
+    # Resistances at the end of the low clock phase, with the comparator
+    # precharged and every leg settled: the DC point of the bit that the
+    # retiming latch holds. With the bit high, side A goes to VREFN and
+    # side B to VREFP.
+    set t [expr {$rise - 3e-9}]
+    lassign [lmap name {v(v) v(xp) v(xn) v(xq.suma) v(xq.sumb) i(vrefp) i(vrefn)} {
+        waveform::at $wave $name $t
+    }] bit xp xn suma sumb vrefp_current vrefn_current
+    if {$bit > 0.5 * $vdd} {
+        lassign [list $suma $xp $sumb $xn] low_side low_input high_side high_input
+    } else {
+        lassign [list $sumb $xn $suma $xp] low_side low_input high_side high_input
+    }
+    set high_current [expr {-$vrefp_current}]
+    set low_current $vrefn_current
+    dict lappend legs r_eld_high_ohm [expr {($vrefp - $high_side) / $high_current}]
+    dict lappend legs r_eld_low_ohm [expr {($low_side - $vrefn) / $low_current}]
+    dict lappend legs r_sum_ohm [expr {($high_side - $high_input) / $high_current}] [expr {($low_input - $low_side) / $low_current}]
+}
+foreach result [list $delays $legs] {
+    dict for {name values} $result {
+        figure $name [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    }
+}
+
+# summing node differential for x2 and the ELD bit (+1 or -1), with each
+# side's leg at its reference through its own switch
+proc summing {x2 bit} {
+    global figures vcm vrefp vrefn
+    set sum [dict get $figures r_sum_ohm]
+    set high [dict get $figures r_eld_high_ohm]
+    set low [dict get $figures r_eld_low_ohm]
+    if {$bit > 0} {
+        lassign [list $vrefn $low $vrefp $high] eld_a r_a eld_b r_b
+    } else {
+        lassign [list $vrefp $high $vrefn $low] eld_a r_a eld_b r_b
+    }
+    set a [expr {(($vcm + 0.5 * $x2) * $r_a + $eld_a * $sum) / ($sum + $r_a)}]
+    set b [expr {(($vcm - 0.5 * $x2) * $r_b + $eld_b * $sum) / ($sum + $r_b)}]
+    return [expr {$a - $b}]
+}
+
+proc threshold {bit} {
+    set at_zero [summing 0.0 $bit]
+    return [expr {-$at_zero / ([summing 1.0 $bit] - $at_zero)}]
+}
+
+# Comparator thresholds: x2 steps once a clock through the threshold that the
+# summing network sets after a high bit, then through the one after a low bit.
+# After a high bit a decision is high only above threshold plus offset, and a
+# low decision is always followed by a high one, so every other step at least
+# is a test. The threshold lies between the highest step that failed and the
+# lowest that passed.
+set steps 13
+set step 0.3e-3
+set thresholds [list [threshold 1] [threshold -1]]
+set levels {0.0}
+foreach threshold $thresholds {
+    for {set j 0} {$j < $steps} {incr j} {
+        lappend levels [expr {$threshold + ($j - ($steps - 1) / 2) * $step}]
+    }
+}
+set run [quantizer_deck quantizer_threshold $levels]
+set bits [dict get $run bits]
+set offsets {}
+foreach side {0 1} bit {1 -1} {
+    set failed -Inf
+    set passed Inf
+    for {set j 0} {$j < $steps} {incr j} {
+        set k [expr {1 + $side * $steps + $j}]
+        if {[lindex $bits [expr {$k - 1}]] != $bit} {
+            continue
+        }
+        # distance above the threshold in the direction that keeps the bit
+        set tested [expr {$bit * [lindex $levels $k]}]
+        if {[lindex $bits $k] == $bit} {
+            set passed [expr {min($passed, $tested)}]
+        } else {
+            set failed [expr {max($failed, $tested)}]
+        }
+    }
+    if {$failed == -Inf || $passed == Inf || $failed > $passed} {
+        fail "the comparator threshold after a [expr {$bit > 0 ? {high} : {low}}] bit lies beyond\
+            [format %.2f [expr {1e3 * ($steps - 1) / 2 * $step}]] mV of the summing network's\
+            [format %.4g [lindex $thresholds $side]] V (bits [lrange $bits [expr {1 + $side * $steps}] [expr {($side + 1) * $steps}]])"
+    }
+    lappend offsets [summing [expr {0.5 * ($failed + $passed) * $bit}] $bit]
+}
+figure vos_comp_v [expr {0.5 * ([lindex $offsets 0] + [lindex $offsets 1])}]
+figure comp_threshold_split_v [expr {[lindex $offsets 0] - [lindex $offsets 1]}]
+
+# bench levels and the model's clock
+figure vrefp_v $vrefp
+figure vrefn_v $vrefn
+figure period_s $period
+figure code $code
+
+foreach {name value} $figures {
+    puts [format "%s = %.6g" $name $value]
+}
+puts [format "blocks_cpu_s = %.3g" $cpu_seconds]
