@@ -46,9 +46,10 @@ stability: rtl netlist
 hold:
 	signoff sim benches/hold.toml hold --corner ff_hot
 
-model-sndr:
-	@echo "make $@: not built yet, listed in signoff/pending"
-	@false
+# the real-number model after the trim and block simulations at CORNER
+model-sndr: rtl netlist
+	signoff sim $(CONFIG) model_sndr --corner $(CORNER)
+	@grep -h '^sndr_db = ' $(call SIM_FOLDER,model_sndr)/command.log
 
 unit:
 	tclsh tests/all.tcl

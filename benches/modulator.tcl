@@ -134,3 +134,22 @@ if {[catch {exec tclsh [file join $root measure report.tcl] [dict get $setting r
 }
 puts $figures
 puts "attempts = $attempt"
+
+# the real-number model at the same corner, code, input and window
+if {$kind eq "trim"} {
+    source [file join $root model model.tcl]
+    if {![regexp -line {^mean_fs = (\S+)$} $figures -> mean]} {
+        fail "the report printed no mean_fs"
+    }
+    if {[catch {
+        set blocks [model::blocks $code [file join $folder blocks]]
+        lassign [model::run [file join $folder blocks blocks.txt] [file join $folder model] \
+            [dict create vin_dc [expr {$vin_fs * $modulator::full_scale}] cycles 386 steps 128 seed 1]] bits seconds
+        set model_mean [model::mean $bits]
+    } message]} {
+        fail $message
+    }
+    puts [format "blocks_cpu_s = %.3g" [dict get $blocks blocks_cpu_s]]
+    puts [format "model_mean_fs = %.6g" $model_mean]
+    puts [format "model_error_pct_fs = %.6g" [expr {100.0 * ($model_mean - $mean)}]]
+}

@@ -33,10 +33,9 @@ module clasp_delta_model;
   real g1, x1, g2, x2;
   real tau1, tau2, h;
   real u, e1, e2, source1, source2, conductance1, conductance2;
-  real sum_a, sum_b, y;
-  integer decision, bit_dac1, bit_dac2;
+  real sum_a, sum_b;
+  integer decision, bit_dac2;
   integer sample_step, dac1_step, dac2_step, read_step;
-  real x1_read;
   integer noise_seed;
 
   function automatic real get(input string name);
@@ -53,26 +52,28 @@ module clasp_delta_model;
     return 0.0;
   endfunction
 
+  // "name = value" lines; lines that start with # are comments
   task automatic read_parameters;
     integer file, count;
-    string name, equals;
+    string line, name, equals;
     real value;
     file = $fopen(params_path, "r");
     if (file == 0) begin
       $display("clasp_delta_model: cannot open %s", params_path);
       $fatal(1);
     end
-    while (!$feof(file)) begin
-      count = $fscanf(file, "%s %s %f\n", name, equals, value);
-      if (count == 3 && equals == "=") begin
+    while ($fgets(line, file) > 0) begin
+      if (line.len() > 0 && line[0] != "#" && line != "\n") begin
+        count = $sscanf(line, "%s %s %f", name, equals, value);
+        if (count != 3 || equals != "=") begin
+          $display("clasp_delta_model: unreadable line in %s: %s", params_path, line);
+          $fatal(1);
+        end
         for (int i = 0; i < COUNT; i++)
           if (names[i] == name) begin
             values[i] = value;
             found[i] = 1;
           end
-      end else if (count > 0) begin
-        $display("clasp_delta_model: unreadable line in %s at %s", params_path, name);
-        $fatal(1);
       end
     end
     $fclose(file);
