@@ -38,7 +38,7 @@ puts "code = $code"
 if {[catch {
     set blocks [model::blocks $code [file join $folder blocks]]
     lassign [model::run [file join $folder blocks blocks.txt] [file join $folder model] \
-        [dict create vin_amplitude 0.5 vin_frequency $tone_hz cycles [expr {$settle + $samples}] steps 128 seed 1]] bits seconds
+        [dict create vin_amplitude 0.5 vin_frequency $tone_hz cycles [expr {$settle + $samples}] steps 128 seed 1] 100.0] bits seconds
     set result [sndr::analyse [sndr::read_samples $bits $settle $samples]]
     sndr::write_spectrum [file join $folder spectrum.csv] $result
 } message]} {

@@ -144,7 +144,7 @@ if {$kind eq "trim"} {
     if {[catch {
         set blocks [model::blocks $code [file join $folder blocks]]
         lassign [model::run [file join $folder blocks blocks.txt] [file join $folder model] \
-            [dict create vin_dc [expr {$vin_fs * $modulator::full_scale}] cycles 386 steps 128 seed 1]] bits seconds
+            [dict create vin_dc [expr {$vin_fs * $modulator::full_scale}] cycles 386 steps 128 seed 1] 100.0] bits seconds
         set model_mean [model::mean $bits]
     } message]} {
         fail $message

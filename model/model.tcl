@@ -5,8 +5,6 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # the benches' input source, 100 Ohm a side
-    variable source_ohm 100.0
 }
 
 # Block simulations at the code, in folder. Returns their figures as a dict
@@ -36,17 +34,17 @@ proc model::blocks {code folder} {
 
 # Compiles and runs the model with the parameters in params; settings are
 # plusargs without the plus (vin_dc, vin_amplitude, vin_frequency, cycles,
-# steps, seed). Returns the path of the bits and the run time in seconds.
-proc model::run {params folder settings} {
+# steps, seed), and source_ohm is the input source's resistance a side.
+# Returns the path of the bits and the run time in seconds.
+proc model::run {params folder settings {source_ohm 0.0}} {
     variable root
-    variable source_ohm
     file mkdir $folder
     set image [file join $folder model.vvp]
     if {[catch {exec iverilog -g2012 -o $image [file join $root model clasp_delta.sv] 2>@1} output]} {
         error "iverilog failed: $output"
     }
 
-    # the input source resistance is the bench's, so it adds to Rin
+    # the input source resistance adds to Rin
     set bench [file join $folder params.txt]
     set channel [open $params]
     set text [read $channel]
