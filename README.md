@@ -15,7 +15,7 @@ clasp-delta is a hard macro for the low-IF receiver of a sub-GHz radio on IHP SG
 
 ## Results
 
-The table gives the worst figure of each row at each corner from `signoff run signoff/clasp_delta.toml` on commit 8664838, run by `.ci/run` in a clean clone (SIGNOFF OPEN, exit 0), and was printed by `make results` (doc/results.tcl) from that run's values. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given, and offset is the mean plus or minus 3 sigma of 16 mismatch samples at tt. The last three rows are the project's own (start-up at +0.25 FS, and one trim measurement through the whole circuit). The rows sndr_model, model_agreement and the five sequencer rows have no bench yet and are not in the table.
+The table gives the worst figure of each row at each corner from `signoff run signoff/clasp_delta.toml` on commit 8664838, run by `.ci/run` in a clean clone (SIGNOFF OPEN, exit 0), and was printed by `make results` (doc/results.tcl) from that run's values. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given, and offset is the mean plus or minus 3 sigma of 16 mismatch samples at tt. The last three rows are the project's own (start-up at +0.25 FS, and one trim measurement through the whole circuit). The rows sndr_model and model_agreement came after that run and are not in the table (doc/notes/real-number-model.md gives their figures from single bench runs), and the five sequencer rows have no bench yet.
 
 | row | limit | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The table gives the worst figure of each row at each corner from `signoff run si
 | trim_hold_margin | min 150 | mV | 408.1 | 314.3 | 396.5 |
 | trim_return_mean | min -1.0, max 1.0 | % FS | 0.02211 | -0.01894 | 0.04572 |
 
-Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET (doc/notes/stability-codes-and-modes.md). int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`), except op-amp 1's own loop in the stability bench, which is opened inside the schematic subcircuit. int2, the quantizer and the bias block are not drawn and are simulated from their schematics, which is why signoff's netlist column reads "schematic" for every bench that holds them and "configured" for the trim bench, which holds int1 alone. The same run gave `signoff run signoff/int1.toml` SIGNOFF PASS (zero DRC errors, LVS match, trim steps 1.35 % to 2.58 % over the three corners, the bank-bit fault caught) and `signoff run signoff/crossed.toml` SIGNOFF PASS (doc/crossed_corners.rst). A row that is not met or not measured stands in `signoff/pending` with its reason, and so does every part of the specification that is not built yet: the real-number model and its SNDR rows, and the sequencer's bench, reset test and OpenROAD flow.
+Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET (doc/notes/stability-codes-and-modes.md). int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`), except op-amp 1's own loop in the stability bench, which is opened inside the schematic subcircuit. int2, the quantizer and the bias block are not drawn and are simulated from their schematics, which is why signoff's netlist column reads "schematic" for every bench that holds them and "configured" for the trim bench, which holds int1 alone. The same run gave `signoff run signoff/int1.toml` SIGNOFF PASS (zero DRC errors, LVS match, trim steps 1.35 % to 2.58 % over the three corners, the bank-bit fault caught) and `signoff run signoff/crossed.toml` SIGNOFF PASS (doc/crossed_corners.rst). A row that is not met or not measured stands in `signoff/pending` with its reason, and so does every part of the specification that is not built yet: the sequencer's bench, reset test and OpenROAD flow.
 
 The datasheet (doc/datasheet.rst) states the trim procedure and its test time. doc/plots/int1_layout.png shows the drawn int1 (`make layout-plot`); the other plots in doc/plots/ were written by `make plots` (doc/plots/plots.tcl) from the clean-clone run of commit 541a67b, on the schematic, and have not been redrawn.
 
@@ -49,7 +49,7 @@ make typ     # the whole modulator in ngspice at tt: bitstream mean against the 
 make test    # measurement, trim and netlist tests, the int1 layout, then signoff run on signoff/int1.toml, signoff/clasp_delta.toml and signoff/crossed.toml
 ```
 
-`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, `make netlist` also extracts it and writes build/layout/int1_merged.spice, the netlist that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built. `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
+`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, `make netlist` also extracts it and writes build/layout/int1_merged.spice, the netlist that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr CORNER=ss_cold` trims int1 at a corner, runs the block simulations at the chosen code and then the real-number model (model/clasp_delta.sv) over 2^15 samples, and prints its SNDR. `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
 
 ## Sign-off
 
@@ -62,9 +62,10 @@ The project needs the `signoff` command, which runs every bench at the locked co
 | cells/ | one SPICE subcircuit a block: int1, int2, quantizer, bias, the sequencer's wrapper and the top-level wiring |
 | layout/ | the int1 layout in KLayout Python from the PDK's PCells, and the finger merge of its extracted netlist |
 | rtl/ | the trim sequencer in SystemVerilog |
+| model/ | the real-number model of the loop in SystemVerilog, its block simulations and the steps that the benches share to run it |
 | trim/ | the production trim procedure |
-| benches/ | the stability bench (benches/stability.tcl with its decks: both ends of the code range, op-amp 1 in every mode), benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset, startup, startup_quarter and trim_sequence, and the long hold record |
-| measure/ | measurement code in Tcl (mean, rail margin, power, phase margin, start-up) |
+| benches/ | the stability bench (benches/stability.tcl with its decks: both ends of the code range, op-amp 1 in every mode), benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset, startup, startup_quarter and trim_sequence, benches/model_sndr.tcl, and the long hold record |
+| measure/ | measurement code in Tcl (mean, rail margin, power, phase margin, start-up, SNDR) |
 | signoff/ | the configurations (the modulator, the drawn int1 and the crossed corners), the locked limits and the pending list |
 | tests/ | tcltest and unittest suites, planted faults |
 | doc/ | datasheet, design review, CPU time and design notes |

@@ -1,0 +1,60 @@
+# Real-number model
+
+## Loop
+
+model/clasp_delta.sv is the loop of the architecture in differential volts, run in Icarus (`iverilog -g2012`, `vvp`). Each integrator is an active-RC stage. Its virtual ground g and output x follow
+
+    C (g - x)' = I - G g,    tau x' = -x - A (g - vos),    tau = A / (2 pi GBW)
+
+where I is the differential current that the input and DAC resistors would drive into a grounded virtual ground, and G is their conductance. The DAC legs of the two sides take their own resistance (the VREFP leg through its PMOS switch, the VREFN leg through its NMOS switch). Both equations are stepped together by backward Euler, 128 steps a clock, which stays stable for any gain and GBW. int2 takes x1 as its input. The comparator compares the summing network's differential (10 kOhm from x2 and the ELD leg of each side at its reference) with its offset, t_sample after each rising clock edge. The retiming latch passes the bit at the falling edge, or when the comparator is done if that is later, and each DAC follows its driver delay after that. DAC levels are VREFP and VREFN of the corner.
+
+The input-referred noise of each integrator is drawn once a clock from a seeded normal sequence, with sigma^2 = S / (2 T) for the one-sided density S, and added to its input. ngspice has no periodic noise analysis and its devices are silent in transient, so this noise is an estimate from .noise of each integrator in its hold, averaged over 1 kHz to 100 kHz.
+
+Every clock the model writes one line: the decision, and x1 an eighth of a clock after the falling edge that starts its DAC pulse. The mean of model/model.tcl is taken over the window of measure/modulator.tcl (the 320 bits after 64 cycles, corrected by the change of x1 with Rin C1 nominal).
+
+## Parameters
+
+The model reads nothing but its parameter file, which the benches write from what model/blocks.tcl prints, and the run settings on its command line (input, cycles, steps, seed). The bench's input source resistance (100 Ohm a side) is added to r_in1.
+
+| parameter | block simulation |
+|---|---|
+| r_in1_ohm, r_dac1_high_ohm, r_dac1_low_ohm | int1 (extracted) at an operating point in RESET, inputs 0.1 V apart, DAC side A at VREFP and side B at VREFN: leg voltage over leg current |
+| vos1_v | int1 in a differential hold (the inputs follow four times the output through 1 GH): g + x / A |
+| a1_db, gbw1_hz, c1_f | AC of int1 about the hold: A = -x / g at 100 Hz; GBW = abs(A) f at 4 MHz; C from the bank current over the voltage across it at 200 kHz |
+| en1_v_rthz | .noise of int1 about the hold, input-referred, 1 kHz to 100 kHz |
+| r_in2_ohm, r_dac2_*, vos2_v, a2_db, gbw2_hz, c2_f, en2_v_rthz | int2 (schematic) in the same hold, loaded by 10 kOhm |
+| t_sample_s, t_comp_s, t_dac1_s, t_dac2_s | quantizer transient, x2 = 0, 5 clocks: clock pin to CLK_COMP, to the SR latch output, and from the falling edge to the DAC1 gates and to V and VB |
+| r_sum_ohm, r_eld_high_ohm, r_eld_low_ohm | same transient, 3 ns before each rising edge, in both bit states |
+| vos_comp_v | quantizer transient, x2 stepped by 0.3 mV a clock through the threshold after a high bit and after a low bit |
+
+The gain and GBW of op-amp 1 come from the integrator's own AC, since the extracted int1 is flat: the virtual grounds (ga, gb) are nets of the extracted subcircuit. f_unity1_hz and f_unity2_hz, where abs(A) reaches 1, are printed too, but the model uses the one-pole GBW. A lone rppd of 100 kOhm is checked in the same deck, and the run fails unless its .noise density is within 10 % of 4kTR. The noise runs use `.options sparse`, because the kit's .noise fails under KLU.
+
+The ELD resistances come from the transient because the quantizer has no unique operating point with the clock low. An operating point of two copies with nodesets on opposite bits gave V = 1.097 V in both, the metastable point of the latches, so a DC figure there would not be of either state. At the end of the low clock phase the comparator is precharged and every leg has settled, which is the DC point of the held bit.
+
+The block simulations took 23.7 s of CPU at tt, 27.4 s at ss_cold and 20.5 s at ff_hot.
+
+## Checks
+
+On the ideal loop of the plan (tests/cases/ideal_blocks.txt: gain 160 dB, GBW 1 THz, no noise, offset or delay, the plan's scaling), the model reads 70.68 dB for a -6 dBFS tone on bin 51 of 2^15 (19.92 kHz) at 64 and at 128 steps, against the plan's 70.9 dB. The SQNR of the ideal loop is a single realisation, which moves by about 0.8 dB rms from one tone bin to the next (an exact stepping of the normalised loop gave 68.8 dB to 71.6 dB over bins 45 to 57). The same loop reads +3.000 mV and -3.000 mV for inputs of +3 mV and -3 mV (tests/model.test).
+
+Step halving at tt (blocks at code 13, 2^15 samples after 512 cycles of settling, and means at +/-0.5015 FS):
+
+| steps a clock | SNDR (dB) | mean at +0.5015 FS | mean at -0.5015 FS | run time (s) |
+|---|---|---|---|---|
+| 64 | 70.78 | 0.501059 | -0.501917 | 27 |
+| 128 | 69.98 | 0.501925 | -0.501022 | 48 |
+| 256 | 69.70 | 0.501921 | -0.501024 | 88 |
+
+From 128 to 256 steps the means move by 0.0004 % FS and the SNDR by 0.28 dB. At 64 steps a step (1.2 ns) is coarser than the DAC delays, and the means move by 0.09 % FS. The run times were taken with a second simulation running beside the model.
+
+## Results
+
+model_sndr from single runs of `signoff sim signoff/clasp_delta.toml model_sndr --corner CORNER` (int1 extracted, the other blocks schematic):
+
+| corner | code | SNDR (dB) | model run (s) |
+|---|---|---|---|
+| tt | 10 | 69.34 | 46 |
+| ss_cold | 2 | 68.78 | 45 |
+| ff_hot | 21 | 69.15 | 42 |
+
+The stretch row (72 dB) is above the ideal loop and is missed at every corner.
