@@ -11,10 +11,9 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        fail "$name is not set"
-    }
+set missing [lmap name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {expr {[info exists env($name)] ? [continue] : $name}}]
+if {$missing ne {}} {
+    fail "not set: $missing"
 }
 set folder $env(SIGNOFF_DIR)
 

@@ -147,6 +147,18 @@ print inoise_total
 }]
 }
 
+# Output = -A (g - vos) at the hold's point. The noise source drives both
+# pins in opposition, so the differential input noise is twice inoise.
+proc integrator_figures {index values} {
+    figure r_in${index}_ohm [expr {0.5 * ([dict get $values r_in${index}_a_ohm] + [dict get $values r_in${index}_b_ohm])}]
+    foreach name [list r_dac${index}_high_ohm r_dac${index}_low_ohm c${index}_f a${index}_db gbw${index}_hz f_unity${index}_hz] {
+        figure $name [dict get $values $name]
+    }
+    set gain [expr {pow(10, [dict get $values a${index}_db] / 20.0)}]
+    figure vos${index}_v [expr {[dict get $values g${index}_v] + [dict get $values x${index}_v] / $gain}]
+    figure en${index}_v_rthz [expr {2 * [dict get $values inoise_total] / sqrt(99e3)}]
+}
+
 # int1, the extracted core
 # The resistances come from an operating point in RESET, where the reset
 # switches close the loop and the input and DAC currents flow. Then the hold
@@ -217,15 +229,7 @@ if {abs($ratio - 1) > 0.1} {
 }
 figure rppd_noise_ratio $ratio
 
-figure r_in1_ohm [expr {0.5 * ([dict get $int1 r_in1_a_ohm] + [dict get $int1 r_in1_b_ohm])}]
-foreach name {r_dac1_high_ohm r_dac1_low_ohm c1_f a1_db gbw1_hz f_unity1_hz} {
-    figure $name [dict get $int1 $name]
-}
-# output = -A (g - vos) at the hold's point; the noise source drives both
-# pins in opposition, so the differential input noise is twice inoise
-set a1 [expr {pow(10, [dict get $int1 a1_db] / 20.0)}]
-figure vos1_v [expr {[dict get $int1 g1_v] + [dict get $int1 x1_v] / $a1}]
-figure en1_v_rthz [expr {2 * [dict get $int1 inoise_total] / sqrt(99e3)}]
+integrator_figures 1 $int1
 
 # int2, from its schematic
 # The load is the summing resistor of the quantizer.
@@ -256,13 +260,7 @@ append deck [integrator_measures 2 xdut op1]
 append deck .endc\n
 set int2 [simulate int2 $deck {r_in2_a_ohm r_in2_b_ohm r_dac2_high_ohm r_dac2_low_ohm g2_v x2_v
     a2_db gbw2_hz f_unity2_hz c2_f inoise_total}]
-figure r_in2_ohm [expr {0.5 * ([dict get $int2 r_in2_a_ohm] + [dict get $int2 r_in2_b_ohm])}]
-foreach name {r_dac2_high_ohm r_dac2_low_ohm c2_f a2_db gbw2_hz f_unity2_hz} {
-    figure $name [dict get $int2 $name]
-}
-set a2 [expr {pow(10, [dict get $int2 a2_db] / 20.0)}]
-figure vos2_v [expr {[dict get $int2 g2_v] + [dict get $int2 x2_v] / $a2}]
-figure en2_v_rthz [expr {2 * [dict get $int2 inoise_total] / sqrt(99e3)}]
+integrator_figures 2 $int2
 
 # quantizer, from its schematic, in two transients with the same bench: the
 # first toggles at x2 = 0 for the delays and resistances, the second steps x2
