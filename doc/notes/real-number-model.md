@@ -58,3 +58,7 @@ model_sndr from single runs of `signoff sim signoff/clasp_delta.toml model_sndr 
 | ff_hot | 21 | 69.15 | 42 |
 
 The stretch row (72 dB) is above the ideal loop and is missed at every corner.
+
+## ELD resistor fault
+
+tests/faults/eld_resistor_tenth.patch draws the ELD resistors of the quantizer a tenth as long. Applied to a copy of the project, model_sndr at tt measured r_eld_high_ohm = 11592 and r_eld_low_ohm = 11353 on the patched schematic, and the model read 40.90 dB, below the 68 dB of sndr_model. The fault's entry in signoff/clasp_delta.toml reruns that row at every corner.
