@@ -1,11 +1,6 @@
 `timescale 1ns / 1ps
 
-// Real-number model of the clasp-delta loop. States are differential volts,
-// and the parameters are those that model/blocks.tcl prints, read from the
-// file given by +params. The input is vin_dc + vin_amplitude sin(2 pi f t)
-// differential volts. Each clock writes one line: the decision, +1 or -1,
-// and x1 an eighth of a clock after the falling edge that starts its DAC
-// pulse, where the mean's window reads it.
+// states and input in differential volts
 module clasp_delta_model;
 
   localparam integer COUNT = 27;
@@ -212,6 +207,7 @@ module clasp_delta_model;
           dac2 = decision > 0 ? dac2_high : dac2_low;
           bit_dac2 = decision;
         end
+        // the DAC bit and x1 where the mean's window reads it
         if (step == read_step && cycle > 0)
           $fdisplay(file, "%0d %.9e", bit_dac2, x1);
 
