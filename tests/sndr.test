@@ -132,8 +132,8 @@ test sndr-command-line {the command prints the SNDR and writes the spectrum} -bo
 } -result {{sndr_db = 46.9897} frequency_hz,power_dbfs 2050 13000,-6.0206}
 
 # The ideal loop of the plan: very high gain and GBW, no noise or offset,
-# c1 = c2 = 1, b = 2, k0 = 0.875. Its SQNR spreads by about 0.8 dB rms from
-# one tone bin to the next, so this holds the model to the figure at bin 51.
+# c1 = c2 = 1, b = 2, k0 = 0.875. Its SQNR spreads by 0.85 dB rms over tone
+# bins 45 to 57, so this holds the model to its figure at bin 51, 70.68 dB.
 test sndr-ideal-model {the ideal model reads about 70.9 dB for a -6 dBFS tone at 19.92 kHz} -body {
     set folder [file join $scratch ideal]
     file mkdir $folder

@@ -35,7 +35,7 @@ The block simulations took 23.7 s of CPU at tt, 27.4 s at ss_cold and 20.5 s at 
 
 ## Checks
 
-On the ideal loop of the plan (tests/cases/ideal_blocks.txt: gain 160 dB, GBW 1 THz, no noise, offset or delay, the plan's scaling), the model reads 70.68 dB for a -6 dBFS tone on bin 51 of 2^15 (19.92 kHz) at 64 and at 128 steps, against the plan's 70.9 dB. The SQNR of the ideal loop is a single realisation, which moves by about 0.8 dB rms from one tone bin to the next (an exact stepping of the normalised loop gave 68.8 dB to 71.6 dB over bins 45 to 57). The same loop reads +3.000 mV and -3.000 mV for inputs of +3 mV and -3 mV (tests/model.test).
+On the ideal loop of the plan (tests/cases/ideal_blocks.txt: gain 160 dB, GBW 1 THz, no noise, offset or delay, the plan's scaling), the model reads 70.68 dB for a -6 dBFS tone on bin 51 of 2^15 (19.92 kHz) at 64 and at 128 steps, against the plan's 70.9 dB. The SQNR of the ideal loop is a single realisation, which moves by about 0.8 dB rms from one tone bin to the next: over bins 45 to 57 the same model at 64 steps read 68.09 dB to 71.19 dB, 69.88 dB on average and 0.85 dB rms. The agreement with the plan at bin 51 is therefore partly chance. The same loop reads +3.000 mV and -3.000 mV for inputs of +3 mV and -3 mV (tests/model.test).
 
 Step halving at tt (blocks at code 13, 2^15 samples after 512 cycles of settling, and means at +/-0.5015 FS):
 
