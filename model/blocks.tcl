@@ -68,7 +68,8 @@ proc simulate {name body expected} {
     set log [read $channel]
     close $channel
     set errors {(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|mismatched|no such command|undefined parameter|too (few|many) parameters for subcircuit|transient op started|measure .* failed|meas.*failed}
-    if {$status || [regexp $errors $log match]} {
+    set match "ngspice exited with an error"
+    if {[regexp $errors $log match] || $status} {
         fail "ngspice failed on $name.sp ([string trim $match]), see [file join $folder $name.log]"
     }
     set values [dict create]
