@@ -29,6 +29,8 @@ The model reads nothing but its parameter file, which the benches write from wha
 
 The gain and GBW of op-amp 1 come from the integrator's own AC, since the extracted int1 is flat: the virtual grounds (ga, gb) are nets of the extracted subcircuit. f_unity1_hz and f_unity2_hz, where abs(A) reaches 1, are printed too, but the model uses the one-pole GBW. A lone rppd of 100 kOhm is checked in the same deck, and the run fails unless its .noise density is within 10 % of 4kTR. The noise runs use `.options sparse`, because the kit's .noise fails under KLU.
 
+The quantizer transients let ngspice take steps of up to 2 ns between edges. Against a largest step of 0.25 ns, the delays at tt moved by 5 ps or less.
+
 The ELD resistances come from the transient because the quantizer has no unique operating point with the clock low. An operating point of two copies with nodesets on opposite bits gave V = 1.097 V in both, the metastable point of the latches, so a DC figure there would not be of either state. At the end of the low clock phase the comparator is precharged and every leg has settled, which is the DC point of the held bit.
 
 The block simulations took 23.7 s of CPU at tt, 27.4 s at ss_cold and 20.5 s at ff_hot.
@@ -58,6 +60,15 @@ model_sndr from single runs of `signoff sim signoff/clasp_delta.toml model_sndr 
 | ff_hot | 21 | 69.15 | 42 |
 
 The stretch row (72 dB) is above the ideal loop and is missed at every corner.
+
+mod_trim at tt (`signoff sim signoff/clasp_delta.toml mod_trim --corner tt --at vin_fs=0.5`, and -0.5), code 10, int1 extracted:
+
+| vin_fs | transistor mean (FS) | model mean (FS) | model_error_pct_fs | block simulations (CPU s) |
+|---|---|---|---|---|
+| +0.5 | 0.501476 | 0.501672 | +0.0196 | 25.7 |
+| -0.5 | -0.50154 | -0.50110 | +0.0443 | 20.0 |
+
+The run at +0.5 started before the bench added the input source resistance to r_in1 and printed +0.0176. The model figure above is the model rerun on that run's block parameters with it. The transistor runs took 29 min at +0.5 (the first attempt stopped on "timestep too small" and Gear integration followed) and 14 min at -0.5, on a machine shared with other runs. The block simulations add about 25 s of CPU to each mod_trim run.
 
 ## ELD resistor fault
 
