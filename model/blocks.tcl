@@ -5,6 +5,7 @@
 #   tclsh model/blocks.tcl CODE ?FOLDER?
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure waveform.tcl]
+source [file join $root model comparator.tcl]
 
 proc fail {message} {
     puts stderr "blocks.tcl: $message"
@@ -399,68 +400,31 @@ foreach result [list $delays $legs] {
     }
 }
 
-# summing node differential for x2 and the ELD bit (+1 or -1), with each
-# side's leg at its reference through its own switch
-proc summing {x2 bit} {
-    global figures vcm vrefp vrefn
-    set sum [dict get $figures r_sum_ohm]
-    set high [dict get $figures r_eld_high_ohm]
-    set low [dict get $figures r_eld_low_ohm]
-    if {$bit > 0} {
-        lassign [list $vrefn $low $vrefp $high] eld_a r_a eld_b r_b
-    } else {
-        lassign [list $vrefp $high $vrefn $low] eld_a r_a eld_b r_b
-    }
-    set a [expr {(($vcm + 0.5 * $x2) * $r_a + $eld_a * $sum) / ($sum + $r_a)}]
-    set b [expr {(($vcm - 0.5 * $x2) * $r_b + $eld_b * $sum) / ($sum + $r_b)}]
-    return [expr {$a - $b}]
+set network [dict create vcm $vcm vrefp $vrefp vrefn $vrefn]
+foreach name {r_sum_ohm r_eld_high_ohm r_eld_low_ohm} {
+    dict set network $name [dict get $figures $name]
 }
 
-proc threshold {bit} {
-    set at_zero [summing 0.0 $bit]
-    return [expr {-$at_zero / ([summing 1.0 $bit] - $at_zero)}]
-}
-
-# Comparator thresholds: x2 steps once a clock through the threshold that the
-# summing network sets after a high bit, then through the one after a low bit.
-# After a high bit a decision is high only above threshold plus offset, and a
-# low decision is always followed by a high one, so every other step at least
-# is a test. The threshold lies between the highest step that failed and the
-# lowest that passed.
+# comparator thresholds: x2 steps once a clock through the threshold that the
+# summing network sets after a high bit, then through the one after a low bit
 set steps 13
 set step 0.3e-3
-set thresholds [list [threshold 1] [threshold -1]]
 set levels {0.0}
-foreach threshold $thresholds {
+foreach bit {1 -1} {
+    set threshold [comparator::threshold $network $bit]
     for {set j 0} {$j < $steps} {incr j} {
         lappend levels [expr {$threshold + ($j - ($steps - 1) / 2) * $step}]
     }
 }
-set run [quantizer_deck quantizer_threshold $levels]
-set bits [dict get $run bits]
+set bits [dict get [quantizer_deck quantizer_threshold $levels] bits]
 set offsets {}
 foreach side {0 1} bit {1 -1} {
-    set failed -Inf
-    set passed Inf
-    for {set j 0} {$j < $steps} {incr j} {
-        set k [expr {1 + $side * $steps + $j}]
-        if {[lindex $bits [expr {$k - 1}]] != $bit} {
-            continue
-        }
-        # distance above the threshold in the direction that keeps the bit
-        set tested [expr {$bit * [lindex $levels $k]}]
-        if {[lindex $bits $k] == $bit} {
-            set passed [expr {min($passed, $tested)}]
-        } else {
-            set failed [expr {max($failed, $tested)}]
-        }
+    set first [expr {$side * $steps}]
+    set last [expr {$first + $steps}]
+    if {[catch {comparator::crossing [lrange $levels $first $last] [lrange $bits $first $last] $bit} crossing]} {
+        fail "comparator threshold: $crossing"
     }
-    if {$failed == -Inf || $passed == Inf || $failed > $passed} {
-        fail "the comparator threshold after a [expr {$bit > 0 ? {high} : {low}}] bit lies beyond\
-            [format %.2f [expr {1e3 * ($steps - 1) / 2 * $step}]] mV of the summing network's\
-            [format %.4g [lindex $thresholds $side]] V (bits [lrange $bits [expr {1 + $side * $steps}] [expr {($side + 1) * $steps}]])"
-    }
-    lappend offsets [summing [expr {0.5 * ($failed + $passed) * $bit}] $bit]
+    lappend offsets [comparator::summing $network $crossing $bit]
 }
 figure vos_comp_v [expr {0.5 * ([lindex $offsets 0] + [lindex $offsets 1])}]
 figure comp_threshold_split_v [expr {[lindex $offsets 0] - [lindex $offsets 1]}]

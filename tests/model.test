@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model model.tcl]
+source [file join $root model comparator.tcl]
 
 set scratch [makeDirectory model_scratch]
 set ideal [file join $root tests cases ideal_blocks.txt]
@@ -69,5 +70,72 @@ test model-garbled-parameter {a garbled parameter line stops the model} -body {
     close $channel
     model::run $path [file join $scratch garbled_params] {}
 } -returnCodes error -match glob -result {*unreadable line*gbw1_hz 5e7*}
+
+# summing network with both legs at 10 kOhm: after a high bit side a sits
+# halfway between x2p and VREFN and side b halfway between x2n and VREFP
+set network {vcm 0.6 vrefp 1.0 vrefn 0.2 r_sum_ohm 10e3 r_eld_high_ohm 10e3 r_eld_low_ohm 10e3}
+
+test comparator-summing {the summing node follows x2 by half and the ELD bit by 0.4 V} -body {
+    lmap {x2 bit} {0.0 1 0.0 -1 0.2 1 0.2 -1} {format %.4f [comparator::summing $network $x2 $bit]}
+} -result {-0.4000 0.4000 -0.3000 0.5000}
+
+test comparator-threshold {the thresholds lie at plus and minus 0.8 V times Rsum / Reld} -body {
+    set wide [dict replace $network r_eld_high_ohm 110e3 r_eld_low_ohm 110e3]
+    lmap bit {1 -1} {format %.6f [comparator::threshold $wide $bit]}
+} -result {0.072727 -0.072727}
+
+test comparator-switch-legs {a leg of 11 kOhm to VREFP moves the summing node by its share} -body {
+    set uneven [dict replace $network r_eld_high_ohm 11e3 r_eld_low_ohm 10e3]
+    lmap bit {1 -1} {format %.5f [comparator::summing $uneven 0.0 $bit]}
+} -result {-0.39048 0.39048}
+
+# decisions of a comparator whose threshold after the bit is at: high after
+# a high bit above it, and always the other way after the other bit
+proc sweep {levels bit at} {
+    set bits [list $bit]
+    foreach x2 [lrange $levels 1 end] {
+        if {[lindex $bits end] != $bit} {
+            lappend bits $bit
+        } elseif {$bit * ($x2 - $at) > 0} {
+            lappend bits $bit
+        } else {
+            lappend bits [expr {-$bit}]
+        }
+    }
+    return $bits
+}
+
+# Below the threshold only every other step is a test, so the crossing is
+# good to one step.
+test comparator-crossing {the crossing after either bit lies within a step of the threshold} -body {
+    set results {}
+    foreach bit {1 -1} at {0.07301 -0.07255} {
+        set levels {0.0}
+        for {set j 0} {$j < 13} {incr j} {
+            lappend levels [expr {$at - 0.0017 + $j * 0.0003}]
+        }
+        set crossing [comparator::crossing $levels [sweep $levels $bit $at] $bit]
+        lappend results [expr {abs($crossing - $at) <= 0.0003}]
+    }
+    set results
+} -result {1 1}
+
+test comparator-crossing-downward {a sweep that steps down finds the same crossing} -body {
+    set at 0.07301
+    set levels {0.0}
+    for {set j 12} {$j >= 0} {incr j -1} {
+        lappend levels [expr {$at - 0.0017 + $j * 0.0003}]
+    }
+    expr {abs([comparator::crossing $levels [sweep $levels 1 $at] 1] - $at) <= 0.0003}
+} -result 1
+
+test comparator-crossing-outside {a threshold beyond the sweep fails} -body {
+    set levels {0.0 0.071 0.0713 0.0716 0.0719}
+    comparator::crossing $levels [sweep $levels 1 0.080] 1
+} -returnCodes error -match glob -result {no single threshold after a high bit*}
+
+test comparator-crossing-disorder {decisions that pass below a failure fail} -body {
+    comparator::crossing {0.0 0.071 0.0713 0.0716 0.0719} {1 1 -1 1 1} 1
+} -returnCodes error -match glob -result {no single threshold*}
 
 cleanupTests

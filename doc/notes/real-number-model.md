@@ -25,7 +25,7 @@ The model reads nothing but its parameter file, which the benches write from wha
 | r_in2_ohm, r_dac2_*, vos2_v, a2_db, gbw2_hz, c2_f, en2_v_rthz | int2 (schematic) in the same hold, loaded by 10 kOhm |
 | t_sample_s, t_comp_s, t_dac1_s, t_dac2_s | quantizer transient, x2 = 0, 5 clocks: clock pin to CLK_COMP, to the SR latch output, and from the falling edge to the DAC1 gates and to V and VB |
 | r_sum_ohm, r_eld_high_ohm, r_eld_low_ohm | same transient, 3 ns before each rising edge, in both bit states |
-| vos_comp_v | quantizer transient, x2 stepped by 0.3 mV a clock through the threshold after a high bit and after a low bit |
+| vos_comp_v | quantizer transient, x2 stepped by 0.3 mV a clock through the threshold after a high bit and after a low bit, good to one step (model/comparator.tcl); the summing node at the two crossings, averaged |
 
 The gain and GBW of op-amp 1 come from the integrator's own AC, since the extracted int1 is flat: the virtual grounds (ga, gb) are nets of the extracted subcircuit. f_unity1_hz and f_unity2_hz, where abs(A) reaches 1, are printed too, but the model uses the one-pole GBW. A lone rppd of 100 kOhm is checked in the same deck, and the run fails unless its .noise density is within 10 % of 4kTR. The noise runs use `.options sparse`, because the kit's .noise fails under KLU.
 
@@ -68,7 +68,7 @@ mod_trim at tt (`signoff sim signoff/clasp_delta.toml mod_trim --corner tt --at 
 | +0.5 | 0.501476 | 0.501672 | +0.0196 | 25.7 |
 | -0.5 | -0.50154 | -0.50110 | +0.0443 | 20.0 |
 
-The run at +0.5 started before the bench added the input source resistance to r_in1 and printed +0.0176. The model figure above is the model rerun on that run's block parameters with it. The transistor runs took 29 min at +0.5 (the first attempt stopped on "timestep too small" and Gear integration followed) and 14 min at -0.5, on a machine shared with other runs. The block simulations add about 25 s of CPU to each mod_trim run.
+The run at +0.5 started before the bench added the input source resistance to r_in1 and printed +0.0176. The model figure above is the model rerun on that run's block parameters with it. The transistor runs took 29 min at +0.5 (the first attempt stopped on "timestep too small" and Gear integration followed) and 12.5 min at -0.5, on a machine shared with other runs. The block simulations add about 25 s of CPU to each mod_trim run.
 
 ## ELD resistor fault
 
