@@ -265,9 +265,13 @@ Its parameters come from block simulations (``model/blocks.tcl``) at each
 corner, on the same netlists as the transistor benches (int1 extracted,
 int2, the quantizer and the bias block from their schematics), at the code
 that the trim search chose at that corner. They are the input and DAC
-resistances, the bank capacitances, each op-amp's DC gain, gain-bandwidth,
-offset and input noise, the comparator's offset and delay, and the delays
-of the DAC drivers. Each op-amp is modelled with a single pole.
+resistances with their switches, the summing network and the ELD
+resistances in both bit states, the bank capacitances, each op-amp's DC
+gain, gain-bandwidth, offset and input noise, the comparator's offset and
+delay, and the delays of the DAC drivers. Each op-amp is modelled with a
+single pole, and the loop is stepped 128 times a clock by backward Euler
+(``doc/notes/real-number-model.md`` gives the equations and the step
+check).
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so no transistor bench contains noise. The model's noise is an
@@ -278,7 +282,10 @@ the band. The thermal-noise budget of the design is 29 uVrms in 100 kHz,
 slewing, and the nonlinearity of the op-amps, switches and resistors.
 
 The model's SNDR (rows sndr_model and sndr_model_stretch) is taken in
-100 kHz with a -6 dBFS tone near 20 kHz, and its agreement (row
+100 kHz with a -6 dBFS tone at 19.92 kHz, bin 51 of the 2^15-point
+Blackman-windowed spectrum and the bin nearest 20 kHz, after 512 cycles of
+settling. A tone between bins leaks past the window into the band. Its
+agreement (row
 model_agreement) is the model's mean minus the transistors' mean in the
 mod_trim runs, at the same corner, code and inputs.
 

@@ -50,14 +50,14 @@ After a whole `signoff run signoff/clasp_delta.toml`, `make results` prints this
 
 ## Setting up
 
-Two commands, from the project's root on a machine with the `chip` image (ngspice 45, Icarus Verilog 13, KLayout 0.30 and the `signoff` command on the PATH, the IHP SG13G2 PDK under `$PDK_ROOT`):
+Two commands, from the project's root on a machine with the `chip` image (ngspice 45, Icarus Verilog 13, KLayout 0.30, OpenROAD and Yosys and the `signoff` command on the PATH, the IHP SG13G2 PDK under `$PDK_ROOT` and the OpenROAD flow scripts under `$FLOW_HOME`):
 
 ```
 make typ     # the whole modulator in ngspice at tt: bitstream mean against the input
-make test    # measurement, trim and netlist tests, the int1 layout, then signoff run on signoff/int1.toml, signoff/clasp_delta.toml and signoff/crossed.toml
+make test    # measurement, model, sequencer, trim and netlist tests, the int1 layout, then signoff run on signoff/int1.toml, signoff/clasp_delta.toml and signoff/crossed.toml
 ```
 
-`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, `make netlist` also extracts it and writes build/layout/int1_merged.spice, the netlist that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr` stops with a message until the real-number model is built. `make plots` also needs gnuplot (the Debian package gnuplot-nox), which the image lacks. `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
+`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, `make netlist` also extracts it and writes build/layout/int1_merged.spice, the netlist that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr CORNER=ss_cold` trims int1 at the corner, runs the block simulations there and then the real-number model over 2^15 samples, and prints the SNDR. `make seq-bench`, `make seq-reset` and `make seq-flow` run the sequencer's self-checking testbench and its reset test in Icarus, and its OpenROAD flow (about two minutes on two cores). `make plots` also needs gnuplot (the Debian package gnuplot-nox), which the image lacks. `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
 
 ## Sign-off
 
@@ -70,6 +70,8 @@ The project needs the `signoff` command, which runs every bench at the locked co
 | cells/ | one SPICE subcircuit a block: int1, int2, quantizer, bias, the sequencer's wrapper and the top-level wiring |
 | layout/ | the int1 layout in KLayout Python from the PDK's PCells, and the finger merge of its extracted netlist |
 | rtl/ | the trim sequencer in SystemVerilog |
+| tb/ | the sequencer's self-checking testbench and reset test, and the Tcl command that runs them |
+| flow/ | the sequencer through the stock OpenROAD flow: configuration, constraints and the script that reads its slack and routing |
 | model/ | the real-number model of the loop in SystemVerilog, its block simulations and the steps that the benches share to run it |
 | trim/ | the production trim procedure |
 | benches/ | the stability bench (benches/stability.tcl with its decks: both ends of the code range, op-amp 1 in every mode), benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset, startup, startup_quarter and trim_sequence, benches/model_sndr.tcl, and the long hold record |
