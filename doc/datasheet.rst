@@ -141,6 +141,11 @@ Sequencer
 
 The sequencer (``rtl/trim_seq.sv``) rests in RUN, which RST_N low also sets.
 A rising TRIM_EN, after a two-flop synchroniser, starts one measurement.
+Reset clears the synchroniser, so a TRIM_EN that is high when RST_N is
+released also starts one. A TRIM_EN pulse that spans a rising clock edge
+starts exactly one measurement, and a pulse that falls between two rising
+edges is not seen. TRIM_EN falling before HOLD does not cut the measurement short,
+and HOLD then lasts one clock.
 Each output is set with the state it belongs to, so every pin comes straight
 from a flop. The pins drive the reset switches (RST and RSTB), the input
 switches (CONN and CONNB), the test switches (TEST and TESTB), the DAC1
