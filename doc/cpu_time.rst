@@ -86,6 +86,19 @@ leaner before anything else.
      - ``.ci/run`` in a clean clone of commit 8664838 on 8 cores, user time
        of ``time``; exit 0, SIGNOFF PASS for int1 and crossed, SIGNOFF OPEN
        for clasp_delta
+   * - block simulations of the real-number model at one corner
+     - 19.6 to 29.1 CPU-s
+     - ``blocks_cpu_s`` of the nine model_sndr and mod_trim runs of the CI
+       run below
+   * - the model over 2^15 samples and 512 cycles of settling, Icarus
+     - 41 to 46 s
+     - single model_sndr runs at tt, ss_cold and ff_hot with another
+       simulation beside them (``doc/notes/real-number-model.md``)
+   * - whole CI run with the model, the sequencer's benches and flow, and
+       their faults
+     - 393 CPU-min (61.9 min of wall time)
+     - ``.ci/run`` in a clean clone of commit fbdd9e9 on 8 cores, user time
+       of ``time``; exit 0, SIGNOFF PASS for int1, crossed and clasp_delta
 
 The whole CI run on the extracted int1 took 92.5 minutes on 8 cores (commit
 74e555f), and 97.9 minutes in the CI run of commit cf6ac2c, above the 90
@@ -118,15 +131,30 @@ run nearly twice as slow. ``layout/merge_fingers.tcl`` merges them again
 extracted int1 now costs about 15 % more than on the schematic, most of it the
 wiring capacitors.
 
+The clean-clone CI run of commit fbdd9e9 adds the real-number model (its
+block simulations in each of the six mod_trim runs, three model_sndr runs),
+the sequencer's testbench, reset test and OpenROAD flow, and the faults of
+the ELD resistor and of the integration count. It took 61.9 minutes and
+393 CPU-min: 56.8 minutes for the rows of ``signoff/clasp_delta.toml`` and
+4.2 minutes for the fault check. The block simulations cost about 25 CPU-s
+a run and the model under a minute, small against a modulator run. One
+model_sndr run at tt (``make model-sndr``, 2.6 CPU-min) shared the machine
+with the first four minutes of this CI run. Why the whole run took less
+than the 75.5 minutes of 8664838, with more work in it, was not traced.
+
 The largest cost left is the modulator runs themselves, about 12.5 CPU-min
 each for 384 cycles on the extracted int1: 32 a run, 16 of them the offset
 samples, about 400 CPU-min. The three trim_sequence runs are scheduled last
 (the project's own rows follow the specification's), so the run ends on a
-tail in which most cores are idle. In the CI run of afe52bd, 3 of the 32
-modulator runs stopped on "timestep too small", each time at a node of the
-bias block (xbias.nref twice, xbias.pgate once), and were repeated with Gear
-integration, which nearly doubles a run; one of them was the last
-trim_sequence run. A Gear retry gives the same mean as the trapezoidal rule
+tail in which most cores are idle. In the CI runs of afe52bd and of
+fbdd9e9, 3 of the 32 modulator runs stopped on "timestep too small", each
+time at a node of the bias block (in fbdd9e9: mod_offset sample 8 on
+xbias.pgate at 1.47 us, mod_trim at tt and +0.5 FS on xbias.nref at 18.0 us,
+trim_sequence at ff_hot on xbias.nref at 6.4 us), and were repeated with
+Gear integration, which nearly doubles a run. The last run to finish was
+the trim_sequence run at ff_hot, whose Gear retry took 10 minutes, the last
+4.5 of them alone on the machine.
+Two changes tried against it are in ``doc/notes/bias-internal-nodes.md``. A Gear retry gives the same mean as the trapezoidal rule
 within 0.0001 % FS (T5 of the design review), so a retried run counts. The
 bias block's nodes and the cost of a modulator run are the next causes to
 cut.

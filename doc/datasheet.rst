@@ -222,9 +222,8 @@ voltage whose magnitude is outside 0.1 V to 0.5 V, for a pair in which
 V(-Vtest) is not above V(+Vtest), and for a die beyond the bank, whose chosen
 code misses the nominal RC by more than half a step. Both banks take the
 chosen code. On the extracted int1 the search chose code 10 at tt, 2 at
-ss_cold and 21 at ff_hot, measuring five codes at each
-(``signoff sim signoff/clasp_delta.toml trim --corner tt,ss_cold,ff_hot``
-on commit 308f9bf).
+ss_cold and 21 at ff_hot, measuring five codes at each (the trim bench of
+the clean-clone run of commit fbdd9e9 under Performance).
 
 In HOLD nothing sets the virtual-ground common mode, so a hold must not last
 longer than 100 us. A hold of int1 for 100 us at ff_hot, at code 24, with
@@ -299,15 +298,16 @@ Performance
 
 Every row of the specification is listed with its limit, its figure at each
 corner and the source of the figure. The figures are those of
-``signoff run signoff/clasp_delta.toml`` on commit 8664838, run by
-``.ci/run`` in a clean clone (SIGNOFF OPEN, exit 0), in the layout that
+``signoff run signoff/clasp_delta.toml`` on commit fbdd9e9, run by
+``.ci/run`` in a clean clone (SIGNOFF PASS, exit 0), in the layout that
 ``doc/results.tcl`` prints from a run's ``spec/values.csv``. Where a row has
 two runs at a corner (vin_fs = +0.5 and -0.5 FS) both are given, in that
 order. Each stability row is the worst of its cases: codes 0 and 31, and
 op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET. The
 offset row is judged on the mean minus and plus 3 sigma of 16 mismatch
-samples at tt. The table of that run kept mean + 3 sigma only, which is
-given here. The last three rows are the project's own (start-up at +0.25 FS,
+samples at tt, and both are given. Each sequencer slack is the worse of
+the flow's slow and fast corners. The stretch row sndr_model_stretch is
+printed and gates nothing. The last three rows are the project's own (start-up at +0.25 FS,
 and one trim measurement through the whole circuit).
 
 The source column tells what was simulated:
@@ -331,14 +331,6 @@ The source column tells what was simulated:
      - the real-number model with its parameters from that corner
    * - RTL in Icarus, OpenROAD flow
      - the sequencer's RTL, and its routed layout, with no process corner
-
-Rows marked not yet run have no figure in that run, because their benches
-were not built: the real-number model (sndr_model, sndr_model_stretch and
-model_agreement) and the sequencer's testbench, reset test and flow. They
-will be filled by the first clean-clone run of ``signoff run
-signoff/clasp_delta.toml`` that holds the benches model_sndr, seq_bench,
-seq_reset and seq_flow, whose ``build/signoff/clasp_delta/spec/values.csv``
-gives the table with ``make results``.
 
 .. list-table::
    :header-rows: 1
@@ -381,9 +373,9 @@ gives the table with ``make results``.
    * - model_agreement
      - min -0.5, max 0.5
      - % FS
-     - not yet run
-     - not yet run
-     - not yet run
+     - 0.01965 / 0.0443
+     - -0.03297 / 0.04079
+     - -0.03801 / 0.04892
      - model from block simulations, against transistors
    * - rc_trimmed
      - min -3.0, max 3.0
@@ -409,7 +401,7 @@ gives the table with ``make results``.
    * - offset
      - min -6.0, max 6.0
      - mV
-     - 5.114 (mean + 3 sigma)
+     - -5.78 / 5.114
      -
      -
      - transistors: int1 extracted, others schematic
@@ -451,49 +443,49 @@ gives the table with ``make results``.
    * - sndr_model
      - min 68
      - dB
-     - not yet run
-     - not yet run
-     - not yet run
+     - 69.34
+     - 68.78
+     - 69.15
      - model from block simulations
    * - sndr_model_stretch
      - min 72 (stretch)
      - dB
-     - not yet run
-     - not yet run
-     - not yet run
+     - 69.34
+     - 68.78
+     - 69.15
      - model from block simulations
    * - sequencer_bench
      - max 0
      -
-     - not yet run
+     - 0
      -
      -
      - RTL in Icarus, no corner
    * - sequencer_reset
      - max 0
      -
-     - not yet run
+     - 0
      -
      -
      - RTL in Icarus, no corner
    * - sequencer_setup_slack
      - min 0
      - ns
-     - not yet run
+     - 60.82
      -
      -
      - OpenROAD flow, no corner
    * - sequencer_hold_slack
      - min 0
      - ns
-     - not yet run
+     - 0.0981
      -
      -
      - OpenROAD flow, no corner
    * - sequencer_route
      - max 0
      -
-     - not yet run
+     - 0
      -
      -
      - OpenROAD flow, no corner
@@ -526,27 +518,27 @@ Plots
 
 Rin C1 against code at the three corners on the extracted int1, from the AC
 analyses of the trim bench. The dashed line is the nominal 488.3 ns. The run
-is ``signoff sim signoff/clasp_delta.toml trim --corner tt,ss_cold,ff_hot``
-after ``make netlist``, on commit 308f9bf, and gave the same trim rows as
-the table.
+is the trim bench of the signoff run in the table, by
+``.ci/run`` in a clean clone of commit fbdd9e9 (``make plots`` on that
+run's folders).
 
 .. image:: plots/loop_opamp1_tt.png
 
 Loop gain of op-amp 1 in its integrator, run mode, at codes 0 and 31, tt,
-on the schematic int1. The run is ``signoff sim signoff/clasp_delta.toml
-stability --corner tt`` on commit 308f9bf, which gave the four stability
-rows at tt as in the table.
+on the schematic int1, from the stability bench of the same run.
 
 .. image:: plots/modulator_tt.png
 
 The states x1 and x2 and DOUT at +0.25 FS, tt, with int1 extracted and the
-other blocks schematic. The run is ``signoff sim signoff/clasp_delta.toml
-mod_dc --corner tt`` on commit 308f9bf, which gave dc_mean_typ and power as
-in the table.
+other blocks schematic, from the mod_dc run of the same signoff run.
 
-The spectrum of the model at tt (``plots/model_spectrum_tt.png``) is drawn
-from ``spectrum.csv`` of the model_sndr run at tt. No model_sndr run exists
-yet, so it is not drawn.
+.. image:: plots/model_spectrum_tt.png
+
+The spectrum of the real-number model at tt, trimmed to code 10, with a
+-6 dBFS tone at 19.92 kHz over 2^15 samples (Blackman window), from the
+model_sndr run of the same signoff run: 69.34 dB SNDR in 100 kHz (dashed
+line). The noise rises at 40 dB a decade above the band, as the
+second-order loop shapes it.
 
 .. image:: plots/int1_layout.png
 

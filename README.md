@@ -15,7 +15,7 @@ clasp-delta is a hard macro for the low-IF receiver of a sub-GHz radio on IHP SG
 
 ## Results
 
-The table lists every row of the specification with its limit, its figure at each corner and the source of the figure (doc/datasheet.rst explains the sources). The figures are those of `signoff run signoff/clasp_delta.toml` on commit 8664838, run by `.ci/run` in a clean clone (SIGNOFF OPEN, exit 0), in the layout that `make results` (doc/results.tcl) prints from a run's values. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given. The offset row is judged on the mean minus and plus 3 sigma of 16 mismatch samples at tt, and the table of that run kept mean + 3 sigma only. The last three rows are the project's own (start-up at +0.25 FS, and one trim measurement through the whole circuit). Rows marked not yet run had no bench in that run: the real-number model's rows and the sequencer's testbench, reset test and flow.
+The table lists every row of the specification with its limit, its figure at each corner and the source of the figure (doc/datasheet.rst explains the sources). The figures are those of `signoff run signoff/clasp_delta.toml` on commit fbdd9e9, run by `.ci/run` in a clean clone (SIGNOFF PASS, exit 0, 61.9 minutes on 8 cores), in the layout that `make results` (doc/results.tcl) prints from a run's values. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given. The offset row is judged on the mean minus and plus 3 sigma of 16 mismatch samples at tt, and both are given. Each sequencer slack is the worse of the flow's slow and fast corners. The stretch row sndr_model_stretch (72 dB, above the ideal second-order loop's 70.9 dB) is missed at every corner, and is printed without gating anything. The last three rows are the project's own (start-up at +0.25 FS, and one trim measurement through the whole circuit).
 
 | row | limit | unit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
@@ -23,30 +23,30 @@ The table lists every row of the specification with its limit, its figure at eac
 | power | max 1.3 | mW | 0.7217 | | | transistors: int1 extracted, others schematic |
 | dc_mean_trimmed | min -1.0, max 1.0 | % FS | -0.002437 / -0.004096 | -0.06739 / 0.06514 | -0.01481 / 0.008613 | transistors: int1 extracted, others schematic |
 | no_clipping | min 150 | mV | 378.7 / 374.7 | 282.1 / 268 | 379.1 / 380.4 | transistors: int1 extracted, others schematic |
-| model_agreement | min -0.5, max 0.5 | % FS | not yet run | not yet run | not yet run | model from block simulations, against transistors |
+| model_agreement | min -0.5, max 0.5 | % FS | 0.01965 / 0.0443 | -0.03297 / 0.04079 | -0.03801 / 0.04892 | model from block simulations, against transistors |
 | rc_trimmed | min -3.0, max 3.0 | % | -0.5515 | -0.3721 | -0.3047 | transistors: int1 extracted |
 | trim_step_min | min 1.0 | % | 1.371 | 1.382 | 1.347 | transistors: int1 extracted |
 | trim_step_max | max 3.0 | % | 2.574 | 2.57 | 2.578 | transistors: int1 extracted |
-| offset | min -6.0, max 6.0 | mV | 5.114 (mean + 3 sigma) | | | transistors: int1 extracted, others schematic |
+| offset | min -6.0, max 6.0 | mV | -5.78 / 5.114 | | | transistors: int1 extracted, others schematic |
 | pm_opamp1 | min 55 | deg | 75.24 | 86.53 | 71.51 | transistors: schematic |
 | pm_opamp2 | min 55 | deg | 95.13 | 105.5 | 87.82 | transistors: int1 extracted, others schematic |
 | pm_cmfb1 | min 55 | deg | 65.84 | 70.51 | 59.85 | transistors: schematic |
 | pm_cmfb2 | min 55 | deg | 74.4 | 76.41 | 72.47 | transistors: int1 extracted, others schematic |
 | startup | max 64 | cycles | 23 | 27 | 17 | transistors: int1 extracted, others schematic |
-| sndr_model | min 68 | dB | not yet run | not yet run | not yet run | model from block simulations |
-| sndr_model_stretch | min 72 (stretch) | dB | not yet run | not yet run | not yet run | model from block simulations |
-| sequencer_bench | max 0 | | not yet run | | | RTL in Icarus, no corner |
-| sequencer_reset | max 0 | | not yet run | | | RTL in Icarus, no corner |
-| sequencer_setup_slack | min 0 | ns | not yet run | | | OpenROAD flow, no corner |
-| sequencer_hold_slack | min 0 | ns | not yet run | | | OpenROAD flow, no corner |
-| sequencer_route | max 0 | | not yet run | | | OpenROAD flow, no corner |
+| sndr_model | min 68 | dB | 69.34 | 68.78 | 69.15 | model from block simulations |
+| sndr_model_stretch | min 72 (stretch) | dB | 69.34 | 68.78 | 69.15 | model from block simulations |
+| sequencer_bench | max 0 | | 0 | | | RTL in Icarus, no corner |
+| sequencer_reset | max 0 | | 0 | | | RTL in Icarus, no corner |
+| sequencer_setup_slack | min 0 | ns | 60.82 | | | OpenROAD flow, no corner |
+| sequencer_hold_slack | min 0 | ns | 0.0981 | | | OpenROAD flow, no corner |
+| sequencer_route | max 0 | | 0 | | | OpenROAD flow, no corner |
 | startup_quarter | max 64 | cycles | 28 | 32 | 22 | transistors: int1 extracted, others schematic |
 | trim_hold_margin | min 150 | mV | 408.1 | 314.3 | 396.5 | transistors: int1 extracted, others schematic |
 | trim_return_mean | min -1.0, max 1.0 | % FS | 0.02211 | -0.01894 | 0.04572 | transistors: int1 extracted, others schematic |
 
-Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET (doc/notes/stability-codes-and-modes.md). int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`), except op-amp 1 and its common-mode loop in the stability bench (pm_opamp1 and pm_cmfb1), which are opened inside the schematic int1. int2, the quantizer and the bias block are not drawn and are simulated from their schematics. The same run gave `signoff run signoff/int1.toml` SIGNOFF PASS (zero DRC errors, LVS match, trim steps 1.35 % to 2.58 % over the three corners, the bank-bit fault caught) and `signoff run signoff/crossed.toml` SIGNOFF PASS (doc/crossed_corners.rst). A row that is not met or not measured stands in `signoff/pending` with its reason, and so does every part of the specification that is not built yet: the real-number model and its SNDR rows, and the sequencer's bench, reset test and OpenROAD flow.
+Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET (doc/notes/stability-codes-and-modes.md). int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`), except op-amp 1 and its common-mode loop in the stability bench (pm_opamp1 and pm_cmfb1), which are opened inside the schematic int1. int2, the quantizer and the bias block are not drawn and are simulated from their schematics. The same run gave `signoff run signoff/int1.toml` SIGNOFF PASS (zero DRC errors, LVS match, trim steps 1.35 % to 2.58 % over the three corners, the bank-bit fault caught) and `signoff run signoff/crossed.toml` SIGNOFF PASS (doc/crossed_corners.rst). Every row of the specification is built and met. `signoff/pending` holds one item of the project's own: at ff, 1.08 V, 85 C, outside the locked corners, the stability bench finds no DC operating point for op-amp 1 in HOLD (doc/crossed_corners.rst).
 
-After a whole `signoff run signoff/clasp_delta.toml`, `make results` prints this table from `build/signoff/clasp_delta/spec/values.csv` (`make results FORMAT=rst` for the datasheet), and `make plots` draws the plots in doc/plots/ from the run folders beside it. `RUNS=FOLDER` takes the `spec` folder of another run, and `PLOTS=` picks some of spectrum, trim_rc, modulator and loop. Both fail on a missing or garbled file. The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and names the run that drew each plot: trim_rc.png, loop_opamp1_tt.png and modulator_tt.png are from `signoff sim` runs of the trim, stability and mod_dc benches on commit 308f9bf, and int1_layout.png is from `make layout-plot`. The model's spectrum is not drawn yet, since no model_sndr run exists.
+After a whole `signoff run signoff/clasp_delta.toml`, `make results` prints this table from `build/signoff/clasp_delta/spec/values.csv` (`make results FORMAT=rst` for the datasheet), and `make plots` draws the plots in doc/plots/ from the run folders beside it. `RUNS=FOLDER` takes the `spec` folder of another run, and `PLOTS=` picks some of spectrum, trim_rc, modulator and loop. Both fail on a missing or garbled file. The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and names the run that drew each plot: model_spectrum_tt.png, trim_rc.png, loop_opamp1_tt.png and modulator_tt.png are from the run in the table (`make plots` on its folders), and int1_layout.png is from `make layout-plot`.
 
 ## Setting up
 
