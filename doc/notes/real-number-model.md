@@ -73,3 +73,17 @@ The run at +0.5 started before the bench added the input source resistance to r_
 ## ELD resistor fault
 
 tests/faults/eld_resistor_tenth.patch draws the ELD resistors of the quantizer a tenth as long. Applied to a copy of the project, model_sndr at tt measured r_eld_high_ohm = 11592 and r_eld_low_ohm = 11353 on the patched schematic, and the model read 40.90 dB, below the 68 dB of sndr_model. The fault's entry in signoff/clasp_delta.toml reruns that row at every corner.
+
+## In CI
+
+The clean-clone CI run of commit fbdd9e9 (`.ci/run`, SIGNOFF PASS) ran model_sndr and both mod_trim inputs at every corner:
+
+| corner | code | sndr_db | model_error_pct_fs at +0.5 / -0.5 FS |
+|---|---|---|---|
+| tt | 10 | 69.34 | +0.0196 / +0.0443 |
+| ss_cold | 2 | 68.78 | -0.0330 / +0.0408 |
+| ff_hot | 21 | 69.15 | -0.0380 / +0.0489 |
+
+Its fault check applied the ELD resistor patch and read 40.77 dB to 40.90 dB at the three corners.
+
+The comparator's delay (t_comp_s) is measured at one overdrive, the one that the quantizer transient gives with x2 at zero, about 73 mV at the comparator's inputs. A smaller overdrive regenerates more slowly, and the model does not follow that. The retiming latch hides the delay as long as it stays under half a period, 39 ns against 0.5 ns to 0.9 ns measured.
