@@ -536,8 +536,8 @@ other blocks schematic, from the mod_dc run of the same signoff run.
 
 The spectrum of the real-number model at tt, trimmed to code 10, with a
 -6 dBFS tone at 19.92 kHz over 2^15 samples (Blackman window), from the
-model_sndr run of the same signoff run: 69.34 dB SNDR in 100 kHz (dashed
-line). The noise rises at 40 dB a decade above the band, as the
+model_sndr run of the same signoff run: 69.34 dB SNDR in 100 kHz. The
+dashed line marks the band edge. The noise rises at 40 dB a decade above the band, as the
 second-order loop shapes it.
 
 .. image:: plots/int1_layout.png
