@@ -99,6 +99,11 @@ leaner before anything else.
      - 393 CPU-min (61.9 min of wall time)
      - ``.ci/run`` in a clean clone of commit fbdd9e9 on 8 cores, user time
        of ``time``; exit 0, SIGNOFF PASS for int1, crossed and clasp_delta
+   * - the same run again, documents changed only
+     - 469 CPU-min (75.6 min of wall time)
+     - ``.ci/run`` in a clean clone of commit 9d6af71 on 8 cores, alone on
+       the machine; exit 0, SIGNOFF PASS for all three, every figure the
+       same as in the run of fbdd9e9
 
 The whole CI run on the extracted int1 took 92.5 minutes on 8 cores (commit
 74e555f), and 97.9 minutes in the CI run of commit cf6ac2c, above the 90
@@ -139,8 +144,12 @@ the ELD resistor and of the integration count. It took 61.9 minutes and
 4.2 minutes for the fault check. The block simulations cost about 25 CPU-s
 a run and the model under a minute, small against a modulator run. One
 model_sndr run at tt (``make model-sndr``, 2.6 CPU-min) shared the machine
-with the first four minutes of this CI run. Why the whole run took less
-than the 75.5 minutes of 8664838, with more work in it, was not traced.
+with the first four minutes of this CI run. The same work, run again alone
+on commit 9d6af71, which changed documents only, took 75.6 minutes and
+469 CPU-min (68.9 minutes for the rows, 5.9 for the fault check), with every
+figure the same. The CPU time of the same runs thus varies by a fifth from
+one CI run to the next on this machine, for a cause that was not traced, and
+the slower run left 14 minutes inside the 90.
 
 The largest cost left is the modulator runs themselves, about 12.5 CPU-min
 each for 384 cycles on the extracted int1: 32 a run, 16 of them the offset
