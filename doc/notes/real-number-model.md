@@ -51,7 +51,7 @@ From 128 to 256 steps the means move by 0.0004 % FS and the SNDR by 0.28 dB. At 
 
 ## Results
 
-model_sndr from single runs of `signoff sim signoff/clasp_delta.toml model_sndr --corner CORNER` (int1 extracted, the other blocks schematic):
+model_sndr from single runs of `signoff sim signoff/clasp_delta.toml model_sndr --corner CORNER` (int1 extracted, the other blocks schematic), made while the bench was written and before it was committed. The CI run of fbdd9e9 below gave the same codes and SNDR figures:
 
 | corner | code | SNDR (dB) | model run (s) |
 |---|---|---|---|
