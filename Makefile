@@ -2,7 +2,12 @@ CONFIG := signoff/clasp_delta.toml
 CORNER ?= tt
 SIM_FOLDER = build/signoff/clasp_delta.sim.$(1)/spec/$(1)/$(CORNER)
 
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech klayout -n sg13g2 -zz
+# The PCell library writes its preprocessed modules under fixed names in Python's
+# temporary folder and deletes them, so two runs sharing that folder race. Each
+# run gets a folder of its own.
+klayout = tmp=$$(mktemp -d) && \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech \
+	klayout -n sg13g2 -zz $(1); status=$$?; rm -rf $$tmp; exit $$status
 
 .PHONY: all rtl typ trim gds netlist layout layout-plot stability hold model-sndr test unit signoff plots results
 
@@ -20,7 +25,7 @@ typ: rtl
 
 # the drawn int1 core; the script takes seconds, so it always runs
 gds:
-	$(KLAYOUT) -r layout/int1.py
+	$(call klayout,-r layout/int1.py)
 
 # Magic writes every finger as a device of its own, which made the modulator
 # runs nearly twice as slow, so the simulated netlist has them merged
@@ -33,7 +38,7 @@ layout: rtl netlist
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 layout-plot: gds
-	$(KLAYOUT) -rd png=doc/plots/int1_layout.png -r layout/int1.py
+	$(call klayout,-rd png=doc/plots/int1_layout.png -r layout/int1.py)
 
 trim: rtl netlist
 	signoff sim $(CONFIG) trim --corner $(CORNER)
