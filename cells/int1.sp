@@ -69,7 +69,10 @@ XMP A ENB B VDD sg13_lv_pmos w={wp} l={l} ng={ceil(wp/10.01u)}
 .subckt int1_bank VG OUT C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS
 
 * unit 92.1 fF, bottom plate on the output side
-XCF VG OUT cap_cmim w=7.783u l=7.783u m=40
+* The array's wiring adds about 4 % to every unit, so 35 fixed units (not the 40 that put the
+* nominal 4.88 pF at code 13) bring the extracted bank's nominal RC to mid-code at tt. The
+* schematic bank reaches 4.88 pF at code 18.
+XCF VG OUT cap_cmim w=7.783u l=7.783u m=35
 XC0 B0 OUT cap_cmim w=7.783u l=7.783u m=1
 XC1 B1 OUT cap_cmim w=7.783u l=7.783u m=2
 XC2 B2 OUT cap_cmim w=7.783u l=7.783u m=4
