@@ -23,22 +23,27 @@ typ: rtl
 	signoff sim $(CONFIG) mod_dc --corner tt
 	@tclsh measure/typ.tcl build/signoff/clasp_delta.sim.mod_dc/spec/mod_dc/tt/modulator
 
-# the drawn int1 core; the script takes seconds, so it always runs
+# the drawn integrators; each script takes seconds, so they always run
 gds:
 	$(call klayout,-r layout/int1.py)
+	$(call klayout,-r layout/int2.py)
 
 # Magic writes every finger as a device of its own, which made the modulator
-# runs nearly twice as slow, so the simulated netlist has them merged
+# runs nearly twice as slow, so the simulated netlists have them merged
 netlist: gds
 	signoff extract signoff/int1.toml int1 -D int1_extracted=
 	tclsh layout/merge_fingers.tcl build/extracted/int1.spice build/layout/int1_merged.spice
+	signoff extract signoff/int2.toml int2 -D int2_extracted=
+	tclsh layout/merge_fingers.tcl build/extracted/int2.spice build/layout/int2_merged.spice
 
 layout: rtl netlist
 	signoff run signoff/int1.toml
+	signoff run signoff/int2.toml
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 layout-plot: gds
 	$(call klayout,-rd png=doc/plots/int1_layout.png -r layout/int1.py)
+	$(call klayout,-rd png=doc/plots/int2_layout.png -r layout/int2.py)
 
 trim: rtl netlist
 	signoff sim $(CONFIG) trim --corner $(CORNER)

@@ -7,8 +7,8 @@ XMB2 PB IB VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ 10 uA
 
 * input stage
 XMT TAIL IB VSS VSS sg13_lv_nmos w=32u l=2u ng=8 $ 40 uA tail
-XM1 D1 INP TAIL VSS sg13_lv_nmos w=24u l=0.5u ng=3 $ weak inversion for gm, small input capacitance
-XM2 D2 INN TAIL VSS sg13_lv_nmos w=24u l=0.5u ng=3 $ weak inversion for gm, small input capacitance
+XM1 D1 INP TAIL VSS sg13_lv_nmos w=24u l=0.5u ng=4 $ weak inversion for gm, small input capacitance, four fingers for the common centroid
+XM2 D2 INN TAIL VSS sg13_lv_nmos w=24u l=0.5u ng=4 $ weak inversion for gm, small input capacitance, four fingers for the common centroid
 XM3 D1 PB VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ 10 uA fixed load
 XM4 D2 PB VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ 10 uA fixed load
 XM5 D1 PC VDD VDD sg13_lv_pmos w=4u l=1u ng=2 $ 10 uA cmfb share, twice the diode for cmfb gain
@@ -27,8 +27,8 @@ XCC1 Z1 OUTN cap_cmim w=30u l=30u $ miller capacitor, sets gbw with the pair gm
 XCC2 Z2 OUTP cap_cmim w=30u l=30u $ miller capacitor, sets gbw with the pair gm
 
 * common-mode sense, on its own ports so that a testbench can open the loop at the outputs
-XRS1 SENP CM VSS rppd w=0.5u l=194.4u b=0 $ 100 kOhm
-XRS2 SENN CM VSS rppd w=0.5u l=194.4u b=0 $ 100 kOhm
+XRS1 SENP CM VSS rppd w=1u l=373.08u b=0 $ 96 kOhm, 6 units of 62.18 um, the unit of r2 and rdac2
+XRS2 SENN CM VSS rppd w=1u l=373.08u b=0 $ 96 kOhm, 6 units of 62.18 um, the unit of r2 and rdac2
 XCS1 SENP CM cap_cmim w=6u l=6u $ feedforward zero for the cm loop
 XCS2 SENN CM cap_cmim w=6u l=6u $ feedforward zero for the cm loop
 
@@ -48,16 +48,6 @@ XMS4 SU IB VSS VSS sg13_lv_nmos w=4u l=2u $ 5 uA threshold
 XMS1 D1 SU VSS VSS sg13_lv_nmos w=1u l=0.5u $ beats the loads when su is high
 XMS2 D2 SU VSS VSS sg13_lv_nmos w=1u l=0.5u $ beats the loads when su is high
 
-* estimated wire loads
-CW1 D1 VSS 20f
-CW2 D2 VSS 20f
-CW3 OUTP VSS 50f
-CW4 OUTN VSS 50f
-CW5 PC VSS 10f
-CW6 CM VSS 10f
-CW7 Z1 VSS 30f $ bottom plate of the miller capacitor
-CW8 Z2 VSS 30f $ bottom plate of the miller capacitor
-
 .ends opamp2
 
 .subckt int2_tg A B EN ENB VDD VSS wn=2u wp=4u l=0.3u
@@ -67,13 +57,14 @@ XMP A ENB B VDD sg13_lv_pmos w={wp} l={l} ng={ceil(wp/10.01u)}
 
 .subckt int2_bank VG OUT C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS
 
-* unit 73.7 fF, bottom plate on the output side
-XCF VG OUT cap_cmim w=6.956u l=6.956u m=40
-XC0 B0 OUT cap_cmim w=6.956u l=6.956u m=1
-XC1 B1 OUT cap_cmim w=6.956u l=6.956u m=2
-XC2 B2 OUT cap_cmim w=6.956u l=6.956u m=4
-XC3 B3 OUT cap_cmim w=6.956u l=6.956u m=8
-XC4 B4 OUT cap_cmim w=6.956u l=6.956u m=16
+* int1's bank: the same 92.1 fF unit, fixed units and array, so that C2 follows the trimmed C1
+* with its wiring at every corner. 4.88 pF at code 18, bottom plate on the output side.
+XCF VG OUT cap_cmim w=7.783u l=7.783u m=35
+XC0 B0 OUT cap_cmim w=7.783u l=7.783u m=1
+XC1 B1 OUT cap_cmim w=7.783u l=7.783u m=2
+XC2 B2 OUT cap_cmim w=7.783u l=7.783u m=4
+XC3 B3 OUT cap_cmim w=7.783u l=7.783u m=8
+XC4 B4 OUT cap_cmim w=7.783u l=7.783u m=16
 
 * bit switches scaled with their units
 XS0 VG B0 C0 C0B VDD VSS int2_tg wn=0.5u wp=1u l=0.3u
@@ -89,9 +80,6 @@ XK2 B2 C2 OUT VDD sg13_lv_pmos w=0.5u l=0.3u
 XK3 B3 C3 OUT VDD sg13_lv_pmos w=0.5u l=0.3u
 XK4 B4 C4 OUT VDD sg13_lv_pmos w=0.5u l=0.3u
 
-* estimated bottom plate, 5 % of the bank
-CB0 OUT VSS 200f
-
 .ends int2_bank
 
 .subckt int2 VDD VSS INP INN OUTP OUTN VREFP VREFN VCM IB D2PA D2NA D2PB D2NB C0 C1 C2 C3 C4
@@ -103,16 +91,18 @@ XNW VDD VSS INP INN OUTP OUTN GA GB VREFP VREFN D2PA D2NA D2PB D2NB C0 C1 C2 C3 
 .subckt int2_network VDD VSS INP INN OUTP OUTN GA GB VREFP VREFN D2PA D2NA D2PB D2NB C0 C1 C2 C3 C4
 
 * input resistors
-XRIA INP GA VSS rppd w=1u l=155.42u b=0 $ 40 kOhm
-XRIB INN GB VSS rppd w=1u l=155.42u b=0 $ 40 kOhm
+* R2 and Rdac2 are 0.32 and 0.8 of Rin, which keeps R2 C2 at 156.3 ns and Rdac2 C2 at 390.6 ns
+* wherever the trim puts Rin C1. Their common unit, Rin / 6.25, is 16.05 kOhm at 62.18 um.
+XRIA INP GA VSS rppd w=1u l=124.36u b=0 $ 32 kOhm, 2 units of 62.18 um
+XRIB INN GB VSS rppd w=1u l=124.36u b=0 $ 32 kOhm, 2 units of 62.18 um
 
 * feedback dac
-XRDA GA DA VSS rppd w=1u l=388.95u b=0 $ 100 kOhm
-XRDB GB DB VSS rppd w=1u l=388.95u b=0 $ 100 kOhm
-XMDPA DA D2PA VREFP VDD sg13_lv_pmos w=8u l=0.13u $ under 0.5 kOhm at 1 V vsg
-XMDNA DA D2NA VREFN VSS sg13_lv_nmos w=3u l=0.13u $ under 0.5 kOhm
-XMDPB DB D2PB VREFP VDD sg13_lv_pmos w=8u l=0.13u $ under 0.5 kOhm at 1 V vsg
-XMDNB DB D2NB VREFN VSS sg13_lv_nmos w=3u l=0.13u $ under 0.5 kOhm
+XRDA GA DA VSS rppd w=1u l=310.9u b=0 $ 80 kOhm, 5 units of 62.18 um
+XRDB GB DB VSS rppd w=1u l=310.9u b=0 $ 80 kOhm, 5 units of 62.18 um
+XMDPA DA D2PA VREFP VDD sg13_lv_pmos w=10u l=0.13u $ under 0.4 kOhm at 1 V vsg, the share of the former 100 kOhm dac
+XMDNA DA D2NA VREFN VSS sg13_lv_nmos w=3.75u l=0.13u $ under 0.4 kOhm
+XMDPB DB D2PB VREFP VDD sg13_lv_pmos w=10u l=0.13u $ under 0.4 kOhm at 1 V vsg, the share of the former 100 kOhm dac
+XMDNB DB D2NB VREFN VSS sg13_lv_nmos w=3.75u l=0.13u $ under 0.4 kOhm
 
 * capacitor banks
 XBA GA OUTP C0 C1 C2 C3 C4 C0B C1B C2B C3B C4B VDD VSS int2_bank
@@ -129,11 +119,5 @@ XMI3N C3B C3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMI3P C3B C3 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMI4N C4B C4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMI4P C4B C4 VDD VDD sg13_lv_pmos w=1u l=0.13u
-
-* estimated wire loads
-CWA GA VSS 40f
-CWB GB VSS 40f
-CWDA DA VSS 20f
-CWDB DB VSS 20f
 
 .ends int2_network
