@@ -318,18 +318,19 @@ ROWS = 11
 
 # left half of the array, rows counted from the north: bank, (near net, rows), (far net, rows)
 # the right half is its point image, which puts the centroid of every group of both banks at
-# the array centre. Each bank has two odd groups, bit 0 and the 35 fixed units, so one unit of
-# each sits on the centre row, in a column of its own bank: A0 and its image, a fixed unit of
-# bank A, and B0 and its image, a fixed unit of bank B. Each of these has a line of its own.
+# the array centre. Each bank has two odd groups, bit 0 and the 35 fixed units, and each of
+# their odd units has a line of its own. Bit 0 sits on the north row, next to the buses, with its
+# image, a fixed unit, on the south row: a line under a bottom-plate strip adds to its bit, and
+# down to the centre row it made bit 0 about 7 % larger than a unit and the first step 2.99 %.
 LEFT_COLUMNS = {
     0: ("A", ("GA", range(0, 7)), ("A3", range(7, 11))),
     1: ("B", ("GB", range(0, 7)), ("B3", range(7, 11))),
     2: ("A", ("GA", range(0, 10)), ("A1", range(10, 11))),
     3: ("B", ("GB", range(0, 10)), ("B1", range(10, 11))),
-    4: ("A", ("A4", [0, 1, 2, 3, 4, 6, 7, 8]), ("A2", range(9, 11))),
-    5: ("B", ("B4", [0, 1, 2, 3, 4, 6, 7, 8]), ("B2", range(9, 11))),
+    4: ("A", ("A4", range(1, 9)), ("A2", range(9, 11))),
+    5: ("B", ("B4", range(1, 9)), ("B2", range(9, 11))),
 }
-CENTRE = {(4, 5): "A0", (5, 5): "B0", (6, 5): "GB", (7, 5): "GA"}
+ODD = {(4, 0): "A0", (5, 0): "B0", (6, 10): "GB", (7, 10): "GA"}
 
 
 def image(column, row):
@@ -346,7 +347,7 @@ def array_columns():
 
 
 def check_array():
-    """Both banks whole, every place used once, and every group centred but the centre row's."""
+    """Both banks whole as the schematic has them, and every place used once."""
     count = {}
     centroid = {}
     places = set()
@@ -354,16 +355,16 @@ def check_array():
     for c, (bank, near, far) in columns.items():
         for net, rows in (near, far):
             for r in rows:
-                if (c, r) in places or (c, r) in CENTRE:
+                if (c, r) in places or (c, r) in ODD:
                     raise LayoutError(f"unit ({c}, {r}) is placed twice")
                 places.add((c, r))
                 count[net] = count.get(net, 0) + 1
                 centroid.setdefault(net, []).append((c, r))
-    for (c, r), net in CENTRE.items():
+    for (c, r), net in ODD.items():
         if columns[c][0] != net.lstrip("G")[0]:
             raise LayoutError(f"{net} at ({c}, {r}) lies in a column of the other bank")
         count[net] = count.get(net, 0) + 1
-    if len(places) + len(CENTRE) != COLUMNS * ROWS:
+    if len(places) + len(ODD) != COLUMNS * ROWS:
         raise LayoutError("the array has empty places")
 
     # the schematic's bank: fixed units and unit size
@@ -424,10 +425,10 @@ def draw_banks(layout):
     last = COLUMNS - 1
 
     # unit origins, dummy ring in columns -1 and 12 and rows -1 and 11
-    # A fixed unit on the centre row of column 7 brings its top plate out east, beside the west
-    # pad of column 8, so that channel is wide.
+    # B0 and the odd fixed unit of bank A bring their top plates out east, beside the west pads
+    # of the next column, so those two channels are wide.
     gaps = {c: CHANNEL for c in range(-1, last)}
-    gaps[7] = WIDE_CHANNEL
+    gaps[5] = gaps[7] = WIDE_CHANNEL
     gaps[last] = 1.8
     mim_x = {-1: EDGE}
     for c in range(-1, COLUMNS):
@@ -489,8 +490,8 @@ def draw_banks(layout):
             for r in rows:
                 top_plate(r, c, "west", line_x)
 
-    # the centre row's odd units, each on a line under the east edge of its column
-    for (c, r), net in sorted(CENTRE.items()):
+    # odd units, each on a line under the east edge of its column
+    for (c, r), net in sorted(ODD.items()):
         line_x = mim_x[c] + UNIT - 1.0
         lines.append((line_x, net, r))
         top_plate(r, c, "east", line_x)

@@ -81,7 +81,8 @@ draw.place_rows(rows, channels)
 
 # capacitor banks east of the rows, reached from the west on their own layers
 
-bank_pins, bank_wires = draw.attach_bank(draw.draw_banks(draw.layout), rows, channels)
+bank = draw.draw_banks(draw.layout)
+bank_pins, bank_wires = draw.attach_bank(bank, rows, channels)
 spans = draw.wire(rows, channels, bank_wires)
 draw.label(LABELLED, channels, spans, bank_pins)
 
