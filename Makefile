@@ -77,17 +77,19 @@ unit:
 	tclsh tests/all.tcl
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-# the two short configurations run beside the long one, on the cores that its
-# last runs leave idle
+# the short configurations run beside the long one, on the cores that its
+# last runs leave idle; the two integrators one after the other
 signoff: rtl netlist
-	@signoff run signoff/int1.toml > build/signoff_int1.log 2>&1 & \
+	@{ signoff run signoff/int1.toml > build/signoff_int1.log 2>&1; \
+	signoff run signoff/int2.toml > build/signoff_int2.log 2>&1; } & \
 	signoff run signoff/crossed.toml > build/signoff_crossed.log 2>&1 & \
 	signoff run $(CONFIG) > build/signoff.log 2>&1; \
 	wait
-	@cat build/signoff_int1.log build/signoff_crossed.log build/signoff.log
+	@cat build/signoff_int1.log build/signoff_int2.log build/signoff_crossed.log build/signoff.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@tail -n 1 build/signoff_int1.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@tail -n 1 build/signoff_int2.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff_crossed.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

@@ -54,10 +54,10 @@ Two commands, from the project's root on a machine with the `chip` image (ngspic
 
 ```
 make typ     # the whole modulator in ngspice at tt: bitstream mean against the input
-make test    # measurement, model, sequencer, trim and netlist tests, the int1 layout, then signoff run on signoff/int1.toml, signoff/clasp_delta.toml and signoff/crossed.toml
+make test    # measurement, model, sequencer, trim and netlist tests, the integrator layouts, then signoff run on signoff/int1.toml, signoff/int2.toml, signoff/clasp_delta.toml and signoff/crossed.toml
 ```
 
-`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds the layout, runs `signoff run signoff/int1.toml` (DRC, LVS and the trim steps of the extracted int1 at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds, `make netlist` also extracts it and writes build/layout/int1_merged.spice, the netlist that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png. `make model-sndr CORNER=ss_cold` trims int1 at the corner, runs the block simulations there and then the real-number model over 2^15 samples, and prints the SNDR. `make seq-bench`, `make seq-reset` and `make seq-flow` run the sequencer's self-checking testbench and its reset test in Icarus, and its OpenROAD flow (about two minutes on two cores). `make plots` also needs gnuplot (the Debian package gnuplot-nox), which the image lacks. `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
+`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds both integrator layouts, runs `signoff run signoff/int1.toml` and `signoff run signoff/int2.toml` (DRC, LVS and the RC steps of each extracted integrator at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds and build/layout/int2.gds, `make netlist` also extracts them and writes build/layout/int1_merged.spice and build/layout/int2_merged.spice, the netlists that every configuration simulates, and `make layout-plot` redraws doc/plots/int1_layout.png and doc/plots/int2_layout.png. `make model-sndr CORNER=ss_cold` trims int1 at the corner, runs the block simulations there and then the real-number model over 2^15 samples, and prints the SNDR. `make seq-bench`, `make seq-reset` and `make seq-flow` run the sequencer's self-checking testbench and its reset test in Icarus, and its OpenROAD flow (about two minutes on two cores). `make plots` also needs gnuplot (the Debian package gnuplot-nox), which the image lacks. `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml).
 
 ## Sign-off
 
@@ -68,7 +68,7 @@ The project needs the `signoff` command, which runs every bench at the locked co
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: int1, int2, quantizer, bias, the sequencer's wrapper and the top-level wiring |
-| layout/ | the int1 layout in KLayout Python from the PDK's PCells, and the finger merge of its extracted netlist |
+| layout/ | the int1 and int2 layouts in KLayout Python from the PDK's PCells, the drawing helpers that they share (layout/draw.py: device rows, channel wiring, the capacitor banks, pins), and the finger merge of the extracted netlists |
 | rtl/ | the trim sequencer in SystemVerilog |
 | tb/ | the sequencer's self-checking testbench and reset test, and the Tcl command that runs them |
 | flow/ | the sequencer through the stock OpenROAD flow: configuration, constraints and the script that reads its slack and routing |
@@ -76,6 +76,6 @@ The project needs the `signoff` command, which runs every bench at the locked co
 | trim/ | the production trim procedure |
 | benches/ | the stability bench (benches/stability.tcl with its decks: both ends of the code range, op-amp 1 in every mode), benches/modulator.tcl with its deck includes for mod_dc, mod_trim, mod_offset, startup, startup_quarter and trim_sequence, benches/model_sndr.tcl, and the long hold record |
 | measure/ | measurement code in Tcl (mean, rail margin, power, phase margin, start-up, SNDR) |
-| signoff/ | the configurations (the modulator, the drawn int1 and the crossed corners), the locked limits and the pending list |
+| signoff/ | the configurations (the modulator, the drawn int1 and int2, and the crossed corners), the locked limits and the pending list |
 | tests/ | tcltest and unittest suites, planted faults |
 | doc/ | datasheet, design review, CPU time, design notes, the results table and plot generators, and the plots |
