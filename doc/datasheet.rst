@@ -50,12 +50,14 @@ trim holds the RC products.
        its pins
 
 Both op-amps are two-stage Miller amplifiers with an NMOS input pair and
-resistor-averaging common-mode feedback to VCM. Each bank holds 40 fixed
-units and binary bits of 1, 2, 4, 8 and 16 units, switched at the
-virtual-ground side. The C1 unit is 92.1 fF and the C2 unit 73.7 fF, so that
-at code 13 Rin C1 is 488.3 ns, R2 C2 156.3 ns and Rdac2 C2 390.6 ns. One
-code sets both banks, because both use the same rppd and MIM and track over
-the corners.
+resistor-averaging common-mode feedback to VCM. Each bank holds 35 fixed
+units and binary bits of 1, 2, 4, 8 and 16 units of 92.1 fF, switched at the
+virtual-ground side, and both integrators draw the same array. R2 and Rdac2
+are 0.32 and 0.8 of Rin (32 kOhm and 80 kOhm), so that at code 18 of the
+schematic Rin C1 is 488.3 ns, R2 C2 156.3 ns and Rdac2 C2 390.6 ns. The
+array's wiring adds about 4 % to the extracted banks, which brings the
+nominal RC to code 15 at tt. One code sets both banks, because both use the
+same rppd and MIM units with the same wiring and track over the corners.
 
 Every resistive node sits at 0.6 V (VCM), so no common-mode current flows
 through Rin, Rdac or R2. The input common mode and the op-amps' input and
@@ -547,6 +549,12 @@ common-mode sense resistors at the upper left, the Miller and common-mode
 capacitors beside them, op-amp 1 and the switches at the lower left, and the
 C1 array with its switches at the right. Written by ``make layout-plot``
 from ``layout/int1.py``.
+
+.. image:: plots/int2_layout.png
+
+The drawn int2 (435 um by 204 um), laid out as int1 with op-amp 2, the units
+of R2, Rdac2 and its common-mode sense resistors, and the same C2 array.
+Written by ``make layout-plot`` from ``layout/int2.py``.
 
 The other plots are drawn by ``make plots RUNS=FOLDER``
 (``doc/plots/plots.tcl``, gnuplot) from the run folders of a signoff run,
