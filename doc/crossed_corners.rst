@@ -38,6 +38,14 @@ int1 at the crossings as rows, which CI runs.
      - 1.32 V
      - 85 C
      - wcs (largest RC)
+   * - ss_rcmax_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs (largest RC)
+
+ss_rcmax_hot was added with the re-centred banks (section Re-centred banks)
+and has only the rows' benches on record.
 
 The benches are:
 
@@ -359,3 +367,67 @@ RC within 3 % of nominal, steps from 1 % to 3 %.
      - 1.37 / 2.58
      - 1.35 / 2.58
      - 1.38 / 2.56
+
+Re-centred banks
+----------------
+
+With 40 fixed units the extracted banks trimmed to code 10 at tt and to
+code 1 at ff_rcmax_hot. Both banks now hold 35 fixed units, and int2 draws
+the same array as int1 (doc/notes/bank-bit0-line.md). The trim bench was run
+on the extracted int1 at every locked corner and every crossing, with
+``signoff sim signoff/clasp_delta.toml trim`` or ``signoff sim
+signoff/crossed.toml trim`` and the corner, on the layout and netlists of da94abf
+(ss_rcmax_hot from a copy of this configuration with that corner added).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Codes left below / above
+     - rc_error_pct (AC, at the code)
+     - step_min_pct / step_max_pct
+   * - tt
+     - 15
+     - 15 / 16
+     - -0.01
+     - 1.39 / 2.85
+   * - ss_cold
+     - 7
+     - 7 / 24
+     - +0.47
+     - 1.45 / 2.85
+   * - ff_hot
+     - 26
+     - 26 / 5
+     - -0.05
+     - 1.33 / 2.84
+   * - ff_lowv_hot
+     - 14
+     - 14 / 17
+     - -0.62
+     - 1.39 / 2.84
+   * - ss_highv_cold
+     - 16
+     - 16 / 15
+     - +0.19
+     - 1.39 / 2.85
+   * - ss_rcmin_cold
+     - 27
+     - 27 / 4
+     - -0.44
+     - 1.33 / 2.85
+   * - ff_rcmax_hot
+     - 6
+     - 6 / 25
+     - +0.21
+     - 1.45 / 2.84
+   * - ss_rcmax_hot
+     - 6
+     - 6 / 25
+     - +0.51
+     - 1.44 / 2.84
+
+The int1 reset sweep at ss_rcmax_hot gave a common-mode error of 7.9 mV
+with the input open and with it closed. The first step, from code 0 to
+code 1, is now the largest at every corner: one unit against 35.
