@@ -104,6 +104,16 @@ leaner before anything else.
      - ``.ci/run`` in a clean clone of commit 9d6af71 on 8 cores, alone on
        the machine; exit 0, SIGNOFF PASS for all three, every figure the
        same as in the run of fbdd9e9
+   * - mod_dc at tt with both integrators extracted: two attempts that
+       stopped at 7.7 us of 30.3 us
+     - 589 CPU-s (9.9 min of wall time)
+     - ``/usr/bin/time -v signoff sim signoff/clasp_delta.toml mod_dc
+       --corner tt`` on the working tree of 6d685fc, with other runs on the
+       machine (``doc/notes/modulator-extracted-int2.md``)
+   * - its Gear attempt alone, again to 7.7 us
+     - 334 CPU-s (6.1 min of wall time)
+     - ``/usr/bin/time -v ngspice -b`` on a copy of that run folder, with
+       other runs on the machine
 
 The whole CI run on the extracted int1 took 92.5 minutes on 8 cores (commit
 74e555f), and 97.9 minutes in the CI run of commit cf6ac2c, above the 90
