@@ -39,7 +39,7 @@ rows = [
 
 # resistors: units of Rin / 6.25, interdigitated, dummies at both ends
 # R2 sits at mirror places about the centre of its group, Rdac2 one unit of each
-# mirror pair, which leaves its two halves a tenth of a pitch apart.
+# mirror pair, which leaves the centroids of its two halves a fifth of a pitch apart.
 
 unit = sizes("XRIA")["l"] / 2
 groups = {"IA": chain("RIA", 2, "GA", "INP", unit), "IB": chain("RIB", 2, "GB", "INN", unit),
