@@ -9,7 +9,7 @@ klayout = tmp=$$(mktemp -d) && \
 	TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech \
 	klayout -n sg13g2 -zz $(1); status=$$?; rm -rf $$tmp; exit $$status
 
-.PHONY: all rtl typ trim gds netlist layout layout-plot stability hold model-sndr test unit signoff plots results
+.PHONY: all rtl typ trim gds netlist layout layout-plot stability hold offset-split model-sndr test unit signoff plots results
 
 all: rtl
 
@@ -51,6 +51,10 @@ trim: rtl netlist
 # op-amp and common-mode loops at both ends of the code range, op-amp 1 in every mode
 stability: rtl netlist
 	signoff sim $(CONFIG) stability --corner $(CORNER)
+
+# offset of the schematic int1 split by device group, 40 mismatch samples at tt
+offset-split:
+	signoff sim benches/offset_split.toml offset_split --corner tt --samples 40
 
 # 100 us hold of int1 at ff_hot, too long for CI
 hold:

@@ -56,8 +56,14 @@ XMC4 PR PR VDD VDD sg13_lv_pmos w=5u l=2u $ balances the pair drains
 * over three quarters of its tail current, about 40 mV of common-mode error, and pulls D1 and D2 down.
 XMS3 SU PR VDD VDD sg13_lv_pmos w=1.7u l=2u $ a third of the vcm side current
 XMS4 SU IB VSS VSS sg13_lv_nmos w=4u l=2u $ 5 uA threshold
-XMS1 D1 SU VSS VSS sg13_lv_nmos w=1u l=0.5u $ beats the loads when su is high
-XMS2 D2 SU VSS VSS sg13_lv_nmos w=1u l=0.5u $ beats the loads when su is high
+* SU rests near 0.2 V, where the pull-downs on D1 and D2 leaked enough for their own mismatch
+* to add 0.63 mV rms to the modulator's offset. Two inverters hold their gates at VSS until SU trips.
+XMS5 SUB SU VDD VDD sg13_lv_pmos w=1u l=1u
+XMS6 SUB SU VSS VSS sg13_lv_nmos w=1u l=1u
+XMS7 SUG SUB VDD VDD sg13_lv_pmos w=1u l=1u
+XMS8 SUG SUB VSS VSS sg13_lv_nmos w=1u l=1u
+XMS1 D1 SUG VSS VSS sg13_lv_nmos w=1u l=0.5u $ beats the loads when su is high
+XMS2 D2 SUG VSS VSS sg13_lv_nmos w=1u l=0.5u $ beats the loads when su is high
 
 .ends opamp1
 

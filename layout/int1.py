@@ -29,8 +29,9 @@ rows = [
                               mos("XMT", "nmos", "TAIL", "IB", "VSS"), mos("XMB0", "nmos", "IB", "IB", "VSS"),
                               mos("XMB2", "nmos", "PB", "IB", "VSS"), mos("XMCT", "nmos", "CTAIL", "IB", "VSS"),
                               mos("XMC1", "nmos", "PC", "CM", "CTAIL"), mos("XMC2", "nmos", "PR", "VCM", "CTAIL"),
-                              mos("XMS4", "nmos", "SU", "IB", "VSS"), mos("XMS1", "nmos", "D1", "SU", "VSS"),
-                              mos("XMS2", "nmos", "D2", "SU", "VSS")]),
+                              mos("XMS4", "nmos", "SU", "IB", "VSS"), mos("XMS6", "nmos", "SUB", "SU", "VSS"),
+                              mos("XMS8", "nmos", "SUG", "SUB", "VSS"), mos("XMS1", "nmos", "D1", "SUG", "VSS"),
+                              mos("XMS2", "nmos", "D2", "SUG", "VSS")]),
     Row("nmos_upper", 1, 0, [dummy(m1[0]), m1[2], m2[2], m2[3], m1[3], dummy(m1[0]),
                              mos("XM9", "nmos", "OUTN", "IB", "VSS"), mos("XM10", "nmos", "OUTP", "IB", "VSS")]
         + [switches[name][0] for name in switch_order]
@@ -40,7 +41,8 @@ rows = [
                               mos("XMB1", "pmos", "PB", "PB", "VDD"), mos("XMXT", "pmos", "XS", "PB", "VDD"),
                               mos("XMX1", "pmos", "D1", "D2", "XS"), mos("XMX2", "pmos", "D2", "D1", "XS"),
                               mos("XMC3", "pmos", "PC", "PC", "VDD"), mos("XMC4", "pmos", "PR", "PR", "VDD"),
-                              mos("XMS3", "pmos", "SU", "PR", "VDD")]),
+                              mos("XMS3", "pmos", "SU", "PR", "VDD"), mos("XMS5", "pmos", "SUB", "SU", "VDD"),
+                              mos("XMS7", "pmos", "SUG", "SUB", "VDD")]),
     Row("pmos_upper", 1, 0, [dummy(m3[0]), m3[1], m4[1], dummy(m3[0]),
                              mos("XM7", "pmos", "OUTN", "D1", "VDD"), mos("XM8", "pmos", "OUTP", "D2", "VDD")]
         + [switches[name][1] for name in switch_order]
