@@ -35,8 +35,8 @@ class HeldPair(unittest.TestCase):
         self.assertAlmostEqual(trim.rc_from_held(-0.128, 0.128) * 1e9, 976.56, places=2)
 
     def test_offset_cancels(self):
-        self.assertAlmostEqual(trim.rc_from_held(-0.206, 0.306) * 1e9, 488.28, places=2)
-        self.assertAlmostEqual(trim.rc_from_held(-0.306, 0.206) * 1e9, 488.28, places=2)
+        self.assertAlmostEqual(trim.rc_from_held(-0.226, 0.286) * 1e9, 488.28, places=2)
+        self.assertAlmostEqual(trim.rc_from_held(-0.286, 0.226) * 1e9, 488.28, places=2)
 
     def test_swapped_sign_refused(self):
         with self.assertRaisesRegex(trim.TrimError, "not monotonic"):
@@ -52,8 +52,18 @@ class HeldPair(unittest.TestCase):
                 trim.rc_from_held(*pair)
 
     def test_limits_accepted(self):
-        trim.rc_from_held(-0.1, 0.5)
-        trim.rc_from_held(-0.5, 0.1)
+        trim.rc_from_held(-0.1, 0.304)
+        trim.rc_from_held(-0.304, 0.1)
+
+    def test_upper_limit_is_what_int2_holds(self):
+        # 1.9 units of x1 at 0.16 V a unit
+        self.assertAlmostEqual(trim.HELD_LIMITS[1], 0.304)
+
+    def test_held_beyond_int2_refused(self):
+        # 0.31 V is an RC 17 % short at Vtest = 0.1 V, within the old 0.5 V limit
+        for pair in [(-0.31, 0.256), (-0.256, 0.31), (-0.305, 0.305)]:
+            with self.subTest(pair=pair), self.assertRaisesRegex(trim.TrimError, "int2 cannot hold"):
+                trim.rc_from_held(*pair)
 
     def test_not_a_number_refused(self):
         with self.assertRaises(trim.TrimError):
@@ -150,6 +160,52 @@ class Procedure(unittest.TestCase):
             self.assertEqual(trim.trim(self.Bank(0.85))[3], 16)
 
 
+class CodesLeft(unittest.TestCase):
+
+    def test_counts(self):
+        self.assertEqual(trim.codes_left(10), {"codes_below": 10, "codes_above": 21, "codes_margin": 10})
+        self.assertEqual(trim.codes_left(29), {"codes_below": 29, "codes_above": 2, "codes_margin": 2})
+
+    def test_ends(self):
+        self.assertEqual(trim.codes_left(0)["codes_margin"], 0)
+        self.assertEqual(trim.codes_left(31)["codes_margin"], 0)
+        self.assertEqual(trim.codes_left(31)["codes_below"], 31)
+
+    def test_outside_the_bank_refused(self):
+        for code in (-1, 32):
+            with self.subTest(code=code), self.assertRaises(trim.TrimError):
+                trim.codes_left(code)
+
+
+class Int2Errors(unittest.TestCase):
+
+    def test_known_errors(self):
+        figures = trim.int2_errors(2 * trim.PERIOD * 1.02, 5 * trim.PERIOD * 0.99)
+        self.assertAlmostEqual(figures["int2_r2c2_error_pct"], 2.0)
+        self.assertAlmostEqual(figures["int2_rdac2c2_error_pct"], -1.0)
+        self.assertAlmostEqual(figures["int2_r2c2_ns"], 159.375)
+        self.assertAlmostEqual(figures["int2_rdac2c2_ns"], 386.71875)
+
+    def test_worst_in_either_order(self):
+        # the larger magnitude wins with its sign, whichever configuration holds it
+        cases = [((1.02, 0.97), -3.0), ((0.97, 1.02), -3.0), ((1.04, 0.99), 4.0), ((0.99, 1.04), 4.0)]
+        for (r2, rdac2), expected in cases:
+            with self.subTest(r2=r2, rdac2=rdac2):
+                figures = trim.int2_errors(2 * trim.PERIOD * r2, 5 * trim.PERIOD * rdac2)
+                self.assertAlmostEqual(figures["int2_rc_error_pct"], expected)
+
+    def test_nominals_are_not_swapped(self):
+        # each configuration against its own nominal: swapped, both read far off
+        figures = trim.int2_errors(5 * trim.PERIOD, 2 * trim.PERIOD)
+        self.assertAlmostEqual(figures["int2_r2c2_error_pct"], 150.0)
+        self.assertAlmostEqual(figures["int2_rdac2c2_error_pct"], -60.0)
+
+    def test_bad_values_refused(self):
+        for pair in [(0.0, 390e-9), (156e-9, -1e-9), (float("nan"), 390e-9), (156e-9, float("inf"))]:
+            with self.subTest(pair=pair), self.assertRaises(trim.TrimError):
+                trim.int2_errors(*pair)
+
+
 class Steps(unittest.TestCase):
 
     def test_monotonic_table(self):
@@ -225,6 +281,12 @@ held_minus          =  2.561000e-01
         self.assertEqual(trim.netlist_source("* The cells of bench trim\n* int1, extracted by Magic\n.subckt int1 VDD\n"),
                          "extracted by Magic")
         self.assertEqual(trim.netlist_source(".subckt int1 VDD\n* int10, schematic\n"), "not stated")
+
+    def test_netlist_source_of_int2(self):
+        text = "* The cells of bench trim\n* int1, extracted by the project\n* int2, extracted by Magic\n"
+        self.assertEqual(trim.netlist_source(text, "int2"), "extracted by Magic")
+        self.assertEqual(trim.netlist_source(text, "int1"), "extracted by the project")
+        self.assertEqual(trim.netlist_source("* int1, extracted by the project\n* int2\n", "int2"), "not stated")
 
     def test_vdd_from_header(self):
         self.assertEqual(trim.read_vdd(".temp -40\n.param vdd=1.08\n.param vrefp=1.0\n"), 1.08)

@@ -14,10 +14,17 @@ PERIOD = 78.125e-9
 INTEGRATE_CLOCKS = 16
 RC_NOMINAL = 6.25 * PERIOD
 VTEST = 0.10
-HELD_LIMITS = (0.1, 0.5)
+# In HOLD, DAC2 keeps x2 bounded only while x1 stays under about 1.9 units of 0.16 V. With Vtest
+# at 0.1 V the upper limit is reached at an RC 16 % below nominal.
+X1_SCALE = 0.16
+X1_HOLD_UNITS = 1.9
+HELD_LIMITS = (0.1, round(X1_HOLD_UNITS * X1_SCALE, 6))
 BITS = 5
 CODES = 1 << BITS
 AC_FREQUENCY = 200e3
+
+# int2 at the chosen code: R2 C2 = 2 T and Rdac2 C2 = 5 T
+INT2_NOMINALS = {"r2": 2 * PERIOD, "rdac2": 5 * PERIOD}
 
 # Times are in clock periods. Rising clock edges fall on half periods and pin changes on whole
 # ones, so TRIM_EN takes 2.5 periods through the synchroniser and edge detector.
@@ -46,7 +53,11 @@ def check_held(v_plus, v_minus):
     for name, value in (("V(+Vtest)", v_plus), ("V(-Vtest)", v_minus)):
         if not math.isfinite(value):
             raise TrimError(f"held voltage {name} is not a number")
-        if not HELD_LIMITS[0] <= abs(value) <= HELD_LIMITS[1]:
+        if abs(value) > HELD_LIMITS[1]:
+            raise TrimError(f"held voltage {name} = {value:+.4f} V is outside {HELD_LIMITS[0]} V to "
+                            f"{HELD_LIMITS[1]} V in magnitude: above {X1_HOLD_UNITS} units of x1, "
+                            f"int2 cannot hold x2 in HOLD")
+        if abs(value) < HELD_LIMITS[0]:
             raise TrimError(f"held voltage {name} = {value:+.4f} V is outside "
                             f"{HELD_LIMITS[0]} V to {HELD_LIMITS[1]} V in magnitude")
     if v_minus <= v_plus:
@@ -96,6 +107,27 @@ def search(measure, nominal=RC_NOMINAL):
     return chosen, measured
 
 
+def codes_left(code):
+    """Codes below and above the chosen one, and the smaller of the two."""
+    if not 0 <= code < CODES:
+        raise TrimError(f"code {code} lies outside 0 to {CODES - 1}")
+    below, above = code, CODES - 1 - code
+    return {"codes_below": below, "codes_above": above, "codes_margin": min(below, above)}
+
+
+def int2_errors(rc_r2, rc_rdac2):
+    """Errors of R2 C2 and Rdac2 C2 against nominal in %, and the larger in magnitude."""
+    errors = {}
+    for name, value in (("r2", rc_r2), ("rdac2", rc_rdac2)):
+        if not math.isfinite(value) or value <= 0:
+            raise TrimError(f"int2 {name} RC is {value}, not a positive number")
+        errors[name] = 100 * (value / INT2_NOMINALS[name] - 1)
+    worst = max(errors.values(), key=abs)
+    return {"int2_r2c2_ns": rc_r2 * 1e9, "int2_rdac2c2_ns": rc_rdac2 * 1e9,
+            "int2_r2c2_error_pct": errors["r2"], "int2_rdac2c2_error_pct": errors["rdac2"],
+            "int2_rc_error_pct": worst}
+
+
 def steps_pct(rc_by_code):
     return [100 * (upper / lower - 1) for lower, upper in zip(rc_by_code, rc_by_code[1:])]
 
@@ -127,9 +159,9 @@ def check_operating_point(messages):
         raise TrimError("the operating point failed and ngspice fell back to a transient one")
 
 
-def netlist_source(netlist_text):
-    """What the netlist says int1 came from, such as 'extracted by Magic'."""
-    found = re.search(r"(?m)^\*\s*int1,\s*(.+?)\s*$", netlist_text)
+def netlist_source(netlist_text, cell="int1"):
+    """What the netlist says a cell came from, such as 'extracted by Magic'."""
+    found = re.search(rf"(?m)^\*\s*{cell},\s*(.+?)\s*$", netlist_text)
     return found.group(1) if found else "not stated"
 
 
@@ -366,6 +398,68 @@ xdut vdd vss inp inn outp outn atp atn vrefp vrefn vcm ib rst rstb conn connb te
         figures = parse_figures(text, [f"rc_code{code}" for code in range(CODES)])
         return [figures[f"rc_code{code}"] for code in range(CODES)]
 
+    def int2_rc(self, code):
+        """R2 C2 and Rdac2 C2 of int2 at code, each from the differential transfer at AC_FREQUENCY
+        as in ac_rc, driven once at the input pins and once at the references through DAC2."""
+        figures = {}
+        for name, (input_ac, reference_ac) in {"r2": (0.5, 0), "rdac2": (0, 0.5)}.items():
+            driven = "v(inp) - v(inn)" if input_ac else "v(vrefp) - v(vrefn)"
+            deck = f"""AC {name} C2 of int2 at code {code}
+{self._includes(sequencer=False)}
+
+vdd vdd 0 {self.vdd}
+vss vss 0 0
+vrefp vrefp_source 0 dc {{vrefp}} ac {reference_ac}
+rrefp vrefp_source vrefp 10
+vrefn vrefn_source 0 dc {{vrefn}} ac {-reference_ac}
+rrefn vrefn_source vrefn 10
+vcm vcm 0 0.6
+iib vdd ib 10u
+.options rshunt=1e9
+
+* DAC2 holds side a at VREFP and side b at VREFN
+vd2pa d2pa 0 0
+vd2na d2na 0 0
+vd2pb d2pb 0 {self.vdd}
+vd2nb d2nb 0 {self.vdd}
+
+* differential hold of int1's AC deck, which also takes up DAC2's DC current
+vinp inp_source 0 dc 0 ac {input_ac}
+rinp inp_source inp_ac 100
+cinp inp_ac inp 1
+vinn inn_source 0 dc 0 ac {-input_ac}
+rinn inn_source inn_ac 100
+cinn inn_ac inn 1
+rcmp inp vcm 1k
+rcmn inn vcm 1k
+eout hold_out 0 outp outn 1
+ein hold_in 0 inp inn 1
+lhold hold_out hold_sense 1g
+vhold hold_sense hold_in 0
+fholdp 0 inp vhold 1
+fholdn inn 0 vhold 1
+
+* summing network of the quantizer
+rloadp outp vload 10k
+rloadn outn vload 10k
+vload vload 0 0.6
+
+{self._code_sources(code)}
+
+xdut vdd vss inp inn outp outn vrefp vrefn vcm ib d2pa d2na d2pb d2nb c0 c1 c2 c3 c4 int2
+
+.control
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let rc_{name} = abs(imag(({driven}) / (v(outp) - v(outn)))) / (2 * pi * {AC_FREQUENCY:g})
+print rc_{name}
+.endc
+.end
+"""
+            text = self.run(f"int2_{name}", deck)
+            check_operating_point((self.folder / f"int2_{name}.err").read_text(errors="replace"))
+            figures |= parse_figures(text, [f"rc_{name}"])
+        return figures["rc_r2"], figures["rc_rdac2"]
+
 
 def trim(simulator):
     """The search on held voltages. Returns the code, its RC and held pair, and the visited code
@@ -405,7 +499,9 @@ def main(argv=None):
             return 0
 
         simulator = Simulator(options.header, options.netlist, options.dir)
-        print(f"int1 netlist: {netlist_source(simulator.netlist.read_text())}")
+        netlist_text = simulator.netlist.read_text()
+        for cell in ("int1", "int2"):
+            print(f"{cell} netlist: {netlist_source(netlist_text, cell)}")
         if options.verb == "steps":
             rc_ac = simulator.ac_rc()
             steps = steps_pct(rc_ac)
@@ -419,7 +515,7 @@ def main(argv=None):
         search_runs, search_cpu = simulator.runs, simulator.cpu_seconds
         figures = {"code": code, "rc_held_ns": rc_held * 1e9, "rc_error_held_pct": 100 * (rc_held / RC_NOMINAL - 1),
                    "held_plus_v": v_plus, "held_minus_v": v_minus, "widest_held_code": widest,
-                   "search_runs": search_runs, "search_cpu_s": search_cpu}
+                   "search_runs": search_runs, "search_cpu_s": search_cpu} | codes_left(code)
         if options.verb == "bench":
             rc_ac = simulator.ac_rc()
             steps = steps_pct(rc_ac)
@@ -428,6 +524,7 @@ def main(argv=None):
                         "step_min_pct": min(steps), "step_max_pct": max(steps),
                         "rc_code0_ns": rc_ac[0] * 1e9, "rc_code31_ns": rc_ac[-1] * 1e9,
                         "ac_cpu_s": simulator.cpu_seconds - search_cpu}
+            figures |= int2_errors(*simulator.int2_rc(code))
     except TrimError as error:
         print(f"trim failed, no code chosen: {error}", file=sys.stderr)
         return 1
