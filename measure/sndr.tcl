@@ -85,7 +85,29 @@ proc sndr::analyse {samples args} {
     set bandwidth [expr {$n * [tcl::mathop::+ {*}[lmap weight $window {expr {$weight * $weight}}]] / pow(2 * $gain, 2)}]
     return [dict create sndr_db [expr {10 * log10($signal / $noise)}] \
         signal_dbfs [expr {10 * log10($signal / $bandwidth)}] tone_hz [expr {$peak * $resolution}] \
-        spectrum $spectrum]
+        signal_power $signal noise_power $noise spectrum $spectrum]
+}
+
+# SNDR of several runs from their mean signal and mean in-band noise power,
+# so one lucky or unlucky realisation moves it by its share only
+proc sndr::average {results} {
+    if {[llength $results] == 0} {
+        error "no runs to average"
+    }
+    set signal 0.0
+    set noise 0.0
+    set run 0
+    foreach result $results {
+        incr run
+        foreach name {signal_power noise_power} {
+            if {[catch {dict get $result $name} value] || ![string is double -strict $value] || $value <= 0.0} {
+                error "run $run has no positive $name"
+            }
+        }
+        set signal [expr {$signal + [dict get $result signal_power]}]
+        set noise [expr {$noise + [dict get $result noise_power]}]
+    }
+    return [expr {10 * log10($signal / $noise)}]
 }
 
 proc sndr::write_spectrum {path result} {

@@ -131,6 +131,49 @@ test sndr-command-line {the command prints the SNDR and writes the spectrum} -bo
     list [lindex [split $output \n] 0] [lindex $lines 0] [llength $lines] [lindex $lines 14]
 } -result {{sndr_db = 46.9897} frequency_hz,power_dbfs 2050 13000,-6.0206}
 
+# Bins hold power against a full-scale peak, so a tone of amplitude a sums to
+# a^2 times the Blackman window's noise bandwidth of 1.7268 bins.
+test sndr-powers {the signal and noise powers behind the SNDR are returned} -body {
+    set n 4096
+    set result [sndr::analyse [add [tone $n 13 0.5] [tone $n 26 0.001 1.1] [tone $n 39 0.002 0.4]] \
+        -rate 4096e3 -band 100e3]
+    list [format %.4f [expr {[dict get $result signal_power] / 0.25}]] \
+        [format %.4f [expr {[dict get $result noise_power] / 5e-6}]]
+} -result {1.7268 1.7268}
+
+# One run with four times the noise of the other: the mean noise is 2.5 times
+# the smaller, 3.98 dB below the better run, where the mean of the two SNDRs
+# in dB would read 3.01 dB below it.
+test sndr-average {the average is taken on noise power, in either order} -body {
+    set good [dict create signal_power 0.125 noise_power 1e-8]
+    set poor [dict create signal_power 0.125 noise_power 4e-8]
+    list [format %.3f [sndr::average [list $good $poor]]] [format %.3f [sndr::average [list $poor $good]]] \
+        [format %.3f [sndr::average [list $good]]]
+} -result {66.990 66.990 70.969}
+
+test sndr-average-of-tones {the average of analysed runs equals the SNDR of their summed powers} -body {
+    set n 4096
+    set first [sndr::analyse [add [tone $n 13 0.5] [tone $n 26 0.001 1.1]] -rate 4096e3 -band 100e3]
+    set second [sndr::analyse [add [tone $n 14 0.5] [tone $n 39 0.003 0.4]] -rate 4096e3 -band 100e3]
+    format %.3f [sndr::average [list $first $second]]
+} -result 46.990
+
+test sndr-average-empty {no runs fail} -body {
+    sndr::average {}
+} -returnCodes error -result {no runs to average}
+
+test sndr-average-missing {a run without its noise power fails} -body {
+    sndr::average [list [dict create signal_power 0.125 noise_power 1e-8] [dict create signal_power 0.125]]
+} -returnCodes error -result {run 2 has no positive noise_power}
+
+test sndr-average-garbled {a run whose power is no positive number fails} -body {
+    set results {}
+    foreach value {x1e-8 0.0 -1e-8} {
+        lappend results [catch {sndr::average [list [dict create signal_power 0.125 noise_power $value]]} message] $message
+    }
+    set results
+} -result {1 {run 1 has no positive noise_power} 1 {run 1 has no positive noise_power} 1 {run 1 has no positive noise_power}}
+
 # The ideal loop of the plan: very high gain and GBW, no noise or offset,
 # c1 = c2 = 1, b = 2, k0 = 0.875. Its SQNR spreads by 0.85 dB rms over tone
 # bins 45 to 57, so this holds the model to its figure at bin 51, 70.68 dB.
