@@ -46,18 +46,26 @@ CPB ATN 0 10p
 RPB ATN 0 10meg
 
 * The sweep starts with the outputs at the upper rail, so a second solution there is found if
-* there is one. Each point starts from the one before.
+* there is one. Each point starts from the one before. The inner names are those of the
+* extracted int1, which signoff loads.
 .nodeset v(outp)=1.32 v(outn)=1.32 v(atp)=1.32 v(atn)=1.32 v(xdut.ga)=1.32 v(xdut.gb)=1.32
-.nodeset v(xdut.xoa.d1)=0 v(xdut.xoa.d2)=0 v(xdut.xoa.cm)=1.32 v(xdut.xoa.pc)=0 v(xdut.xoa.su)=0
+.nodeset v(xdut.xoa_d1)=0 v(xdut.xoa_d2)=0 v(xdut.xoa_cm)=1.32 v(xdut.xoa_pc)=0 v(xdut.xoa_su)=0
 .control
 dc vdd 1.32 1.08 -0.02
-let cm_error_open = vecmax(abs((v(outp) + v(outn)) / 2 - v(vcm)))
+
+* ngspice drops a nodeset on a node that does not exist without a word, so every named node is
+* read back here, and a missing one leaves the figures unset and the run failed
+let named = v(outp) + v(outn) + v(atp) + v(atn) + v(vcm) + v(xdut.ga) + v(xdut.gb)
+let named = named + v(xdut.xoa_d1) + v(xdut.xoa_d2) + v(xdut.xoa_cm) + v(xdut.xoa_pc) + v(xdut.xoa_su)
+let cm_error_open = vecmax(abs((v(outp) + v(outn)) / 2 - v(vcm))) + 0 * named[0]
 let out_max_open = vecmax(v(outp) + v(outn)) / 2
 print cm_error_open out_max_open
 alter vconn dc=1.32
 alter vconnb dc=0
 dc vdd 1.32 1.08 -0.02
-let cm_error_closed = vecmax(abs((v(outp) + v(outn)) / 2 - v(vcm)))
+let named = v(outp) + v(outn) + v(atp) + v(atn) + v(vcm) + v(xdut.ga) + v(xdut.gb)
+let named = named + v(xdut.xoa_d1) + v(xdut.xoa_d2) + v(xdut.xoa_cm) + v(xdut.xoa_pc) + v(xdut.xoa_su)
+let cm_error_closed = vecmax(abs((v(outp) + v(outn)) / 2 - v(vcm))) + 0 * named[0]
 let out_max_closed = vecmax(v(outp) + v(outn)) / 2
 print cm_error_closed out_max_closed
 .endc
