@@ -38,6 +38,15 @@ int1 at the crossings as rows, which CI runs.
      - 1.32 V
      - 85 C
      - wcs (largest RC)
+   * - ss_rcmax_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs (largest RC)
+
+ss_rcmax_hot is the slowest crossing and holds the largest RC with the
+slowest op-amps. It was added after the first cut and the drawn int1 runs
+below, so their tables do not list it.
 
 The benches are:
 
