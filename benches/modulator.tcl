@@ -39,10 +39,13 @@ set folder $env(SIGNOFF_DIR)
 set code 13
 
 set netlist [open $env(SIGNOFF_NETLIST)]
-set int1_source "not stated in $env(SIGNOFF_NETLIST)"
-regexp -line {^\* int1, (.*)$} [read $netlist] -> int1_source
+set netlist_text [read $netlist]
 close $netlist
-puts "int1 netlist: $int1_source"
+foreach cell {int1 int2} {
+    set source "not stated in $env(SIGNOFF_NETLIST)"
+    regexp -line "^\\* $cell, (.*)\$" $netlist_text -> source
+    puts "$cell netlist: $source"
+}
 set vin_fs [dict get $setting vin_fs]
 
 # trim search on int1 alone, in a folder of its own
