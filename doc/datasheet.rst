@@ -218,10 +218,11 @@ against the nominal Rin C1 = 488.3 ns (0.256 V held at nominal). The
 procedure (``trim/trim.py``) searches the five bits from the top, keeping a
 bit while RC stays at or below nominal, then tries the next code up and
 keeps the nearer. It chooses no code, and reports an error, for a held
-voltage whose magnitude is outside 0.1 V to 0.5 V, for a pair in which
+voltage whose magnitude is outside 0.1 V to 0.304 V, for a pair in which
 V(-Vtest) is not above V(+Vtest), and for a die beyond the bank, whose chosen
-code misses the nominal RC by more than half a step. Both banks take the
-chosen code. On the extracted int1 the search chose code 10 at tt, 2 at
+code misses the nominal RC by more than half a step. The upper limit is
+1.9 units of x1 (0.16 V a unit), the most that DAC2 can hold x2 against
+while int1 holds. Both banks take the chosen code. On the extracted int1 the search chose code 10 at tt, 2 at
 ss_cold and 21 at ff_hot, measuring five codes at each (the trim bench of
 the clean-clone run of commit fbdd9e9 under Performance).
 

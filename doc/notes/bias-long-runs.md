@@ -1,0 +1,51 @@
+# Long modulator runs and the nodes that ngspice names
+
+## Failure
+
+Whole-modulator runs longer than about 40 us stopped on "timestep too small". Eight runs of 173 us to 330 us at tt and ss_cold stopped between 18 us and 59 us, each at a rising clock edge, with the trapezoidal rule and with Gear, with the sequencer in d_cosim and with fixed RUN levels. The nodes named were `xdut.xbias.nref` and `xdut.ib1`, so the bias block was suspected.
+
+After the merge of the drawn int2 (commit 5535592, int2 extracted, both banks on 35 fixed units), the mod_dc deck itself stops at tt: `signoff sim signoff/clasp_delta.toml mod_dc --corner tt` stopped at 7.695 us on the trapezoidal rule (cause unrecorded) and again on the Gear retry (on `xdut.xbias.nref`). 7.695 us is the start of the rising clock edge 98.5 clocks in, the edge named in clock-pad.md, and the last time point that ngspice accepted is that edge's breakpoint. The step at the stop is 1.25e-20 s. This deck is the quick case that the runs below use.
+
+## What the bias nodes do at a clock edge
+
+An 8 us run of the mod_dc deck of commit 2d3eb89 at tt, with the bias nodes saved, shows them quiet at the rising edge at 7.930 us:
+
+| node | largest change within 30 ns of the edge |
+|---|---|
+| NREF, IBIAS, NMIRROR | under 0.1 uV |
+| PGATE | 0.3 uV |
+| IB1 | 3.3 uV |
+| IB2 | 109 uV |
+| VCM | 29 uV |
+
+No bias node swings, rings or couples strongly enough to stop a solver.
+
+## Why the bias block is named
+
+ngspice names the first node, in the order of its node list, whose change between two Newton iterations exceeds the tolerance (NIconvTest in src/maths/ni/niconv.c). The order is the order in which the expanded netlist first uses each node, and xbias is the first instance in cells/clasp_delta.sp, so NREF, IBIAS and the bias outputs come first. When Newton fails on the whole matrix, these nodes are the first to be reported, wherever the trouble is.
+
+## Runs
+
+Each run is the mod_dc deck at tt, as signoff wrote it, changed only as the table says, and run with ngspice to 8 us. The merged tree is commit 5535592.
+
+| run | result |
+|---|---|
+| commit 2d3eb89, xbias moved to the end of clasp_delta (160 us deck) | stopped at 1.530 us, 6 ns after a rising edge, cause unrecorded; the same deck in the committed order runs past 8 us |
+| merged tree, committed | stopped at 7.695 us, cause unrecorded |
+| merged tree, xbias moved to the end | stopped at 7.695 us on `clk` |
+| merged tree, sequencer replaced by fixed RUN levels | stopped at 7.695 us on `xdut.xbias.nmirror` |
+| merged tree, the clock source delayed by 1 ps | ran past 8 us |
+
+Moving the bias block changes the named node and not the time of the stop, and the stop stays without the sequencer. A clock edge 1 ps later avoids it, and clock-pad.md records the same edge stopping and passing as the clock's pad network changed. The stops follow the timing of the clock edge and the whole netlist, not a node of the bias block.
+
+## Attempts in the bias block
+
+| attempt | change | result |
+|---|---|---|
+| 1 | 2 pF MIM from PGATE to VDD, 1 pF MIM from IB1 and from IB2 to VSS, so that a kick on one op-amp's bias line stays off the other | mod_dc at tt (`signoff sim`, merged tree) stopped at 7.695 us with either method, as without the capacitors; the 160 us deck at tt stopped at the same time. Not kept |
+
+No further change of the bias block was tried, because the runs above show no fault there to mend. The block is as before and the Gear retry in benches/modulator.tcl stays.
+
+## Open
+
+The mod_dc bench fails at tt on the merged tree until the stop at 7.695 us is solved. The 160 us deck (benches/modulator_long_run.inc) did not run to its end at tt or ss_cold with the bias block as committed or with attempt 1.
