@@ -399,19 +399,23 @@ xdut vdd vss inp inn outp outn atp atn vrefp vrefn vcm ib rst rstb conn connb te
         return [figures[f"rc_code{code}"] for code in range(CODES)]
 
     def int2_rc(self, code):
-        """R2 C2 and Rdac2 C2 of int2 at code, each from the differential transfer at AC_FREQUENCY
-        as in ac_rc, driven once at the input pins and once at the references through DAC2."""
-        figures = {}
-        for name, (input_ac, reference_ac) in {"r2": (0.5, 0), "rdac2": (0, 0.5)}.items():
-            driven = "v(inp) - v(inn)" if input_ac else "v(vrefp) - v(vrefn)"
-            deck = f"""AC {name} C2 of int2 at code {code}
+        """R2 C2 and Rdac2 C2 of int2 at code, from one AC run at AC_FREQUENCY driven at the input
+        pins and at the references.
+
+        int2's low gain and short RC put about 3 % of op-amp error into the transfer from its pins,
+        which int1's AC figure is taken from. Here each element is taken apart instead: R2 and
+        Rdac2 (with its switch) from the current into each pin and the drop to the virtual ground,
+        and C2 from the sum of both currents and the voltage across the bank.
+        """
+        omega = f"(2 * pi * {AC_FREQUENCY:g})"
+        deck = f"""AC R2, Rdac2 and C2 of int2 at code {code}
 {self._includes(sequencer=False)}
 
 vdd vdd 0 {self.vdd}
 vss vss 0 0
-vrefp vrefp_source 0 dc {{vrefp}} ac {reference_ac}
+vrefp vrefp_source 0 dc {{vrefp}} ac 0.5
 rrefp vrefp_source vrefp 10
-vrefn vrefn_source 0 dc {{vrefn}} ac {-reference_ac}
+vrefn vrefn_source 0 dc {{vrefn}} ac -0.5
 rrefn vrefn_source vrefn 10
 vcm vcm 0 0.6
 iib vdd ib 10u
@@ -424,10 +428,10 @@ vd2pb d2pb 0 {self.vdd}
 vd2nb d2nb 0 {self.vdd}
 
 * differential hold of int1's AC deck, which also takes up DAC2's DC current
-vinp inp_source 0 dc 0 ac {input_ac}
+vinp inp_source 0 dc 0 ac 0.5
 rinp inp_source inp_ac 100
 cinp inp_ac inp 1
-vinn inn_source 0 dc 0 ac {-input_ac}
+vinn inn_source 0 dc 0 ac -0.5
 rinn inn_source inn_ac 100
 cinn inn_ac inn 1
 rcmp inp vcm 1k
@@ -439,6 +443,12 @@ vhold hold_sense hold_in 0
 fholdp 0 inp vhold 1
 fholdn inn 0 vhold 1
 
+* pin currents
+vpin_inp inp inp_pin 0
+vpin_inn inn inn_pin 0
+vpin_vrefp vrefp vrefp_pin 0
+vpin_vrefn vrefn vrefn_pin 0
+
 * summing network of the quantizer
 rloadp outp vload 10k
 rloadn outn vload 10k
@@ -446,18 +456,25 @@ vload vload 0 0.6
 
 {self._code_sources(code)}
 
-xdut vdd vss inp inn outp outn vrefp vrefn vcm ib d2pa d2na d2pb d2nb c0 c1 c2 c3 c4 int2
+xdut vdd vss inp_pin inn_pin outp outn vrefp_pin vrefn_pin vcm ib d2pa d2na d2pb d2nb c0 c1 c2 c3 c4 int2
 
 .control
 ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
-let rc_{name} = abs(imag(({driven}) / (v(outp) - v(outn)))) / (2 * pi * {AC_FREQUENCY:g})
-print rc_{name}
+let ground = v(xdut.ga) - v(xdut.gb)
+let input_current = i(vpin_inp) - i(vpin_inn)
+let dac_current = i(vpin_vrefp) - i(vpin_vrefn)
+let r2 = real((v(inp_pin) - v(inn_pin) - ground) / input_current)
+let rdac2 = real((v(vrefp_pin) - v(vrefn_pin) - ground) / dac_current)
+let c2 = imag((input_current + dac_current) / (ground - v(outp) + v(outn))) / {omega}
+let rc_r2 = r2 * c2
+let rc_rdac2 = rdac2 * c2
+print r2 rdac2 c2 rc_r2 rc_rdac2
 .endc
 .end
 """
-            text = self.run(f"int2_{name}", deck)
-            check_operating_point((self.folder / f"int2_{name}.err").read_text(errors="replace"))
-            figures |= parse_figures(text, [f"rc_{name}"])
+        text = self.run("int2_ac", deck)
+        check_operating_point((self.folder / "int2_ac.err").read_text(errors="replace"))
+        figures = parse_figures(text, ["r2", "rdac2", "c2", "rc_r2", "rc_rdac2"])
         return figures["rc_r2"], figures["rc_rdac2"]
 
 
