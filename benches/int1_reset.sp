@@ -53,19 +53,19 @@ RPB ATN 0 10meg
 .control
 dc vdd 1.32 1.08 -0.02
 
-* ngspice drops a nodeset on a node that does not exist without a word, so every named node is
-* read back here, and a missing one leaves the figures unset and the run failed
-let named = v(outp) + v(outn) + v(atp) + v(atn) + v(vcm) + v(xdut.ga) + v(xdut.gb)
-let named = named + v(xdut.xoa_d1) + v(xdut.xoa_d2) + v(xdut.xoa_cm) + v(xdut.xoa_pc) + v(xdut.xoa_su)
-let cm_error_open = vecmax(abs((v(outp) + v(outn)) / 2 - v(vcm))) + 0 * named[0]
+* ngspice drops a nodeset on a node that does not exist with no more than a warning, so every
+* named node is read back here, and a missing one leaves the figures unset and the run failed
+let named_outer = v(outp) + v(outn) + v(atp) + v(atn) + v(vcm) + v(xdut.ga) + v(xdut.gb)
+let named_inner = v(xdut.xoa_d1) + v(xdut.xoa_d2) + v(xdut.xoa_cm) + v(xdut.xoa_pc) + v(xdut.xoa_su)
+let cm_error_open = vecmax(abs((v(outp) + v(outn)) / 2 - v(vcm))) + 0 * (named_outer[0] + named_inner[0])
 let out_max_open = vecmax(v(outp) + v(outn)) / 2
 print cm_error_open out_max_open
 alter vconn dc=1.32
 alter vconnb dc=0
 dc vdd 1.32 1.08 -0.02
-let named = v(outp) + v(outn) + v(atp) + v(atn) + v(vcm) + v(xdut.ga) + v(xdut.gb)
-let named = named + v(xdut.xoa_d1) + v(xdut.xoa_d2) + v(xdut.xoa_cm) + v(xdut.xoa_pc) + v(xdut.xoa_su)
-let cm_error_closed = vecmax(abs((v(outp) + v(outn)) / 2 - v(vcm))) + 0 * named[0]
+let named_outer = v(outp) + v(outn) + v(atp) + v(atn) + v(vcm) + v(xdut.ga) + v(xdut.gb)
+let named_inner = v(xdut.xoa_d1) + v(xdut.xoa_d2) + v(xdut.xoa_cm) + v(xdut.xoa_pc) + v(xdut.xoa_su)
+let cm_error_closed = vecmax(abs((v(outp) + v(outn)) / 2 - v(vcm))) + 0 * (named_outer[0] + named_inner[0])
 let out_max_closed = vecmax(v(outp) + v(outn)) / 2
 print cm_error_closed out_max_closed
 .endc
