@@ -154,6 +154,12 @@ class Procedure(unittest.TestCase):
         self.assertAlmostEqual(rc, NOMINAL)
         self.assertAlmostEqual(pair[1] - pair[0], 0.512)
 
+    def test_first_code_beyond_int2_refused(self):
+        # RC 20 % short: code 16 holds 0.306 V with the offset, beyond what int2 holds
+        with contextlib.redirect_stderr(io.StringIO()), \
+                self.assertRaisesRegex(trim.TrimError, "^code 16: .*int2 cannot hold"):
+            trim.trim(self.Bank(0.8))
+
     def test_widest_pair_at_a_fast_corner(self):
         # RC 15 % short: visits 16, 24, 20, 22, 23, of which 16 has the lowest RC
         with contextlib.redirect_stderr(io.StringIO()):

@@ -485,7 +485,10 @@ def trim(simulator):
 
     def measure(code):
         pairs[code] = simulator.held_pair(code)
-        rc = rc_from_held(*pairs[code])
+        try:
+            rc = rc_from_held(*pairs[code])
+        except TrimError as error:
+            raise TrimError(f"code {code}: {error}") from None
         print(f"code {code:2d}: held {pairs[code][0]:+.4f} V, {pairs[code][1]:+.4f} V, "
               f"RC {rc * 1e9:.2f} ns", file=sys.stderr, flush=True)
         return rc

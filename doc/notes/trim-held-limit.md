@@ -1,0 +1,15 @@
+# Held voltage against what int2 can hold
+
+## Limit
+
+In HOLD, DAC2 keeps running and holds x2 only while x1 stays under about 1.9 units. At 0.16 V a unit that is 0.304 V differential, and trim/trim.py now refuses a held voltage above it (it refused only above 0.5 V, 3.1 units, before). With Vtest at 0.10 V the held voltage is Vtest 16 T / RC, so the limit is reached on a code whose RC is 16 % below nominal (411 ns).
+
+## Failure
+
+Both banks now have 35 fixed units, so a code step is a larger share of the RC than with 40, and the codes that the search visits first lie further from nominal. At tt the search visited 16, 8, 12, 14 and 15, and code 8 held 0.298 V, 2 % under the limit (model_sndr at tt, merged tree of commit 5535592).
+
+At ff_hot the RC is about 18 % short, and the first code that the search measures, 16, held 0.3054 V. The procedure refused it, so `signoff sim signoff/clasp_delta.toml model_sndr --corner ff_hot` stopped with "trim failed, no code chosen: held voltage V(+Vtest) = -0.3054 V is outside 0.1 V to 0.304 V in magnitude". Every bench that trims first (trim, mod_trim, startup, startup_quarter, trim_sequence, model_sndr) chooses no code at ff_hot for the same reason, and by the same estimate at ss_rcmin_cold, where the RC is shorter still.
+
+## Open
+
+The search order, Vtest or the bank can each bring the visited codes under the limit. None was changed here, and the rows that depend on the trim at ff_hot are in signoff/pending.
