@@ -8,7 +8,7 @@ In HOLD, DAC2 keeps running and holds x2 only while x1 stays under about 1.9 uni
 
 Both banks now have 35 fixed units, so a code step is a larger share of the RC than with 40, and the codes that the search visits first lie further from nominal. At tt the search visited 16, 8, 12, 14 and 15, and code 8 held 0.298 V, 2 % under the limit (model_sndr at tt, merged tree of commit 5535592).
 
-At ff_hot the RC is about 18 % short, and the first code that the search measures, 16, held 0.3054 V. The procedure refused it, so `signoff sim signoff/clasp_delta.toml model_sndr --corner ff_hot` stopped with "trim failed, no code chosen: held voltage V(+Vtest) = -0.3054 V is outside 0.1 V to 0.304 V in magnitude". Every bench that trims first (trim, mod_trim, startup, startup_quarter, trim_sequence, model_sndr) chooses no code at ff_hot for the same reason, and by the same estimate at ss_rcmin_cold, where the RC is shorter still.
+At ff_hot the RC is about 18 % short, and the first code that the search measures, 16, held 0.3054 V. The procedure refused it, so `signoff sim signoff/clasp_delta.toml model_sndr --corner ff_hot` stopped with "trim failed, no code chosen: held voltage V(+Vtest) = -0.3054 V is outside 0.1 V to 0.304 V in magnitude". The trim bench stopped the same way at ff_hot (`signoff sim signoff/clasp_delta.toml trim --corner ff_hot`). mod_trim, startup, startup_quarter and trim_sequence run the same search first and were not run. At ss_rcmin_cold, where the RC is shorter still, the trim refused a held 0.3124 V (`signoff sim signoff/crossed.toml trim --corner ss_rcmin_cold`).
 
 ## Open
 
