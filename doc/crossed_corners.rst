@@ -368,3 +368,59 @@ RC within 3 % of nominal, steps from 1 % to 3 %.
      - 1.37 / 2.58
      - 1.35 / 2.58
      - 1.38 / 2.56
+
+Drawn int2 and re-centred banks
+-------------------------------
+
+With int2 drawn on int1's bank unit and both banks on 35 fixed units
+(merged at commit 5535592), the trim bench also measures int2 at the chosen
+code and prints the codes left at each end. Figures from
+``signoff sim signoff/crossed.toml BENCH --corner CORNER`` on commit
+1fa0eba (the trim runs on 0c1b24d, which adds only a note), int1 and int2
+extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_lowv_hot
+     - ss_highv_cold
+     - ss_rcmin_cold
+     - ff_rcmax_hot
+     - ss_rcmax_hot
+   * - int1_reset cm_error_open / cm_error_closed (mV)
+     - 8.19 / 8.18
+     - 13.70 / 13.70
+     - 13.70 / 13.68
+     - 8.19 / 8.18
+     - 7.93 / 7.92
+   * - trim code (codes below / above)
+     - not run
+     - not run
+     - none
+     - 6 (6 / 25)
+     - 6 (6 / 25)
+   * - trim rc_error_pct
+     - not run
+     - not run
+     - none
+     - +0.14
+     - +0.43
+   * - trim step_min_pct / step_max_pct
+     - not run
+     - not run
+     - none
+     - 1.43 / 2.98
+     - 1.43 / 2.97
+   * - trim int2_rc_error_pct
+     - not run
+     - not run
+     - none
+     - -1.75
+     - -1.88
+
+At ss_rcmin_cold the trim chooses no code: the first code searched holds
+0.3124 V, above the 0.304 V that int2 can hold while int1 holds
+(doc/notes/trim-held-limit.md). The trim rows stay in ``signoff/pending``
+for that corner. The stability and start-up benches were not run on this
+tree.
