@@ -87,3 +87,16 @@ The clean-clone CI run of commit fbdd9e9 (`.ci/run`, SIGNOFF PASS) ran model_snd
 Its fault check applied the ELD resistor patch and read 40.77 dB to 40.90 dB at the three corners.
 
 The comparator's delay (t_comp_s) is measured at one overdrive, the one that the quantizer transient gives with x2 at zero, about 73 mV at the comparator's inputs. A smaller overdrive regenerates more slowly, and the model does not follow that. The retiming latch hides the delay as long as it stays under half a period, 39 ns against 0.5 ns to 0.9 ns measured.
+
+## SNDR over five runs
+
+One realisation of the loop moves by about 0.85 dB rms from one tone bin to the next, so a single run at bin 51 could meet or miss sndr_model by chance. model_sndr now runs the model five times after one trim and one set of block simulations, with the tone on bins 49 to 53 of 2^15 and seeds 1 to 5 in that order. Each run's SNDR is printed as sndr_binB_seedS_db. sndr_db, which both SNDR rows judge, is taken from the signal and in-band noise powers summed over the five runs (sndr::average in measure/sndr.tcl), so a run with more noise weighs in by its power rather than by its decibels. The spectrum in spectrum.csv is that of bin 51.
+
+`signoff sim signoff/clasp_delta.toml model_sndr --corner CORNER` on the merged int2 (int1 and int2 extracted, both banks on 35 fixed units), commit 93d8d78 for tt and f2512c1 for ss_cold (the bench and the model the same in both):
+
+| corner | code | bin 49 | bin 50 | bin 51 | bin 52 | bin 53 | sndr_db |
+|---|---|---|---|---|---|---|---|
+| tt | 15 | 69.59 | 69.68 | 70.89 | 70.13 | 69.57 | 69.94 |
+| ss_cold | 7 | 69.71 | 69.86 | 70.79 | 69.74 | 70.37 | 70.08 |
+
+The averages meet 68 dB at both corners. At ff_hot the trim chooses no code (doc/notes/trim-held-limit.md), so the bench fails there and sndr_model is in signoff/pending. The five model runs took 275 s at tt.
