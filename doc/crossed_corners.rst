@@ -44,8 +44,9 @@ int1 at the crossings as rows, which CI runs.
      - 85 C
      - wcs (largest RC)
 
-ss_rcmax_hot was added with the re-centred banks (section Re-centred banks)
-and has only the rows' benches on record.
+ss_rcmax_hot is the slowest crossing and holds the largest RC with the
+slowest op-amps. It was added after the first cut and the drawn int1 runs
+below, so their tables do not list it.
 
 The benches are:
 
@@ -379,6 +380,16 @@ on the extracted int1 at every locked corner and every crossing, with
 signoff/crossed.toml trim`` and the corner, on the layout and netlists of da94abf
 (ss_rcmax_hot from a copy of this configuration with that corner added).
 
+Drawn int2 and re-centred banks
+-------------------------------
+
+With int2 drawn on int1's bank unit and both banks on 35 fixed units
+(merged at commit 5535592), the trim bench also measures int2 at the chosen
+code and prints the codes left at each end. Figures from
+``signoff sim signoff/crossed.toml BENCH --corner CORNER`` on commit
+1fa0eba (the trim runs on 0c1b24d, which adds only a note), int1 and int2
+extracted:
+
 .. list-table::
    :header-rows: 1
 
@@ -431,3 +442,49 @@ signoff/crossed.toml trim`` and the corner, on the layout and netlists of da94ab
 The int1 reset sweep at ss_rcmax_hot gave a common-mode error of 7.9 mV
 with the input open and with it closed. The first step, from code 0 to
 code 1, is now the largest at every corner: one unit against 35.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_lowv_hot
+     - ss_highv_cold
+     - ss_rcmin_cold
+     - ff_rcmax_hot
+     - ss_rcmax_hot
+   * - int1_reset cm_error_open / cm_error_closed (mV)
+     - 8.19 / 8.18
+     - 13.70 / 13.70
+     - 13.70 / 13.68
+     - 8.19 / 8.18
+     - 7.93 / 7.92
+   * - trim code (codes below / above)
+     - not run
+     - not run
+     - none
+     - 6 (6 / 25)
+     - 6 (6 / 25)
+   * - trim rc_error_pct
+     - not run
+     - not run
+     - none
+     - +0.14
+     - +0.43
+   * - trim step_min_pct / step_max_pct
+     - not run
+     - not run
+     - none
+     - 1.43 / 2.98
+     - 1.43 / 2.97
+   * - trim int2_rc_error_pct
+     - not run
+     - not run
+     - none
+     - -1.75
+     - -1.88
+
+At ss_rcmin_cold the trim chooses no code: the first code searched holds
+0.3124 V, above the 0.304 V that int2 can hold while int1 holds
+(doc/notes/trim-held-limit.md). The trim rows stay in ``signoff/pending``
+for that corner. The stability and start-up benches were not run on this
+tree.
