@@ -5,12 +5,8 @@ XA31 VDD CLK RSTA RSTBA CONNA CONNBA TESTA TESTBA DACENA VDD VDD VDD VDD VDD pat
 * operating-point guess
 .nodeset v(xa0.x1p)=0.6 v(xa0.x1n)=0.6 v(xa0.y1p)=0.6 v(xa0.y1n)=0.6 v(xa0.g1a)=0.6 v(xa0.g1b)=0.6 v(xa0.i1a)=0.6 v(xa0.i1b)=0.6
 .nodeset v(xa0.x2p)=0.6 v(xa0.x2n)=0.6 v(xa0.xi2.ga)=0.6 v(xa0.xi2.gb)=0.6
-.nodeset v(xa0.xa1.d1)={vdd-0.55} v(xa0.xa1.d2)={vdd-0.55} v(xa0.xa1.tail)=0.3 v(xa0.xa1.su)=0 v(xa0.xa1.xs)={vdd-0.2} v(xa0.xa1.cm)=0.6
-.nodeset v(xa0.xi2.xoa.d1)={vdd-0.55} v(xa0.xi2.xoa.d2)={vdd-0.55} v(xa0.xi2.xoa.tail)=0.3 v(xa0.xi2.xoa.su)=0 v(xa0.xi2.xoa.cm)=0.6
 .nodeset v(xa31.x1p)=0.6 v(xa31.x1n)=0.6 v(xa31.y1p)=0.6 v(xa31.y1n)=0.6 v(xa31.g1a)=0.6 v(xa31.g1b)=0.6 v(xa31.i1a)=0.6 v(xa31.i1b)=0.6
 .nodeset v(xa31.x2p)=0.6 v(xa31.x2n)=0.6 v(xa31.xi2.ga)=0.6 v(xa31.xi2.gb)=0.6
-.nodeset v(xa31.xa1.d1)={vdd-0.55} v(xa31.xa1.d2)={vdd-0.55} v(xa31.xa1.tail)=0.3 v(xa31.xa1.su)=0 v(xa31.xa1.xs)={vdd-0.2} v(xa31.xa1.cm)=0.6
-.nodeset v(xa31.xi2.xoa.d1)={vdd-0.55} v(xa31.xi2.xoa.d2)={vdd-0.55} v(xa31.xi2.xoa.tail)=0.3 v(xa31.xi2.xoa.su)=0 v(xa31.xi2.xoa.cm)=0.6
 .control
 set wr_singlescale
 set wr_vecnames
@@ -20,6 +16,14 @@ alter @v.xa0.v1a[acmag] = 0.5
 alter @v.xa0.v1b[acmag] = 0.5
 alter @v.xa31.v1a[acmag] = 0.5
 alter @v.xa31.v1b[acmag] = 0.5
+* Each mode starts with an operating point of its own, the guess of its sweeps. On the
+* extracted int1, gmin and source stepping found none in HOLD or RESET from the point of the
+* mode before, only a transient did, and from that guess every sweep converged by source
+* stepping. The bench and the report accept a transient or a failure only between the echo
+* lines, so ngspice runs with its output unbuffered.
+echo run guess begins
+op
+echo run guess ends
 ac dec 10 1k 10g
 let tv_opamp1_run_code0 = -(v(xa0.g1a) - v(xa0.g1b)) / (v(xa0.i1a) - v(xa0.i1b))
 let tv_opamp1_run_code31 = -(v(xa31.g1a) - v(xa31.g1b)) / (v(xa31.i1a) - v(xa31.i1b))
@@ -79,6 +83,9 @@ alter @v.xa0.v1a[acmag] = 0.5
 alter @v.xa0.v1b[acmag] = 0.5
 alter @v.xa31.v1a[acmag] = 0.5
 alter @v.xa31.v1b[acmag] = 0.5
+echo integrate guess begins
+op
+echo integrate guess ends
 ac dec 10 1k 10g
 let tv_opamp1_integrate_code0 = -(v(xa0.g1a) - v(xa0.g1b)) / (v(xa0.i1a) - v(xa0.i1b))
 let tv_opamp1_integrate_code31 = -(v(xa31.g1a) - v(xa31.g1b)) / (v(xa31.i1a) - v(xa31.i1b))
@@ -141,6 +148,9 @@ alter @v.xa0.v1a[acmag] = 0.5
 alter @v.xa0.v1b[acmag] = 0.5
 alter @v.xa31.v1a[acmag] = 0.5
 alter @v.xa31.v1b[acmag] = 0.5
+echo hold guess begins
+op
+echo hold guess ends
 ac dec 10 1k 10g
 let tv_opamp1_hold_code0 = -(v(xa0.g1a) - v(xa0.g1b)) / (v(xa0.i1a) - v(xa0.i1b))
 let tv_opamp1_hold_code31 = -(v(xa31.g1a) - v(xa31.g1b)) / (v(xa31.i1a) - v(xa31.i1b))
@@ -205,6 +215,9 @@ alter @v.xa0.v1a[acmag] = 0.5
 alter @v.xa0.v1b[acmag] = 0.5
 alter @v.xa31.v1a[acmag] = 0.5
 alter @v.xa31.v1b[acmag] = 0.5
+echo reset guess begins
+op
+echo reset guess ends
 ac dec 10 1k 10g
 let tv_opamp1_reset_code0 = -(v(xa0.g1a) - v(xa0.g1b)) / (v(xa0.i1a) - v(xa0.i1b))
 let tv_opamp1_reset_code31 = -(v(xa31.g1a) - v(xa31.g1b)) / (v(xa31.i1a) - v(xa31.i1b))

@@ -52,9 +52,9 @@ RINP IN INP 100
 RINN IN INN 100
 RCLK CLKS CLK 50
 
-* first integrator
-XN1 VDD 0 INP INN X1P X1N G1A G1B ATP ATN VREFP VREFN RST RSTB CONN CONNB TEST TESTB D1PA D1NA D1PB D1NB C0 C1 C2 C3 C4 int1_network
-XA1 VDD 0 I1A I1B Y1P Y1N X1P X1N VCM IB1 opamp1
+* first integrator, op-amp 1 opened inside the netlist that the bench is given: at the gates of
+* its input pair (I1A, I1B) and at the drains of its output stage (Y1P, Y1N)
+XI1 VDD 0 INP INN X1P X1N ATP ATN VREFP VREFN VCM IB1 RST RSTB CONN CONNB TEST TESTB D1PA D1NA D1PB D1NB C0 C1 C2 C3 C4 G1A G1B I1A I1B Y1P Y1N int1_open
 V1A I1A G1A dc 0 ac 0
 V1B G1B I1B dc 0 ac 0
 I1A 0 G1A dc 0 ac 0
@@ -114,9 +114,8 @@ RPC ATP 0 10meg
 CPD ATN 0 10p
 RPD ATN 0 10meg
 
-* second integrator and quantizer
-XN2 VDD 0 X3P X3N X4P X4N G2A G2B VREFP VREFN VB VB V V C0 C1 C2 C3 C4 int2_network
-XA2 VDD 0 I2A I2B Y2P Y2N X4P X4N VCM IB2 opamp2
+* second integrator and quantizer, op-amp 2 opened as op-amp 1 in path a
+XI2 VDD 0 X3P X3N X4P X4N VREFP VREFN VCM IB2 VB VB V V C0 C1 C2 C3 C4 G2A G2B I2A I2B Y2P Y2N int2_open
 V2A I2A G2A dc 0 ac 0
 V2B G2B I2B dc 0 ac 0
 I2A 0 G2A dc 0 ac 0

@@ -101,3 +101,18 @@ proc loop::margin {frequency real imaginary} {
     dict set result gain_db [expr {20.0 * log10([lindex $magnitude $peak])}]
     return $result
 }
+
+# An ngspice log without the operating points that only guess for the sweeps
+# of a mode, each between "MODE guess begins" and "MODE guess ends". Each
+# mode's pair must be there once, in order.
+proc loop::without_guesses {text modes} {
+    foreach mode $modes {
+        set begins [regexp -all -line "^$mode guess begins\$" $text]
+        set ends [regexp -all -line "^$mode guess ends\$" $text]
+        if {$begins != 1 || $ends != 1
+                || ![regsub "(?w)^$mode guess begins\$.*^$mode guess ends\$" $text {} text]} {
+            error "the log does not hold the $mode guess between its two echo lines once"
+        }
+    }
+    return $text
+}
