@@ -10,6 +10,54 @@ proc fail {message} {
     exit 1
 }
 
+# Rin C1 of int1 at the code from an AC of the netlist in use, for the x1
+# correction of the mean. Written into the run folder for the report.
+proc int1_rc {code folder} {
+    global env root
+    set channel [open [file join $folder rc.sp] w]
+    puts $channel "clasp-delta Rin C1 of int1 at code $code"
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel ".param code=$code"
+    puts $channel ".include [file join $root benches int1_rc.inc]"
+    puts $channel ".end"
+    close $channel
+    set status [catch {exec ngspice -b [file join $folder rc.sp] > [file join $folder rc.log] 2>@1}]
+    set channel [open [file join $folder rc.log]]
+    set log [read $channel]
+    close $channel
+    if {$status || [regexp -nocase -line {^\s*error|aborted|interrupted|transient op started|unable to open} $log]
+            || ![regexp -line {^rc_s\s*=\s*(\S+)} $log -> rc] || ![string is double -strict $rc] || $rc <= 0} {
+        fail "Rin C1 at code $code: ngspice failed, see [file join $folder rc.log]"
+    }
+    set channel [open [file join $folder rc.txt] w]
+    puts $channel "rc_s = $rc"
+    close $channel
+    return $rc
+}
+
+# The model's states and transitions beside those of the transistors, which
+# the report printed, and the worst relative difference of the five
+proc model_states {states bits figures} {
+    global root
+    source [file join $root measure states.tcl]
+    set transistors [dict create]
+    foreach name $states::names {
+        if {![regexp -line "^$name = (\\S+)\$" $figures -> value]} {
+            error "the report printed no $name"
+        }
+        dict set transistors $name $value
+    }
+    set model [states::model $states $bits]
+    lassign [states::worst $transistors $model] worst difference
+    set lines {}
+    dict for {name value} $model {
+        lappend lines [format "model_%s = %.6g" $name $value]
+    }
+    lappend lines "state error worst in $worst" [format "state_error_pct = %.6g" $difference]
+    return [join $lines \n]
+}
+
 set kind [lindex $argv 0]
 # dc and offset run at the nominal code 13, since their rows are at tt.
 # The others first trim int1 at their corner, as production does, and run at
@@ -38,11 +86,13 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 set folder $env(SIGNOFF_DIR)
 set code 13
 
+source [file join $root benches netlist.tcl]
 set netlist [open $env(SIGNOFF_NETLIST)]
-set int1_source "not stated in $env(SIGNOFF_NETLIST)"
-regexp -line {^\* int1, (.*)$} [read $netlist] -> int1_source
+set cells [read $netlist]
 close $netlist
-puts "int1 netlist: $int1_source"
+foreach cell {int1 int2} {
+    puts "$cell netlist: [netlist::source $cells $cell]"
+}
 set vin_fs [dict get $setting vin_fs]
 
 # trim search on int1 alone, in a folder of its own
@@ -80,6 +130,10 @@ file mkdir $run_folder
 # is copied here pointing at RTL compiled into this folder
 if {[catch {exec python3 [file join $root trim trim.py] sequencer --dir $run_folder 2>@1} message]} {
     fail "sequencer wrapper: $message"
+}
+
+if {[dict get $setting report] in {modulator offset trim_sequence}} {
+    puts [format "rc_code_ns = %.6g" [expr {[int1_rc $code $run_folder] * 1e9}]]
 }
 
 # A run that stops on "timestep too small" is repeated once with Gear
@@ -144,12 +198,18 @@ if {$kind eq "trim"} {
     if {[catch {
         set blocks [model::blocks $code [file join $folder blocks]]
         lassign [model::run [file join $folder blocks blocks.txt] [file join $folder model] \
-            [dict create vin_dc [expr {$vin_fs * $modulator::full_scale}] cycles 386 steps 128 seed 1] 100.0] bits seconds
-        set model_mean [model::mean $bits]
+            [dict create vin_dc [expr {$vin_fs * $modulator::full_scale}] cycles 386 steps 128 seed 1 \
+            states [file join $folder model states.txt]] 100.0] bits seconds rails
+        set model_mean [model::mean $bits [model::rc [file join $folder model params.txt]]]
+        set state_lines [model_states [file join $folder model states.txt] $bits $figures]
     } message]} {
         fail $message
     }
     puts [format "blocks_cpu_s = %.3g" [dict get $blocks blocks_cpu_s]]
     puts [format "model_mean_fs = %.6g" $model_mean]
     puts [format "model_error_pct_fs = %.6g" [expr {100.0 * ($model_mean - $mean)}]]
+    dict for {name count} $rails {
+        puts "model_$name = $count"
+    }
+    puts $state_lines
 }

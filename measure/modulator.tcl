@@ -1,8 +1,7 @@
 source [file join [file dirname [info script]] waveform.tcl]
 
 namespace eval modulator {
-    # Rin C1 at nominal, and the window of the mean
-    variable rc_nominal 488.28125e-9
+    # window of the mean
     variable settle 64
     variable count 320
     variable full_scale 1.0
@@ -79,14 +78,22 @@ proc modulator::window {wave clock {from 0.0} {settle 64} {count 320}} {
 }
 
 # Input-referred mean in FS: bit average corrected by the change of x1
-# (inverting integrator, x1 differential in volts). Options -from, -settle
-# and -count place the window, by default the 320 bits after 64 cycles.
+# (inverting integrator, x1 differential in volts). Option -rc is the Rin C1
+# of the simulated code in seconds, which the correction needs. Options
+# -from, -settle and -count place the window, by default the 320 bits after
+# 64 cycles.
 proc modulator::mean {wave args} {
     variable settle
     variable count
-    variable rc_nominal
     variable full_scale
     set options [dict merge [dict create -from 0.0 -settle $settle -count $count] $args]
+    if {![dict exists $options -rc]} {
+        error "no -rc: the x1 correction needs the Rin C1 of the simulated code"
+    }
+    set rc [dict get $options -rc]
+    if {![string is double -strict $rc] || $rc <= 0} {
+        error "-rc $rc is not a time constant in seconds"
+    }
     set clock [edges $wave]
     lassign [window $wave $clock [dict get $options -from] [dict get $options -settle] [dict get $options -count]] t0 t1 first
     set n [dict get $options -count]
@@ -95,11 +102,27 @@ proc modulator::mean {wave args} {
     foreach bit $bits {
         incr sum $bit
     }
-    set correction [expr {([x1 $wave $t0] - [x1 $wave $t1]) * $rc_nominal / (($t1 - $t0) * $full_scale)}]
+    set correction [expr {([x1 $wave $t0] - [x1 $wave $t1]) * $rc / (($t1 - $t0) * $full_scale)}]
     set mean [expr {double($sum) / $n + $correction}]
     set input [expr {[waveform::average $wave $t0 $t1 {up un} {{p n} {expr {$p - $n}}}] / $full_scale}]
     return [dict create mean $mean input $input error [expr {$mean - $input}] \
         bit_mean [expr {double($sum) / $n}] start $t0 end $t1]
+}
+
+# Rin C1 of the simulated code, as the bench wrote it into its run folder
+# (rc.txt, "rc_s = VALUE")
+proc modulator::read_rc {folder} {
+    set path [file join $folder rc.txt]
+    if {![file exists $path]} {
+        error "$path is missing: the bench measures Rin C1 at its code for the x1 correction"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^rc_s = (\S+)$} $text -> rc] || ![string is double -strict $rc] || $rc <= 0} {
+        error "$path holds no rc_s"
+    }
+    return $rc
 }
 
 # HOLD of a trim measurement: the first rise of HELD above half the supply and

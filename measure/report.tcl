@@ -2,6 +2,7 @@
 # that the deck wrote into its run folder ($SIGNOFF_DIR, or the folder given).
 source [file join [file dirname [info script]] modulator.tcl]
 source [file join [file dirname [info script]] loop.tcl]
+source [file join [file dirname [info script]] states.tcl]
 
 proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
@@ -21,13 +22,16 @@ set supplies {{vdd ivdd} {vrefp ivrefp} {vrefn ivrefn} {vbias ibias}}
 
 proc report_modulator {folder} {
     set wave [waveform::read [file join $folder modulator.txt]]
-    set result [modulator::mean $wave]
+    set result [modulator::mean $wave -rc [modulator::read_rc $folder]]
     set t0 [dict get $result start]
     set t1 [dict get $result end]
     figure mean_fs [dict get $result mean]
     figure input_fs [dict get $result input]
     figure mean_error_pct_fs [expr {100.0 * [dict get $result error]}]
     figure rail_margin_mv [expr {1000.0 * [modulator::rail_margin $wave $t0 $t1]}]
+    dict for {name value} [states::wave $wave] {
+        figure $name $value
+    }
     set names [dict keys $wave]
     if {"ivdd" in $names} {
         figure power_mw [expr {1000.0 * [modulator::power $wave $t0 $t1 $::supplies]}]
@@ -36,7 +40,7 @@ proc report_modulator {folder} {
 
 proc report_offset {folder} {
     set wave [waveform::read [file join $folder modulator.txt]]
-    set result [modulator::mean $wave]
+    set result [modulator::mean $wave -rc [modulator::read_rc $folder]]
     # input-referred offset: the mean at zero input, 1 V full scale
     figure offset_mv [expr {1000.0 * ([dict get $result mean] - [dict get $result input])}]
 }
@@ -56,7 +60,7 @@ proc report_trim_sequence {folder} {
     figure held_x1_v [modulator::x1 $wave [expr {$start + 5 * $period}]]
     figure hold_x1_margin_mv [expr {1000.0 * [modulator::rail_margin $wave $start $end {x1p x1n}]}]
     figure hold_x2_margin_mv [expr {1000.0 * [modulator::rail_margin $wave $start $end {x2p x2n}]}]
-    set result [modulator::mean $wave -from $end -settle 64 -count 128]
+    set result [modulator::mean $wave -from $end -settle 64 -count 128 -rc [modulator::read_rc $folder]]
     figure return_mean_fs [dict get $result mean]
     figure return_mean_error_pct_fs [expr {100.0 * [dict get $result error]}]
 }
@@ -74,6 +78,12 @@ proc report_stability {folder} {
         set channel [open $log r]
         set text [read $channel]
         close $channel
+        # path a's guesses may come from a transient; its sweeps may not
+        if {$path eq "a"} {
+            if {[catch {loop::without_guesses $text {run integrate hold reset}} text]} {
+                error "$log: $text"
+            }
+        }
         if {[regexp -nocase {transient op started} $text]} {
             error "ngspice found an operating point only by a transient (see $log), so the loop gains after it are not about the DC point"
         }

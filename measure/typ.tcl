@@ -5,7 +5,8 @@ if {[llength $argv] != 1} {
     puts stderr "usage: typ.tcl RUN_FOLDER"
     exit 2
 }
-if {[catch {modulator::mean [waveform::read [file join [lindex $argv 0] modulator.txt]]} result]} {
+set folder [lindex $argv 0]
+if {[catch {modulator::mean [waveform::read [file join $folder modulator.txt]] -rc [modulator::read_rc $folder]} result]} {
     puts stderr "typ.tcl: $result"
     exit 1
 }

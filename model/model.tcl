@@ -34,8 +34,9 @@ proc model::blocks {code folder} {
 
 # Compiles and runs the model with the parameters in params; settings are
 # plusargs without the plus (vin_dc, vin_amplitude, vin_frequency, cycles,
-# steps, seed), and source_ohm is the input source's resistance a side.
-# Returns the path of the bits and the run time in seconds.
+# steps, seed, states), and source_ohm is the input source's resistance a
+# side. Returns the path of the bits, the run time in seconds and the clocks
+# that each state spent on a rail.
 proc model::run {params folder settings {source_ohm 0.0}} {
     variable root
     file mkdir $folder
@@ -66,14 +67,37 @@ proc model::run {params folder settings {source_ohm 0.0}} {
     if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
         error "the model failed: $output"
     }
-    return [list $bits [expr {([clock milliseconds] - $start) / 1000.0}]]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set counts [dict create]
+    foreach name {x1_rail_clocks x2_rail_clocks} {
+        if {![regexp -line "^$name = (\\d+)\$" $output -> count]} {
+            error "the model printed no $name: $output"
+        }
+        dict set counts $name $count
+    }
+    return [list $bits $seconds $counts]
+}
+
+# Rin C1 of a parameter file, the model's own time constant for the x1
+# correction of its mean
+proc model::rc {params} {
+    set channel [open $params]
+    set text [read $channel]
+    close $channel
+    foreach name {r_in1_ohm c1_f} {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value($name)] || ![string is double -strict $value($name)]} {
+            error "$params has no $name"
+        }
+    }
+    return [expr {$value(r_in1_ohm) * $value(c1_f)}]
 }
 
 # Mean of the model's bits over the window of measure/modulator.tcl: the 320
 # bits after 64 cycles, corrected by the change of x1 between the reads an
-# eighth of a clock into the first pulse of the window and the first after it.
-# Line k of the bits holds decision k and x1 read in its pulse.
-proc model::mean {bits {settle 64} {count 320} {period 78.125e-9}} {
+# eighth of a clock into the first pulse of the window and the first after it,
+# with the model's Rin C1 (rc). Line k of the bits holds decision k and x1 read
+# in its pulse.
+proc model::mean {bits rc {settle 64} {count 320} {period 78.125e-9}} {
     set channel [open $bits]
     set lines [split [string trim [read $channel]] \n]
     close $channel
@@ -90,6 +114,6 @@ proc model::mean {bits {settle 64} {count 320} {period 78.125e-9}} {
     }
     set x1_start [lindex $lines $settle 1]
     set x1_end [lindex $lines [expr {$settle + $count}] 1]
-    set correction [expr {($x1_start - $x1_end) * $modulator::rc_nominal / ($count * $period * $modulator::full_scale)}]
+    set correction [expr {($x1_start - $x1_end) * $rc / ($count * $period * $modulator::full_scale)}]
     return [expr {double($sum) / $count + $correction}]
 }

@@ -1,9 +1,11 @@
 # Ideal normalised loop of the plan (pulse-invariant NTF (1 - z^-1)^2 with a
 # half-period excess loop delay), written as the modulator benches write
 # their waveforms: x1 in volts at 0.16 V a unit, inverting, Rin C1 = 6.25 T.
+# Option -rc sets another Rin C1, as at a code away from nominal, which
+# scales x1 in volts.
 
 proc ideal_loop {path u args} {
-    set options [dict merge {-cycles 386 -steps 64 -vdd 1.2 -k0 0.875 -period 78.125e-9} $args]
+    set options [dict merge {-cycles 386 -steps 64 -vdd 1.2 -k0 0.875 -period 78.125e-9 -rc {}} $args]
     dict with options {}
     set period ${-period}
     set dt [expr {$period / ${-steps}}]
@@ -12,6 +14,10 @@ proc ideal_loop {path u args} {
     set x2 0.0
     set v -1
     set decision -1
+    set volts_per_unit 0.16
+    if {${-rc} ne {}} {
+        set volts_per_unit [expr {$period / ${-rc}}]
+    }
 
     set channel [open $path w]
     puts $channel " time clk dout vdd x1p x1n up un"
@@ -26,7 +32,7 @@ proc ideal_loop {path u args} {
         set t [expr {$i * $dt}]
         set clk [expr {$phase >= $half ? ${-vdd} : 0.0}]
         set dout [expr {$v > 0 ? ${-vdd} : 0.0}]
-        set x1_volts [expr {-0.16 * $x1}]
+        set x1_volts [expr {-$volts_per_unit * $x1}]
         puts $channel [format "%.9e %.6f %.6f %.6f %.9e %.9e %.9e %.9e" $t $clk $dout ${-vdd} \
             [expr {0.6 + 0.5 * $x1_volts}] [expr {0.6 - 0.5 * $x1_volts}] \
             [expr {0.6 + 0.5 * $u}] [expr {0.6 - 0.5 * $u}]]

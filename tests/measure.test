@@ -8,6 +8,9 @@ source [file join $root tests ideal_loop.tcl]
 
 set scratch [makeDirectory measure_scratch]
 
+# Rin C1 of the ideal loop at nominal, 6.25 clocks
+set rc_nominal 488.28125e-9
+
 proc write_table {name header rows} {
     set path [file join $::scratch $name]
     set channel [open $path w]
@@ -42,18 +45,18 @@ proc synthetic {name cycles levels {dout_from 0} {dout_stuck -1}} {
 
 test mean-ideal-positive {ideal loop at +3 mV reads +3.000 mV} -body {
     ideal_loop [file join $scratch plus.txt] 0.003
-    set result [modulator::mean [waveform::read [file join $scratch plus.txt]]]
+    set result [modulator::mean [waveform::read [file join $scratch plus.txt]] -rc $rc_nominal]
     format %.3f [expr {1000 * [dict get $result mean]}]
 } -result 3.000
 
 test mean-ideal-negative {ideal loop at -3 mV reads -3.000 mV} -body {
     ideal_loop [file join $scratch minus.txt] -0.003
-    set result [modulator::mean [waveform::read [file join $scratch minus.txt]]]
+    set result [modulator::mean [waveform::read [file join $scratch minus.txt]] -rc $rc_nominal]
     format %.3f [expr {1000 * [dict get $result mean]}]
 } -result -3.000
 
 test mean-correction-carries {the x1 correction is the whole answer at 3 mV, so its factor and sign count} -body {
-    set result [modulator::mean [waveform::read [file join $scratch plus.txt]]]
+    set result [modulator::mean [waveform::read [file join $scratch plus.txt]] -rc $rc_nominal]
     list [dict get $result bit_mean] [format %.3f [expr {abs(1000 * [dict get $result error])}]]
 } -result {0.0 0.000}
 
@@ -62,18 +65,51 @@ test mean-x1-sign {x1 read with the outputs exchanged gives the wrong sign} -bod
     set p [dict get $wave x1p]
     dict set wave x1p [dict get $wave x1n]
     dict set wave x1n $p
-    format %.3f [expr {1000 * [dict get [modulator::mean $wave] mean]}]
+    format %.3f [expr {1000 * [dict get [modulator::mean $wave -rc $rc_nominal] mean]}]
 } -result -3.000
 
 test mean-quarter {ideal loop at +0.25 FS reads 0.25 with no error} -body {
     ideal_loop [file join $scratch quarter.txt] 0.25
-    set result [modulator::mean [waveform::read [file join $scratch quarter.txt]]]
+    set result [modulator::mean [waveform::read [file join $scratch quarter.txt]] -rc $rc_nominal]
     format %.5f [dict get $result error]
 } -result 0.00000
 
+test mean-rc-code {at a code 5.6 % above nominal only that code's RC reads 3 mV} -body {
+    set rc [expr {1.056 * $rc_nominal}]
+    ideal_loop [file join $scratch code.txt] 0.003 -rc $rc
+    set wave [waveform::read [file join $scratch code.txt]]
+    lmap value [list $rc $rc_nominal] {
+        format %.3f [expr {1000 * [dict get [modulator::mean $wave -rc $value] mean]}]
+    }
+} -result {3.000 2.841}
+
+test mean-no-rc {a mean without the code's RC fails} -body {
+    modulator::mean [waveform::read [file join $scratch plus.txt]]
+} -returnCodes error -match glob -result {no -rc*}
+
+test mean-garbled-rc {an RC that is no time constant fails} -body {
+    list [catch {modulator::mean [waveform::read [file join $scratch plus.txt]] -rc 488n} one] $one \
+        [catch {modulator::mean [waveform::read [file join $scratch plus.txt]] -rc -1e-7} two] $two
+} -result {1 {-rc 488n is not a time constant in seconds} 1 {-rc -1e-7 is not a time constant in seconds}}
+
+test read-rc {the RC that a bench wrote, a missing file and a garbled one} -body {
+    set folder [file join $scratch rc]
+    file mkdir $folder
+    set missing [catch {modulator::read_rc $folder} message]
+    set channel [open [file join $folder rc.txt] w]
+    puts $channel "rc_s = 5.156e-07"
+    close $channel
+    set value [modulator::read_rc $folder]
+    set channel [open [file join $folder rc.txt] w]
+    puts $channel "rc_s = 5.1x"
+    close $channel
+    set garbled [catch {modulator::read_rc $folder} second]
+    list $missing [string match {*rc.txt is missing*} $message] $value $garbled [string match {*holds no rc_s} $second]
+} -result {1 1 5.156e-07 1 1}
+
 test mean-short-run {a run with too few decisions fails} -body {
     ideal_loop [file join $scratch short.txt] 0.003 -cycles 300
-    modulator::mean [waveform::read [file join $scratch short.txt]]
+    modulator::mean [waveform::read [file join $scratch short.txt]] -rc $rc_nominal
 } -returnCodes error -match glob -result {*fewer than 385*}
 
 test waveform-missing {a missing waveform file fails} -body {
@@ -94,7 +130,7 @@ test waveform-no-header {a table without its names fails} -body {
 
 test waveform-missing-column {a missing vector fails} -body {
     set wave [waveform::read [write_table few.txt "time clk" {"0 0" "1e-9 1" "2e-9 1"}]]
-    modulator::mean $wave
+    modulator::mean $wave -rc $rc_nominal
 } -returnCodes error -match glob -result {*no vector*}
 
 test rail-top {x1p close to VDD sets the margin} -body {
@@ -268,14 +304,14 @@ test hold-margin-x2 {x2 margin over the hold alone: x2n at 0.12 V through it, 0.
 test mean-from {a window placed after a given time starts 32 cycles after it} -body {
     ideal_loop [file join $scratch late.txt] 0.25 -cycles 300
     set wave [waveform::read [file join $scratch late.txt]]
-    set result [modulator::mean $wave -from [expr {100 * 78.125e-9}] -settle 32 -count 128]
+    set result [modulator::mean $wave -from [expr {100 * 78.125e-9}] -settle 32 -count 128 -rc $rc_nominal]
     list [format %.3f [expr {[dict get $result start] / 78.125e-9}]] [format %.5f [dict get $result mean]] \
         [format %.3f [expr {([dict get $result end] - [dict get $result start]) / 78.125e-9}]]
 } -result {133.117 0.25000 128.000}
 
 test mean-from-late {a window that runs past the end fails} -body {
     set wave [waveform::read [file join $scratch late.txt]]
-    modulator::mean $wave -from [expr {200 * 78.125e-9}] -settle 32 -count 128
+    modulator::mean $wave -from [expr {200 * 78.125e-9}] -settle 32 -count 128 -rc $rc_nominal
 } -returnCodes error -match glob -result {*fewer than 161*}
 
 proc two_pole {name gain p1 p2} {
@@ -336,6 +372,19 @@ test margin-band-pass {an integrator-like loop rising from below 1 takes the mar
     format %.1f [dict get $result margin]
 } -result 95.7
 
+# ngspice's lines for the guesses of the four modes of path a, with lines in HOLD's
+proc guesses {args} {
+    set lines {}
+    foreach mode {run integrate hold reset} {
+        lappend lines "$mode guess begins"
+        if {$mode eq "hold"} {
+            lappend lines {*}$args
+        }
+        lappend lines "$mode guess ends"
+    }
+    return $lines
+}
+
 # a stability run folder with every case at 76.4 deg, one case at 51.9 deg
 proc stability_folder {name worse} {
     set folder [file join $::scratch $name]
@@ -352,9 +401,8 @@ proc stability_folder {name worse} {
             }
         }
     }
-    foreach path {a b} {
-        write_table [file join $name path_$path.log] "Note: Dynamic gmin stepping completed" {}
-    }
+    write_table [file join $name path_a.log] "Note: Dynamic gmin stepping completed" [guesses]
+    write_table [file join $name path_b.log] "Note: Dynamic gmin stepping completed" {}
     return $folder
 }
 
@@ -398,6 +446,26 @@ test stability-transient-op {an operating point found by a transient fails the r
     write_table [file join transient path_b.log] "Warning: source stepping failed" {{Note: Transient op started}}
     exec tclsh [file join $::root measure report.tcl] stability $folder
 } -returnCodes error -match glob -result {*only by a transient*}
+
+test stability-guess-transient {a transient for the HOLD guess is accepted} -body {
+    set folder [stability_folder guess none]
+    write_table [file join guess path_a.log] "Note: Dynamic gmin stepping completed" \
+        [guesses {Note: Transient op started} {Note: Transient op finished successfully}]
+    stability_figures $folder
+} -result {opamp1 76.4 cmfb1 76.4 opamp2 76.4 cmfb2 76.4}
+
+test stability-sweep-transient {a transient after the RESET guess fails the report} -body {
+    set folder [stability_folder sweep none]
+    write_table [file join sweep path_a.log] "Note: Dynamic gmin stepping completed" \
+        [concat [guesses] {{Note: Transient op started}}]
+    exec tclsh [file join $::root measure report.tcl] stability $folder
+} -returnCodes error -match glob -result {*only by a transient*}
+
+test stability-no-guess {a path a log without the RESET guess fails the report} -body {
+    set folder [stability_folder noguess none]
+    write_table [file join noguess path_a.log] "Note: Dynamic gmin stepping completed" [lrange [guesses] 0 end-2]
+    exec tclsh [file join $::root measure report.tcl] stability $folder
+} -returnCodes error -match glob -result {*the reset guess*}
 
 test stability-no-log {a run folder without ngspice's log fails the report} -body {
     set folder [stability_folder nolog none]

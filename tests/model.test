@@ -28,17 +28,17 @@ test model-mean-known {the mean counts the window's bits and corrects by x1} -bo
         set x1 [expr {$k < 64 ? 0.0 : 0.1 - 0.1 * min($k - 64, 320) / 320.0}]
         lappend lines "$bit $x1"
     }
-    format %.6f [model::mean [write_bits known.txt $lines]]
+    format %.6f [model::mean [write_bits known.txt $lines] 488.28125e-9]
 } -result [format %.6f [expr {2.0 / 320 + 0.1 * 488.28125e-9 / (320 * 78.125e-9)}]]
 
 test model-mean-short {a run shorter than the window fails} -body {
-    model::mean [write_bits short.txt [lrepeat 300 "1 0.0"]]
+    model::mean [write_bits short.txt [lrepeat 300 "1 0.0"]] 488.28125e-9
 } -returnCodes error -match glob -result {*holds 300 decisions, fewer than 385}
 
 test model-mean-garbled {a bit that is neither +1 nor -1 fails} -body {
     set lines [lrepeat 385 "1 0.0"]
     lset lines 70 "0 0.0"
-    model::mean [write_bits garbled.txt $lines]
+    model::mean [write_bits garbled.txt $lines] 488.28125e-9
 } -returnCodes error -match glob -result {*line 71 holds '0 0.0'}
 
 # the ideal loop through the model and the mean, as the plan sets for the
@@ -46,9 +46,18 @@ test model-mean-garbled {a bit that is neither +1 nor -1 fails} -body {
 foreach input {0.003 -0.003} {
     test model-mean-ideal-$input "the ideal model at $input V reads it to 1 uV" -body {
         lassign [model::run $ideal [file join $scratch ideal$input] [dict create vin_dc $input steps 16]] bits
-        format %.3f [expr {1000 * [model::mean $bits]}]
+        set rc [model::rc [file join $scratch ideal$input params.txt]]
+        format %.3f [expr {1000 * [model::mean $bits $rc]}]
     } -result [format %.3f [expr {1000 * $input}]]
 }
+
+test model-rc {the model's Rin C1 from its parameters, and a file without it} -body {
+    set path [file join $scratch no_rin.txt]
+    set channel [open $path w]
+    puts $channel "c1_f = 4.8828125e-12"
+    close $channel
+    list [format %.6g [model::rc $ideal]] [catch {model::rc $path} message] $message
+} -result [list 4.88281e-07 1 "[file join $scratch no_rin.txt] has no r_in1_ohm"]
 
 test model-missing-parameter {a parameter file without a figure stops the model} -body {
     set channel [open $ideal]
