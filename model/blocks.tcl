@@ -219,6 +219,7 @@ let rppd_density = onoise_total / sqrt(2k)
 print rppd_density
 .endc
 }
+set int1_circuit [string range $deck 0 [expr {[string first .control $deck] - 1}]]
 set int1 [simulate int1 $deck {r_in1_a_ohm r_in1_b_ohm r_dac1_high_ohm r_dac1_low_ohm r_rppd_ohm
     g1_v x1_v a1_db gbw1_hz f_unity1_hz c1_f inoise_total rppd_density}]
 
@@ -260,9 +261,39 @@ print r_in2_a_ohm r_in2_b_ohm r_dac2_high_ohm r_dac2_low_ohm g2_v x2_v
 }
 append deck [integrator_measures 2 xdut op1]
 append deck .endc\n
+set int2_circuit [string range $deck 0 [expr {[string first .control $deck] - 1}]]
 set int2 [simulate int2 $deck {r_in2_a_ohm r_in2_b_ohm r_dac2_high_ohm r_dac2_low_ohm g2_v x2_v
     a2_db gbw2_hz f_unity2_hz c2_f inoise_total}]
 integrator_figures 2 $int2
+
+# Output limits of both integrators, for the rails of the model's states:
+# reset open and the hold off, the op-amp has no DC feedback, so the DAC
+# drives its output to one limit and, turned round, to the other.
+proc rails {index circuit dac reset} {
+    global vdd
+    set control ".control\n"
+    if {$reset} {
+        append control "alter vrst dc=0\nalter vrstb dc=$vdd\n"
+    }
+    append control "alter vmode dc=0\nop\nlet x${index}_rail_a_v = v(outp) - v(outn)\nprint x${index}_rail_a_v\n"
+    foreach side {pa na} {
+        append control "alter v$dac$side dc=$vdd\n"
+    }
+    foreach side {pb nb} {
+        append control "alter v$dac$side dc=0\n"
+    }
+    append control "op\nlet x${index}_rail_b_v = v(outp) - v(outn)\nprint x${index}_rail_b_v\n.endc\n"
+    set values [simulate int${index}_rails $circuit$control [list x${index}_rail_a_v x${index}_rail_b_v]]
+    set a [dict get $values x${index}_rail_a_v]
+    set b [dict get $values x${index}_rail_b_v]
+    if {$a * $b >= 0} {
+        fail "the output limits of int$index, [format %.4g $a] V and [format %.4g $b] V, do not lie on either side of zero"
+    }
+    figure x${index}_max_v [expr {max($a, $b)}]
+    figure x${index}_min_v [expr {min($a, $b)}]
+}
+rails 1 $int1_circuit d1 1
+rails 2 $int2_circuit d2 0
 
 # quantizer, from its schematic, in two transients with the same bench: the
 # first toggles at x2 = 0 for the delays and resistances, the second steps x2

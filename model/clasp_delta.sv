@@ -3,17 +3,18 @@
 // states and input in differential volts
 module clasp_delta_model;
 
-  localparam integer COUNT = 27;
+  localparam integer COUNT = 31;
   string names[COUNT] = '{
     "period_s", "vrefp_v", "vrefn_v",
     "r_in1_ohm", "r_dac1_high_ohm", "r_dac1_low_ohm", "c1_f", "a1_db", "gbw1_hz", "vos1_v", "en1_v_rthz",
     "r_in2_ohm", "r_dac2_high_ohm", "r_dac2_low_ohm", "c2_f", "a2_db", "gbw2_hz", "vos2_v", "en2_v_rthz",
-    "r_sum_ohm", "r_eld_high_ohm", "r_eld_low_ohm", "vos_comp_v", "t_sample_s", "t_comp_s", "t_dac1_s", "t_dac2_s"};
+    "r_sum_ohm", "r_eld_high_ohm", "r_eld_low_ohm", "vos_comp_v", "t_sample_s", "t_comp_s", "t_dac1_s", "t_dac2_s",
+    "x1_max_v", "x1_min_v", "x2_max_v", "x2_min_v"};
   real values[COUNT];
   bit found[COUNT];
 
   // run settings
-  string params_path, out_path;
+  string params_path, out_path, states_path;
   integer steps, cycles, seed;
   real vin_dc, vin_amplitude, vin_frequency;
 
@@ -23,6 +24,7 @@ module clasp_delta_model;
   real r_in2, r_dac2_high, r_dac2_low, c2, a2, gbw2, vos2, en2;
   real r_sum, r_eld_high, r_eld_low, vos_comp;
   real t_sample, t_comp, t_dac1, t_dac2;
+  real x1_max, x1_min, x2_max, x2_min;
 
   // states
   real g1, x1, g2, x2;
@@ -32,6 +34,7 @@ module clasp_delta_model;
   integer decision, bit_dac2;
   integer sample_step, dac1_step, dac2_step, read_step;
   integer noise_seed;
+  integer x1_rail_clocks, x2_rail_clocks;
 
   function automatic real get(input string name);
     for (int i = 0; i < COUNT; i++)
@@ -87,6 +90,7 @@ module clasp_delta_model;
   initial begin
     if (!$value$plusargs("params=%s", params_path)) params_path = "blocks.txt";
     if (!$value$plusargs("out=%s", out_path)) out_path = "bits.txt";
+    if (!$value$plusargs("states=%s", states_path)) states_path = "";
     if (!$value$plusargs("steps=%d", steps)) steps = 128;
     if (!$value$plusargs("cycles=%d", cycles)) cycles = 384;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
@@ -123,12 +127,31 @@ module clasp_delta_model;
     t_comp = get("t_comp_s");
     t_dac1 = get("t_dac1_s");
     t_dac2 = get("t_dac2_s");
+    x1_max = get("x1_max_v");
+    x1_min = get("x1_min_v");
+    x2_max = get("x2_max_v");
+    x2_min = get("x2_min_v");
     run();
+    $display("x1_rail_clocks = %0d", x1_rail_clocks);
+    $display("x2_rail_clocks = %0d", x2_rail_clocks);
     $finish;
   end
 
+  // An output held at a rail no longer follows the charge of its capacitor,
+  // so the virtual ground takes the step instead and the charge is kept.
+  task automatic clip(inout real x, inout real g, input real high, input real low, inout bit railed);
+    real limited;
+    limited = x > high ? high : (x < low ? low : x);
+    if (limited != x) begin
+      g = g + limited - x;
+      x = limited;
+      railed = 1;
+    end
+  endtask
+
   task automatic run;
-    integer file, cycle, step;
+    integer file, states, cycle, step;
+    bit railed1, railed2;
     real pi, scale1, scale2, sigma1, sigma2, latch;
     real dac1_high, dac1_low, dac2_high, dac2_low, dac1, dac2;
     real rotate_cos, rotate_sin, tone_sin, tone_cos, next_sin;
@@ -137,6 +160,16 @@ module clasp_delta_model;
       $display("clasp_delta_model: cannot write %s", out_path);
       $fatal(1);
     end
+    states = 0;
+    if (states_path != "") begin
+      states = $fopen(states_path, "w");
+      if (states == 0) begin
+        $display("clasp_delta_model: cannot write %s", states_path);
+        $fatal(1);
+      end
+    end
+    x1_rail_clocks = 0;
+    x2_rail_clocks = 0;
     pi = 3.141592653589793;
     h = period / steps;
 
@@ -187,6 +220,8 @@ module clasp_delta_model;
     for (cycle = 0; cycle < cycles + 2; cycle = cycle + 1) begin
       if (sigma1 > 0.0) e1 = sigma1 * $dist_normal(noise_seed, 0, 1000000) * 1.0e-6;
       if (sigma2 > 0.0) e2 = sigma2 * $dist_normal(noise_seed, 0, 1000000) * 1.0e-6;
+      railed1 = 0;
+      railed2 = 0;
       for (step = 0; step < steps; step = step + 1) begin
 
         // comparator on the summing network, ELD leg at the DAC2 bit
@@ -216,16 +251,23 @@ module clasp_delta_model;
         source1 = (u + e1) / r_in1 + dac1;
         g1 = (g1 - x1 + h * source1 / c1 + (tau1 * x1 + h * a1 * vos1) / (tau1 + h)) / scale1;
         x1 = (tau1 * x1 - h * a1 * (g1 - vos1)) / (tau1 + h);
+        clip(x1, g1, x1_max, x1_min, railed1);
         source2 = (x1 + e2) / r_in2 + dac2;
         g2 = (g2 - x2 + h * source2 / c2 + (tau2 * x2 + h * a2 * vos2) / (tau2 + h)) / scale2;
         x2 = (tau2 * x2 - h * a2 * (g2 - vos2)) / (tau2 + h);
+        clip(x2, g2, x2_max, x2_min, railed2);
+        if (states != 0)
+          $fdisplay(states, "%.6e %.9e %.9e", (cycle * steps + step + 1) * h, x1, x2);
 
         next_sin = tone_sin * rotate_cos + tone_cos * rotate_sin;
         tone_cos = tone_cos * rotate_cos - tone_sin * rotate_sin;
         tone_sin = next_sin;
       end
+      x1_rail_clocks = x1_rail_clocks + railed1;
+      x2_rail_clocks = x2_rail_clocks + railed2;
     end
     $fclose(file);
+    if (states != 0) $fclose(states);
   endtask
 
 endmodule
