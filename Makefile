@@ -23,22 +23,27 @@ typ: rtl
 	signoff sim $(CONFIG) mod_dc --corner tt
 	@tclsh measure/typ.tcl build/signoff/clasp_delta.sim.mod_dc/spec/mod_dc/tt/modulator
 
-# the drawn int1 core; the script takes seconds, so it always runs
+# the drawn integrators; each script takes seconds, so they always run
 gds:
 	$(call klayout,-r layout/int1.py)
+	$(call klayout,-r layout/int2.py)
 
 # Magic writes every finger as a device of its own, which made the modulator
-# runs nearly twice as slow, so the simulated netlist has them merged
+# runs nearly twice as slow, so the simulated netlists have them merged
 netlist: gds
 	signoff extract signoff/int1.toml int1 -D int1_extracted=
 	tclsh layout/merge_fingers.tcl build/extracted/int1.spice build/layout/int1_merged.spice
+	signoff extract signoff/int2.toml int2 -D int2_extracted=
+	tclsh layout/merge_fingers.tcl build/extracted/int2.spice build/layout/int2_merged.spice
 
 layout: rtl netlist
 	signoff run signoff/int1.toml
+	signoff run signoff/int2.toml
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
 layout-plot: gds
 	$(call klayout,-rd png=doc/plots/int1_layout.png -r layout/int1.py)
+	$(call klayout,-rd png=doc/plots/int2_layout.png -r layout/int2.py)
 
 trim: rtl netlist
 	signoff sim $(CONFIG) trim --corner $(CORNER)
@@ -72,17 +77,19 @@ unit:
 	tclsh tests/all.tcl
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-# the two short configurations run beside the long one, on the cores that its
-# last runs leave idle
+# the short configurations run beside the long one, on the cores that its
+# last runs leave idle; the two integrators one after the other
 signoff: rtl netlist
-	@signoff run signoff/int1.toml > build/signoff_int1.log 2>&1 & \
+	@{ signoff run signoff/int1.toml > build/signoff_int1.log 2>&1; \
+	signoff run signoff/int2.toml > build/signoff_int2.log 2>&1; } & \
 	signoff run signoff/crossed.toml > build/signoff_crossed.log 2>&1 & \
 	signoff run $(CONFIG) > build/signoff.log 2>&1; \
 	wait
-	@cat build/signoff_int1.log build/signoff_crossed.log build/signoff.log
+	@cat build/signoff_int1.log build/signoff_int2.log build/signoff_crossed.log build/signoff.log
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@tail -n 1 build/signoff_int1.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	@tail -n 1 build/signoff_int2.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	@tail -n 1 build/signoff_crossed.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
