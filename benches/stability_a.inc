@@ -18,9 +18,9 @@ alter @v.xa31.v1a[acmag] = 0.5
 alter @v.xa31.v1b[acmag] = 0.5
 * Each mode starts with an operating point of its own, the guess of its sweeps. On the
 * extracted int1, gmin and source stepping found none in HOLD or RESET from the point of the
-* mode before, only a transient did, and from that guess every sweep converged by source
-* stepping. The bench and the report accept a transient or a failure only between the echo
-* lines, so ngspice runs with its output unbuffered.
+* mode before, only a transient did, and the sweeps then start from that guess. The bench
+* and the report accept a transient or a failure only between the echo lines, so ngspice runs
+* with its output unbuffered.
 echo run guess begins
 op
 echo run guess ends
@@ -140,10 +140,8 @@ alter @i.xa31.io1b[acmag] = 0
 * HOLD, input open
 alter @vconna[dc] = 0
 alter @vconnba[dc] = vsupply
-alter @r.xa0.rha[resistance] = 10meg
-alter @r.xa0.rhb[resistance] = 10meg
-alter @r.xa31.rha[resistance] = 10meg
-alter @r.xa31.rhb[resistance] = 10meg
+alter @r.xa0.xc1.r1[resistance] = 1
+alter @r.xa31.xc1.r1[resistance] = 1
 alter @v.xa0.v1a[acmag] = 0.5
 alter @v.xa0.v1b[acmag] = 0.5
 alter @v.xa31.v1a[acmag] = 0.5
@@ -202,13 +200,7 @@ alter @i.xa0.io1b[acmag] = 0
 alter @i.xa31.io1a[acmag] = 0
 alter @i.xa31.io1b[acmag] = 0
 
-* RESET, reset switches closed
-alter @r.xa0.rha[resistance] = 1e12
-alter @r.xa0.rhb[resistance] = 1e12
-alter @r.xa31.rha[resistance] = 1e12
-alter @r.xa31.rhb[resistance] = 1e12
-alter @r.xa0.xc1.r1[resistance] = 1
-alter @r.xa31.xc1.r1[resistance] = 1
+* RESET, reset switches closed, common-mode hold still closed
 alter @vrsta[dc] = vsupply
 alter @vrstba[dc] = 0
 alter @v.xa0.v1a[acmag] = 0.5

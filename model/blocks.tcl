@@ -234,7 +234,7 @@ figure rppd_noise_ratio $ratio
 
 integrator_figures 1 $int1
 
-# int2, from its schematic
+# int2
 # The load is the summing resistor of the quantizer.
 set deck [integrator_stimulus 2]
 append deck [string map [list @vdd $vdd] {

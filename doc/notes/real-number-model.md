@@ -10,7 +10,9 @@ where I is the differential current that the input and DAC resistors would drive
 
 The input-referred noise of each integrator is drawn once a clock from a seeded normal sequence, with sigma^2 = S / (2 T) for the one-sided density S, and added to its input. ngspice has no periodic noise analysis and its devices are silent in transient, so this noise is an estimate from .noise of each integrator in its hold, averaged over 1 kHz to 100 kHz.
 
-Every clock the model writes one line: the decision, and x1 an eighth of a clock after the falling edge that starts its DAC pulse. The mean of model/model.tcl is taken over the window of measure/modulator.tcl (the 320 bits after 64 cycles, corrected by the change of x1 with Rin C1 nominal).
+Every clock the model writes one line: the decision, and x1 an eighth of a clock after the falling edge that starts its DAC pulse. The mean of model/model.tcl is taken over the window of measure/modulator.tcl (the 320 bits after 64 cycles, corrected by the change of x1 with the model's own Rin C1, r_in1_ohm times c1_f).
+
+Each state is held between the output limits of its integrator. A step that would take x past a limit leaves x at the limit and moves g by the difference, so that the charge of the capacitor is kept, and the model counts the clocks in which each state touched a limit (x1_rail_clocks, x2_rail_clocks). With +states=FILE the model also writes the time, x1 and x2 after every step.
 
 ## Parameters
 
@@ -22,7 +24,8 @@ The model reads nothing but its parameter file, which the benches write from wha
 | vos1_v | int1 in a differential hold (the inputs follow four times the output through 1 GH): g + x / A |
 | a1_db, gbw1_hz, c1_f | AC of int1 about the hold: A = -x / g at 100 Hz; GBW = abs(A) f at 4 MHz; C from the bank current over the voltage across it at 200 kHz |
 | en1_v_rthz | .noise of int1 about the hold, input-referred, 1 kHz to 100 kHz |
-| r_in2_ohm, r_dac2_*, vos2_v, a2_db, gbw2_hz, c2_f, en2_v_rthz | int2 (schematic) in the same hold, loaded by 10 kOhm |
+| r_in2_ohm, r_dac2_*, vos2_v, a2_db, gbw2_hz, c2_f, en2_v_rthz | int2 in the same hold, loaded by 10 kOhm |
+| x1_max_v, x1_min_v, x2_max_v, x2_min_v | each integrator with its reset open and the hold off, at an operating point with the DAC as in the hold and again turned round: the op-amp has no DC feedback, and x rests at its limit on either side |
 | t_sample_s, t_comp_s, t_dac1_s, t_dac2_s | quantizer transient, x2 = 0, 5 clocks: clock pin to CLK_COMP, to the SR latch output, and from the falling edge to the DAC1 gates and to V and VB |
 | r_sum_ohm, r_eld_high_ohm, r_eld_low_ohm | same transient, 3 ns before each rising edge, in both bit states |
 | vos_comp_v | quantizer transient, x2 stepped by 0.3 mV a clock through the threshold after a high bit and after a low bit, good to one step (model/comparator.tcl); the summing node at the two crossings, averaged |
