@@ -44,7 +44,7 @@ The table lists every row of the specification with its limit, its figure at eac
 | trim_hold_margin | min 150 | mV | 408.1 | 314.3 | 396.5 | transistors: int1 extracted, others schematic |
 | trim_return_mean | min -1.0, max 1.0 | % FS | 0.02211 | -0.01894 | 0.04572 | transistors: int1 extracted, others schematic |
 
-Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET (doc/notes/stability-codes-and-modes.md). int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`), except op-amp 1 and its common-mode loop in the stability bench (pm_opamp1 and pm_cmfb1), which are opened inside the schematic int1. int2, the quantizer and the bias block are not drawn and are simulated from their schematics. The same run gave `signoff run signoff/int1.toml` SIGNOFF PASS (zero DRC errors, LVS match, trim steps 1.35 % to 2.58 % over the three corners, the bank-bit fault caught) and `signoff run signoff/crossed.toml` SIGNOFF PASS (doc/crossed_corners.rst). Every row of the specification is built and met. `signoff/pending` holds one item of the project's own: at ff, 1.08 V, 85 C, outside the locked corners, the stability bench finds no DC operating point for op-amp 1 in HOLD (doc/crossed_corners.rst).
+Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET (doc/notes/stability-codes-and-modes.md). int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`), except op-amp 1 and its common-mode loop in the stability bench (pm_opamp1 and pm_cmfb1), which are opened inside the schematic int1. int2, the quantizer and the bias block are not drawn and are simulated from their schematics. The stability bench has since been changed to open both op-amps inside the integrators of the netlist in use, extracted or schematic, and its figures with int1 and int2 both extracted are in doc/notes/stability-extracted-loops.md, from single-corner runs and not yet from a CI run. The same run gave `signoff run signoff/int1.toml` SIGNOFF PASS (zero DRC errors, LVS match, trim steps 1.35 % to 2.58 % over the three corners, the bank-bit fault caught) and `signoff run signoff/crossed.toml` SIGNOFF PASS (doc/crossed_corners.rst). Every row of the specification is built and met. `signoff/pending` holds one item of the project's own: at ff, 1.08 V, 85 C, outside the locked corners, the stability bench finds no DC operating point for op-amp 1 in HOLD (doc/crossed_corners.rst).
 
 After a whole `signoff run signoff/clasp_delta.toml`, `make results` prints this table from `build/signoff/clasp_delta/spec/values.csv` (`make results FORMAT=rst` for the datasheet), and `make plots` draws the plots in doc/plots/ from the run folders beside it. `RUNS=FOLDER` takes the `spec` folder of another run, and `PLOTS=` picks some of spectrum, trim_rc, modulator and loop. Both fail on a missing or garbled file. The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and names the run that drew each plot: model_spectrum_tt.png, trim_rc.png, loop_opamp1_tt.png and modulator_tt.png are from the run in the table (`make plots` on its folders), and int1_layout.png is from `make layout-plot`.
 
