@@ -59,6 +59,32 @@ test model-rc {the model's Rin C1 from its parameters, and a file without it} -b
     list [format %.6g [model::rc $ideal]] [catch {model::rc $path} message] $message
 } -result [list 4.88281e-07 1 "[file join $scratch no_rin.txt] has no r_in1_ohm"]
 
+# x1 of the ideal loop reaches 0.32 V at +0.5 FS; rails at +/-0.1 V hold it
+test model-rails {far rails are never touched, near ones hold x1 and are counted} -body {
+    set channel [open $ideal]
+    set text [read $channel]
+    close $channel
+    regsub -line {^x1_max_v = .*$} $text {x1_max_v = 0.1} text
+    regsub -line {^x1_min_v = .*$} $text {x1_min_v = -0.1} text
+    set near [file join $scratch near_rails.txt]
+    set channel [open $near w]
+    puts -nonewline $channel $text
+    close $channel
+    set results {}
+    foreach params [list $ideal $near] name {far near} {
+        set folder [file join $scratch rails_$name]
+        lassign [model::run $params $folder [dict create vin_dc 0.5 steps 16 cycles 200 states [file join $folder states.txt]]] bits seconds counts
+        set channel [open [file join $folder states.txt]]
+        set peak 0.0
+        foreach line [split [string trim [read $channel]] \n] {
+            set peak [expr {max($peak, abs([lindex $line 1]))}]
+        }
+        close $channel
+        lappend results [dict get $counts x1_rail_clocks] [format %.3f $peak]
+    }
+    list [lindex $results 0] [expr {[lindex $results 1] > 0.2}] [expr {[lindex $results 2] > 100}] [lindex $results 3]
+} -result {0 1 1 0.100}
+
 test model-missing-parameter {a parameter file without a figure stops the model} -body {
     set channel [open $ideal]
     set text [read $channel]
