@@ -34,8 +34,8 @@ VDACENB DACENB 0 {vdd}
 * path a: op-amp 1 opened at its inputs and outputs
 * Each dchold closes the differential loop of an integrator at DC, because a static DAC would
 * otherwise run it into a rail. It leaves the common mode of the virtual grounds to the input
-* and DAC resistors, as in the modulator. In HOLD nothing else sets that common mode, so RHA
-* and RHB are lowered to 10 MOhm there and stand in for the held charge.
+* and DAC resistors, as in the modulator. In HOLD and RESET nothing else sets that common mode,
+* and the common-mode hold (cmhold) stands in for the held charge there.
 .subckt path_a VDD CLKS RST RSTB CONN CONNB TEST TESTB DACEN C0 C1 C2 C3 C4
 
 * references, bias, input
@@ -52,9 +52,9 @@ RINP IN INP 100
 RINN IN INN 100
 RCLK CLKS CLK 50
 
-* first integrator
-XN1 VDD 0 INP INN X1P X1N G1A G1B ATP ATN VREFP VREFN RST RSTB CONN CONNB TEST TESTB D1PA D1NA D1PB D1NB C0 C1 C2 C3 C4 int1_network
-XA1 VDD 0 I1A I1B Y1P Y1N X1P X1N VCM IB1 opamp1
+* first integrator, op-amp 1 opened inside the netlist that the bench is given: at the gates of
+* its input pair (I1A, I1B) and at the drains of its output stage (Y1P, Y1N)
+XI1 VDD 0 INP INN X1P X1N ATP ATN VREFP VREFN VCM IB1 RST RSTB CONN CONNB TEST TESTB D1PA D1NA D1PB D1NB C0 C1 C2 C3 C4 G1A G1B I1A I1B Y1P Y1N int1_open
 V1A I1A G1A dc 0 ac 0
 V1B G1B I1B dc 0 ac 0
 I1A 0 G1A dc 0 ac 0
@@ -64,8 +64,6 @@ VO1B Y1N X1N dc 0 ac 0
 IO1A 0 Y1P dc 0 ac 0
 IO1B 0 Y1N dc 0 ac 0
 XH1 G1A G1B X1P X1N dchold
-RHA G1A VCM 1e12
-RHB G1B VCM 1e12
 XC1 G1A G1B VCM cmhold
 CPA ATP 0 10p
 RPA ATP 0 10meg
@@ -114,9 +112,8 @@ RPC ATP 0 10meg
 CPD ATN 0 10p
 RPD ATN 0 10meg
 
-* second integrator and quantizer
-XN2 VDD 0 X3P X3N X4P X4N G2A G2B VREFP VREFN VB VB V V C0 C1 C2 C3 C4 int2_network
-XA2 VDD 0 I2A I2B Y2P Y2N X4P X4N VCM IB2 opamp2
+* second integrator and quantizer, op-amp 2 opened as op-amp 1 in path a
+XI2 VDD 0 X3P X3N X4P X4N VREFP VREFN VCM IB2 VB VB V V C0 C1 C2 C3 C4 G2A G2B I2A I2B Y2P Y2N int2_open
 V2A I2A G2A dc 0 ac 0
 V2B G2B I2B dc 0 ac 0
 I2A 0 G2A dc 0 ac 0
@@ -149,11 +146,15 @@ FB GB 0 VSENSE 1
 
 * common-mode dc hold
 * A 1 GH inductor carries the common mode of the virtual grounds against VCM, and its
-* current is taken equally from both. R1 leaves it open except in RESET. There the closed
-* reset switches tie each input of op-amp 1 to its output, which closes the positive
-* common-mode loop through the tail of the input pair, and dynamic gmin stepping failed at
-* ss_cold without the hold. At ss_cold the hold carries 1.5 uA and sets the virtual
-* grounds 3 mV above the outputs.
+* current is taken equally from both. R1 leaves it open in run mode and INTEGRATE, where the
+* input resistors set that common mode. In RESET the closed reset switches tie each input of
+* op-amp 1 to its output, which closes the positive common-mode loop through the tail of the
+* input pair, and dynamic gmin stepping failed at ss_cold without the hold. At ss_cold the
+* hold carries 1.5 uA and sets the virtual grounds 3 mV above the outputs. In HOLD it replaced
+* 10 MOhm to VCM from each virtual ground: with the extracted int1, the 1 nS of rshunt on every
+* node of the banks pulled the virtual grounds through those 10 MOhm to 0.40 V at code 0 and
+* 0.32 V at code 31 (tt), the tail of op-amp 1 fell to 0.09 V, its start-up node rose to
+* 0.31 V, and the common-mode loop at code 31 read 9.7 degrees.
 .subckt cmhold GA GB VCM r=1e15
 EA DHALF 0 GA VCM 0.5
 EB DIN DHALF GB VCM 0.5
