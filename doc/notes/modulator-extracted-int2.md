@@ -17,10 +17,12 @@ Each was run once on copies of the same run folder, code 13 unless stated.
 | the coupling capacitors of IB in int2 removed | stopped at 7.695 us |
 | every wiring capacitor of int2 removed, its devices as extracted | passed: mean error -0.0026 % FS, 0.722 mW |
 | `.options rshunt=1e9`, as in the stability testbench | stopped at 15.6 us on `xdut.xbias.nref` |
+| only int2's 98 capacitors to VSS kept | stopped at 19.5 us, cause unrecorded |
+| only int2's 573 coupling capacitors kept | passed: mean error -0.0052 % FS, 0.722 mW |
 
 ## Cause
 
-Not found. The stop is the bias block's, on its node between the stacked reference devices (bias-internal-nodes.md), which earlier runs had shown to move with small changes elsewhere. Here it did not move with the code, the smallest capacitors, IB's coupling or the sequencer, and it went away only with all of int2's wiring capacitance, so no single net of the layout is to blame on this evidence.
+Not found. The stop is the bias block's, on its node between the stacked reference devices (bias-internal-nodes.md), which earlier runs had shown to move with small changes elsewhere. Here it did not move with the code, the smallest capacitors, IB's coupling or the sequencer. The run finished once int2's capacitors to VSS were left out, and stopped later once its coupling capacitors were left out, so the stop follows int2's parasitics as a whole rather than one net of the layout.
 
 ## Fix
 
