@@ -395,32 +395,33 @@ extracted:
      - 8.19 / 8.18
      - 7.93 / 7.92
    * - trim code (codes below / above)
-     - not run
-     - not run
+     - 14 (14 / 17)
+     - 16 (16 / 15)
      - none
      - 6 (6 / 25)
      - 6 (6 / 25)
    * - trim rc_error_pct
-     - not run
-     - not run
+     - -0.68
+     - +0.17
      - none
      - +0.14
      - +0.43
    * - trim step_min_pct / step_max_pct
-     - not run
-     - not run
+     - 1.38 / 2.99
+     - 1.38 / 2.996
      - none
      - 1.43 / 2.98
      - 1.43 / 2.97
-   * - trim int2_rc_error_pct
-     - not run
-     - not run
+   * - trim int2 R2 C2 / Rdac2 C2 error (%)
+     - -1.77 / -2.99
+     - -0.79 / -1.37
      - none
-     - -1.75
-     - -1.88
+     - -1.13 / -1.75
+     - -1.08 / -1.88
 
 At ss_rcmin_cold the trim chooses no code: the first code searched holds
 0.3124 V, above the 0.304 V that int2 can hold while int1 holds
 (doc/notes/trim-held-limit.md). The trim rows stay in ``signoff/pending``
-for that corner. The stability and start-up benches were not run on this
-tree.
+for that corner. At ff_lowv_hot Rdac2 C2 reads -2.99 %, at the edge of
+the 3 % row. The largest step is at code 0 and reads 2.97 % to 2.996 % at
+every crossing that trimmed, against a limit of 3 %. The stability and start-up benches were not run on this tree.
