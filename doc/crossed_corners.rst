@@ -376,8 +376,8 @@ With int2 drawn on int1's bank unit and both banks on 35 fixed units
 (merged at commit 5535592), the trim bench also measures int2 at the chosen
 code and prints the codes left at each end. Figures from
 ``signoff sim signoff/crossed.toml BENCH --corner CORNER`` on commit
-1fa0eba (the trim runs on 0c1b24d, which adds only a note), int1 and int2
-extracted:
+1fa0eba (the trim runs on 0c1b24d to 5eaf56f, whose trim procedure
+differs only in an error message), int1 and int2 extracted:
 
 .. list-table::
    :header-rows: 1
