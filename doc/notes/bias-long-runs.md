@@ -50,4 +50,4 @@ No further change of the bias block was tried, because the runs above show no fa
 
 ## Open
 
-The mod_dc bench fails at tt on the merged tree until the stop at 7.695 us is solved. The 160 us deck (benches/modulator_long_run.inc) did not run to its end at tt or ss_cold with the bias block as committed or with attempt 1.
+The mod_dc bench fails at tt on the merged tree until the stop at 7.695 us is solved (dc_mean_typ and power are in signoff/pending). The 160 us deck did not run to its end at tt, with the bias block as committed, with attempt 1 or with the clock 1 ps later, and it was not run at ss_cold.
