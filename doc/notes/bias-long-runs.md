@@ -30,7 +30,7 @@ Each run is the mod_dc deck at tt, as signoff wrote it, changed only as the tabl
 
 | run | result |
 |---|---|
-| commit 2d3eb89, xbias moved to the end of clasp_delta (160 us deck) | stopped at 1.530 us, 6 ns after a rising edge, cause unrecorded; the same deck in the committed order runs past 8 us |
+| commit 2d3eb89, xbias moved to the end of clasp_delta (160 us deck) | stopped at 1.530 us, 6 ns after a rising edge, cause unrecorded; in the committed order the same netlist ran past 8 us (the run above) |
 | merged tree, committed | stopped at 7.695 us, cause unrecorded |
 | merged tree, xbias moved to the end | stopped at 7.695 us on `clk` |
 | merged tree, sequencer replaced by fixed RUN levels | stopped at 7.695 us on `xdut.xbias.nmirror` |
@@ -50,4 +50,4 @@ No further change of the bias block was tried, because the runs above show no fa
 
 ## Open
 
-The mod_dc bench fails at tt on the merged tree until the stop at 7.695 us is solved (dc_mean_typ and power are in signoff/pending). The 160 us deck did not run to its end at tt, with the bias block as committed, with attempt 1 or with the clock 1 ps later, and it was not run at ss_cold.
+The mod_dc bench fails at tt on the merged tree until the stop at 7.695 us is solved (dc_mean_typ and power are in signoff/pending). The 160 us deck was run at tt with attempt 1 and with the clock 1 ps later, and stopped both times. On the committed merged tree it cannot pass the stop at 7.695 us, and it was not run at ss_cold.
