@@ -36,9 +36,10 @@ Each run is the mod_dc deck at tt, as signoff wrote it, changed only as the tabl
 | merged tree, sequencer replaced by fixed RUN levels | stopped at 7.695 us on `xdut.xbias.nmirror` |
 | merged tree, the bias block replaced by ideal 10 uA sources into IB1 and IB2 and a 200 kOhm divider with 1 pF for VCM | stopped at 7.695 us on `xdut.ib1` |
 | merged tree, the clock made without corners (a tanh of a sine, about 0.5 ns edges), so that it sets no breakpoints | stopped at 0.814 us, during the supply ramp and away from a clock edge, cause unrecorded |
+| merged tree, int2's schematic (cells/int2.sp of the merge) in place of its extraction | ran past 8 us |
 | merged tree, the clock source delayed by 1 ps | ran past 8 us; the same change in the 160 us deck stopped at 15.352 us, the rising edge 196.5 clocks in, on `xdut.xbias.nref` |
 
-Moving the bias block changes the named node and not the time of the stop, and the stop stays without the sequencer and without any bias transistor. A clock edge 1 ps later moves it to another edge, and clock-pad.md records the same edge stopping and passing as the clock's pad network changed. The stops follow the timing of the clock edge and the whole netlist, not a node of the bias block. In the stops on the merged tree the last accepted time point is the breakpoint at the start of the rising edge, and the step after it is cut down to the floor of 1e-19 s that the 10 ns largest step sets, where Newton still fails.
+Moving the bias block changes the named node and not the time of the stop, and the stop stays without the sequencer and without any bias transistor. A clock edge 1 ps later moves it to another edge, int2's schematic in place of its extraction lets the deck pass that edge, and clock-pad.md records the same edge stopping and passing as the clock's pad network changed. The stops follow the timing of the clock edge and the whole netlist, not a node of the bias block. In the stops on the merged tree the last accepted time point is the breakpoint at the start of the rising edge, and the step after it is cut down to the floor of 1e-19 s that the 10 ns largest step sets, where Newton still fails.
 
 ## Attempts in the bias block
 
