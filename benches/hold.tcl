@@ -64,9 +64,9 @@ xseq vdd vss clk rst_n trim_en rst rstb conn connb test testb dacen held trim_se
 
 * tester at +Vtest, test pins as a tester input
 rinp inp_source inp 100
-vinp inp_source 0 0.65
+vinp inp_source 0 0.645
 rinn inn_source inn 100
-vinn inn_source 0 0.55
+vinn inn_source 0 0.555
 catp atp vss 10p
 ratp atp vss 10meg
 catn atn vss 10p

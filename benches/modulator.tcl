@@ -59,7 +59,8 @@ proc model_states {states bits figures} {
 }
 
 set kind [lindex $argv 0]
-# dc and offset run at the nominal code 13, since their rows are at tt.
+# dc and offset run at code 15, the code that the trim chooses at tt on the
+# extracted int1, since their rows are at tt.
 # The others first trim int1 at their corner, as production does, and run at
 # the chosen code. trim_sequence runs at the visited code with the widest
 # held pair, with the tester's +Vtest at the input, and TRIM_EN high from
@@ -70,7 +71,7 @@ set settings {
     startup         {vin_fs 0.0103 run startup_run.inc       report startup       trim 1}
     startup_quarter {vin_fs 0.2508 run startup_run.inc       report startup       trim 1}
     trim            {vin_fs {}     run modulator_run.inc     report modulator     trim 1}
-    trim_sequence   {vin_fs 0.1    run trim_sequence_run.inc report trim_sequence trim 1
+    trim_sequence   {vin_fs 0.09   run trim_sequence_run.inc report trim_sequence trim 1
                      code widest_held_code trim_rise 48 trim_fall 106}
 }
 if {![dict exists $settings $kind]} {
@@ -84,7 +85,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     }
 }
 set folder $env(SIGNOFF_DIR)
-set code 13
+set code 15
 
 source [file join $root benches netlist.tcl]
 set netlist [open $env(SIGNOFF_NETLIST)]

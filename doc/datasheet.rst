@@ -211,12 +211,12 @@ with a 5 % derate, timed at its slow and fast corners (seq_flow).
 Trim procedure
 --------------
 
-The tester applies Vtest = +0.10 V and then -0.10 V differential at INP and
+The tester applies Vtest = +0.09 V and then -0.09 V differential at INP and
 INN and reads ATP - ATN in HOLD for each. The op-amp's offset cancels in
 
     RC = 2 Vtest 16 T / (V(-Vtest) - V(+Vtest))
 
-against the nominal Rin C1 = 488.3 ns (0.256 V held at nominal). The
+against the nominal Rin C1 = 488.3 ns (0.230 V held at nominal). The
 procedure (``trim/trim.py``) searches the five bits from the top, keeping a
 bit while RC stays at or below nominal, then tries the next code up and
 keeps the nearer. It chooses no code, and reports an error, for a held

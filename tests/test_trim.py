@@ -29,14 +29,14 @@ class Counter:
 class HeldPair(unittest.TestCase):
 
     def test_nominal_pair(self):
-        self.assertAlmostEqual(trim.rc_from_held(-0.256, 0.256) * 1e9, 488.28, places=2)
+        self.assertAlmostEqual(trim.rc_from_held(-0.2304, 0.2304) * 1e9, 488.28, places=2)
 
     def test_half_swing_doubles_rc(self):
-        self.assertAlmostEqual(trim.rc_from_held(-0.128, 0.128) * 1e9, 976.56, places=2)
+        self.assertAlmostEqual(trim.rc_from_held(-0.1152, 0.1152) * 1e9, 976.56, places=2)
 
     def test_offset_cancels(self):
-        self.assertAlmostEqual(trim.rc_from_held(-0.226, 0.286) * 1e9, 488.28, places=2)
-        self.assertAlmostEqual(trim.rc_from_held(-0.286, 0.226) * 1e9, 488.28, places=2)
+        self.assertAlmostEqual(trim.rc_from_held(-0.2004, 0.2604) * 1e9, 488.28, places=2)
+        self.assertAlmostEqual(trim.rc_from_held(-0.2604, 0.2004) * 1e9, 488.28, places=2)
 
     def test_swapped_sign_refused(self):
         with self.assertRaisesRegex(trim.TrimError, "not monotonic"):
@@ -60,7 +60,7 @@ class HeldPair(unittest.TestCase):
         self.assertAlmostEqual(trim.HELD_LIMITS[1], 0.304)
 
     def test_held_beyond_int2_refused(self):
-        # 0.31 V is an RC 17 % short at Vtest = 0.1 V, within the old 0.5 V limit
+        # 0.31 V is an RC 26 % short at Vtest = 0.09 V, within the old 0.5 V limit
         for pair in [(-0.31, 0.256), (-0.256, 0.31), (-0.305, 0.305)]:
             with self.subTest(pair=pair), self.assertRaisesRegex(trim.TrimError, "int2 cannot hold"):
                 trim.rc_from_held(*pair)
@@ -152,13 +152,13 @@ class Procedure(unittest.TestCase):
             code, rc, pair, widest = trim.trim(self.Bank(1.0))
         self.assertEqual((code, widest), (13, 8))
         self.assertAlmostEqual(rc, NOMINAL)
-        self.assertAlmostEqual(pair[1] - pair[0], 0.512)
+        self.assertAlmostEqual(pair[1] - pair[0], 0.4608)
 
     def test_first_code_beyond_int2_refused(self):
-        # RC 20 % short: code 16 holds 0.306 V with the offset, beyond what int2 holds
+        # RC 30 % short: code 16 holds 0.315 V with the offset, beyond what int2 holds
         with contextlib.redirect_stderr(io.StringIO()), \
                 self.assertRaisesRegex(trim.TrimError, "^code 16: .*int2 cannot hold"):
-            trim.trim(self.Bank(0.8))
+            trim.trim(self.Bank(0.7))
 
     def test_widest_pair_at_a_fast_corner(self):
         # RC 15 % short: visits 16, 24, 20, 22, 23, of which 16 has the lowest RC

@@ -13,9 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 78.125e-9
 INTEGRATE_CLOCKS = 16
 RC_NOMINAL = 6.25 * PERIOD
-VTEST = 0.10
-# In HOLD, DAC2 keeps x2 bounded only while x1 stays under about 1.9 units of 0.16 V. With Vtest
-# at 0.1 V the upper limit is reached at an RC 16 % below nominal.
+# In HOLD, DAC2 keeps x2 bounded only while x1 stays under about 1.9 units of 0.16 V. The search
+# visits code 16 first, which held 0.3124 V at ss_rcmin_cold with the re-centred banks and a Vtest
+# of 0.10 V. At 0.09 V it holds 0.281 V there, and the upper limit is reached at an RC 24 % below
+# nominal.
+VTEST = 0.09
 X1_SCALE = 0.16
 X1_HOLD_UNITS = 1.9
 HELD_LIMITS = (0.1, round(X1_HOLD_UNITS * X1_SCALE, 6))
