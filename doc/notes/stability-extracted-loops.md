@@ -51,3 +51,13 @@ Phase margins in degrees, code 0 / code 31, from `signoff sim signoff/clasp_delt
 | pm_cmfb2_deg (worst) | 62.8 | 64.5 | 60.2 |
 
 The Miller-capacitor fault (tests/faults/opamp1_half_miller.patch, unchanged) was applied to a copy of the same tree, its netlist made again (`make netlist`, Miller capacitors of 28.28 um in the extraction), and `signoff sim signoff/clasp_delta.toml stability --corner ff_hot` in the copy read pm_opamp1 = 45.4 degrees (run mode, code 31), below 55. pm_cmfb1 fell to 45.2 degrees there too.
+
+The crossed corners of signoff/crossed.toml were run the same way (`signoff sim signoff/crossed.toml stability --corner C --out build/signoff/stability_C`, same tree). Every case meets 55 degrees and no operating point came from a transient, so HOLD at ff_lowv_hot, which had failed on the schematic op-amp 1 with 10 MOhm in HOLD (doc/crossed_corners.rst), now solves by source stepping:
+
+| crossing | pm_opamp1_deg | pm_cmfb1_deg | pm_opamp2_deg | pm_cmfb2_deg |
+|---|---|---|---|---|
+| ff_lowv_hot | 71.6 | 65.0 | 84.4 | 64.1 |
+| ss_highv_cold | 57.6 | 58.1 | 90.9 | 61.1 |
+| ss_rcmin_cold | 65.3 | 61.2 | 84.8 | 59.4 |
+| ff_rcmax_hot | 75.9 | 61.4 | 89.3 | 65.0 |
+| ss_rcmax_hot | 75.2 | 69.8 | 88.0 | 66.5 |
