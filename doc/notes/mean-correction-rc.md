@@ -7,3 +7,5 @@ The mean of a modulator run is the average of its bits plus the change of x1 ove
 On the ideal loop with Rin C1 5.6 % above nominal (tests/measure.test, mean-rc-code), an input of +3 mV, whose mean comes from the x1 correction alone, reads +3.000 mV with the RC of that code and +2.841 mV with the nominal.
 
 `signoff sim signoff/clasp_delta.toml mod_trim --corner tt` on the working tree of commit 5362ab4 (int1 extracted, int2 from its schematic) trimmed to code 10 and printed rc_code_ns = 485.588, against 486.28 ns from the held voltages of the trim search.
+
+With the banks re-centred and int2 extracted (the working tree of commit 8920f7e), `signoff sim signoff/clasp_delta.toml mod_dc --corner tt` printed rc_code_ns = 468.397 at code 13, 4.1 % below nominal, while the trim at tt now picks code 15 (488.209 ns in the mod_trim run of doc/notes/modulator-both-integrators-extracted.md).
