@@ -53,7 +53,7 @@ test results-samples {both ends of mean -/+ 3 sigma, at tt only} -body {
 
 test results-corner-missing {a corner with no figure is not yet run} -body {
     line [results markdown $case] pm_opamp1
-} -result {| pm_opamp1 | min 55 | deg | 61.5 | 72.5 | not yet run | transistors: schematic |}
+} -result {| pm_opamp1 | min 55 | deg | 61.5 | 72.5 | not yet run | transistors: int1 extracted, others schematic |}
 
 test results-row-missing {a row with no figure is not yet run at each of its corners} -body {
     list [line [results markdown $case] sndr_model] [line [results markdown $case] sndr_model_stretch]

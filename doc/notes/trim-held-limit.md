@@ -10,6 +10,8 @@ Both banks now have 35 fixed units, so a code step is a larger share of the RC t
 
 At ff_hot the RC is about 18 % short, and the first code that the search measures, 16, held 0.3054 V. The procedure refused it, so `signoff sim signoff/clasp_delta.toml model_sndr --corner ff_hot` stopped with "trim failed, no code chosen: held voltage V(+Vtest) = -0.3054 V is outside 0.1 V to 0.304 V in magnitude". The trim bench stopped the same way at ff_hot (`signoff sim signoff/clasp_delta.toml trim --corner ff_hot`). mod_trim, startup, startup_quarter and trim_sequence run the same search first and were not run. At ss_rcmin_cold, where the RC is shorter still, the trim refused a held 0.3124 V (`signoff sim signoff/crossed.toml trim --corner ss_rcmin_cold`).
 
-## Open
+## Fix
 
-The search order, Vtest or the bank can each bring the visited codes under the limit. None was changed here, and the rows that depend on the trim at ff_hot are in signoff/pending.
+Vtest is now 0.09 V. The held voltage scales with it, so code 16 holds about 0.275 V at ff_hot and 0.281 V at ss_rcmin_cold, and the limit is reached on a code whose RC is 24 % below nominal. The lower limit of 0.1 V is met by every visited code, because the search never measures above code 16 before it has found the RC at or below nominal there, and code 16 holds about 0.19 V at ss_rcmax_hot. The trim_sequence bench drives the same +0.09 V. The search order was left as it is, because starting higher costs one more measurement on every die.
+
+`signoff sim signoff/clasp_delta.toml trim --corner ff_hot` on the working tree of commit f9da8cd chose code 26 with a held pair of -0.2302 V and +0.2300 V at nominal RC, and 5 codes left above it.
