@@ -50,12 +50,17 @@ set results {}
 set seconds 0.0
 if {[catch {
     set blocks [model::blocks $code [file join $folder blocks]]
+    # the five runs share nothing, so they run side by side
     set seed 0
+    set launched {}
     foreach bin $tone_bins {
         incr seed
         set settings [dict create vin_amplitude 0.5 vin_frequency [expr {$bin * 12.8e6 / $samples}] \
             cycles [expr {$settle + $samples}] steps 128 seed $seed]
-        lassign [model::run [file join $folder blocks blocks.txt] [file join $folder model bin$bin] $settings 100.0] bits run_seconds
+        lappend launched $bin $seed [model::launch [file join $folder blocks blocks.txt] [file join $folder model bin$bin] $settings 100.0]
+    }
+    foreach {bin seed run} $launched {
+        lassign [model::collect $run] bits run_seconds
         set result [sndr::analyse [sndr::read_samples $bits $settle $samples]]
         if {abs([dict get $result tone_hz] * $samples / 12.8e6 - $bin) > 0.01} {
             error "the tone of bin $bin was found at [dict get $result tone_hz] Hz"

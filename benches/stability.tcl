@@ -96,6 +96,8 @@ if {[catch {
 
 set errors {(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|mismatched|no such command|undefined parameter|too (few|many) parameters for subcircuit|operating point failed}
 cd $folder
+# the two paths share nothing, so they run side by side
+set runs {}
 foreach path {a b} {
     set deck stability_$path.sp
     set channel [open $deck w]
@@ -108,7 +110,11 @@ foreach path {a b} {
     puts $channel $nodesets($path)
     puts $channel ".end"
     close $channel
-    set status [catch {exec stdbuf -o0 -e0 ngspice -b $deck > path_$path.log 2>@1}]
+    lappend runs $path $deck [open |[list sh -c "exec stdbuf -o0 -e0 ngspice -b $deck > path_$path.log 2>&1"] r]
+}
+foreach {path deck pipe} $runs {
+    read $pipe
+    set status [catch {close $pipe}]
     set channel [open path_$path.log r]
     set log [read $channel]
     close $channel

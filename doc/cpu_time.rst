@@ -114,6 +114,12 @@ leaner before anything else.
      - 334 CPU-s (6.1 min of wall time)
      - ``/usr/bin/time -v ngspice -b`` on a copy of that run folder, with
        other runs on the machine
+   * - whole CI run with int2 drawn (int2.toml), the loops opened on the
+       extracted int1, the five-run SNDR and the state comparison
+     - 678 CPU-min (120.1 min of wall time)
+     - ``.ci/run`` in a clean clone of commit c36e641 on 8 cores, user time
+       of ``time``, with single-bench runs beside it for about 35 minutes
+       of its first hour; exit 0
 
 The whole CI run on the extracted int1 took 92.5 minutes on 8 cores (commit
 74e555f), and 97.9 minutes in the CI run of commit cf6ac2c, above the 90
@@ -179,3 +185,32 @@ bias block's nodes and the cost of a modulator run are the next causes to
 cut.
 The integration settings and the accuracy that they were checked against are
 in ``doc/notes/simulation-speed.md``.
+
+The CI run of commit c36e641 took 120.1 minutes, above the 90 that the
+project allows itself: 95 minutes for the rows and 23.6 for the fault check.
+It used the cores for 678 CPU-min, 5.6 of the 8 on average, so most of the
+excess is tails in which few runs are left:
+
+- 5 of 35 modulator runs stopped on "timestep too small" at a rising clock
+  edge (mod_offset samples 2, 3 and 8 at 19.5, 15.4 and 16.9 us, startup at
+  ss_cold at 7.695 us, trim_sequence at ff_hot at 5.2 us) and were run again
+  with Gear integration, which doubles a run. The last of them,
+  trim_sequence at ff_hot, ran from 18:52 to about 19:15 with most cores
+  idle, after every other row had finished. These are the stops of
+  ``doc/notes/bias-long-runs.md``, which no change of the bias block has
+  moved so far.
+- The stability bench with the loops opened on the extracted int1 costs
+  7 to 15 minutes a corner against about 1.6 CPU-min before. At tt and
+  ss_cold every operating point of path a fails dynamic and true gmin
+  stepping before source stepping finds it. Skipping gmin stepping
+  (``.options gminsteps=0``) was tried on copies of the tt and ff_hot decks
+  and left two operating points to a failed transient, so it was not kept.
+- In the fault check signoff ran two corners of each fault at once. The ELD
+  fault's model_sndr ran its five model runs one after the other, 12 minutes
+  a corner, so the check took two such waves. The five model runs, and the
+  two decks of the stability bench, now run side by side, which was checked
+  with ``signoff sim`` at one corner each and not yet in a whole CI run.
+
+mod_dc at tt on the extracted int1 with int2 from its schematic took 18.6
+minutes of wall time in that CI run, beside seven other runs on 8 cores. On
+both integrators extracted it stops at 7.7 us (above).

@@ -35,8 +35,8 @@ trim holds the RC products.
      - op-amp 1, Rin 100 kOhm with its series switch at the virtual-ground
        end, Rdac1 80 kOhm with its VREFP and VREFN switches, the C1 bank,
        the reset switches across C1, the test switches to ATP and ATN
-   * - int2
-     - op-amp 2, R2 40 kOhm, Rdac2 100 kOhm with its switches, the C2 bank
+   * - int2 (drawn)
+     - op-amp 2, R2 32 kOhm, Rdac2 80 kOhm with its switches, the C2 bank
        on the same code
    * - quantizer
      - clock buffer, summing network (10 kOhm from x2, 110 kOhm from the ELD
@@ -50,7 +50,11 @@ trim holds the RC products.
        its pins
 
 Both op-amps are two-stage Miller amplifiers with an NMOS input pair and
-resistor-averaging common-mode feedback to VCM. Each bank holds 35 fixed
+resistor-averaging common-mode feedback to VCM. A start-up circuit pulls the
+first-stage drains down while the outputs sit near VSS. In op-amp 1 two
+inverters hold the gates of those pull-downs at VSS in normal operation,
+because their leakage mismatch otherwise added 0.63 mV rms to the
+modulator's offset (``doc/notes/offset-contributors.md``). Each bank holds 35 fixed
 units and binary bits of 1, 2, 4, 8 and 16 units of 92.1 fF, switched at the
 virtual-ground side, and both integrators draw the same array. R2 and Rdac2
 are 0.32 and 0.8 of Rin (32 kOhm and 80 kOhm), so that at code 18 of the
@@ -224,9 +228,9 @@ voltage whose magnitude is outside 0.1 V to 0.304 V, for a pair in which
 V(-Vtest) is not above V(+Vtest), and for a die beyond the bank, whose chosen
 code misses the nominal RC by more than half a step. The upper limit is
 1.9 units of x1 (0.16 V a unit), the most that DAC2 can hold x2 against
-while int1 holds. Both banks take the chosen code. On the extracted int1 the search chose code 10 at tt, 2 at
-ss_cold and 21 at ff_hot, measuring five codes at each (the trim bench of
-the clean-clone run of commit fbdd9e9 under Performance).
+while int1 holds. Both banks take the chosen code. On the extracted int1 the search chose code 15 at tt, 7 at
+ss_cold and 26 at ff_hot, measuring five codes at each (the trim bench of
+the clean-clone run of commit c36e641 under Performance).
 
 In HOLD nothing sets the virtual-ground common mode, so a hold must not last
 longer than 100 us. A hold of int1 for 100 us at ff_hot, at code 24, with
@@ -301,8 +305,10 @@ Performance
 
 Every row of the specification is listed with its limit, its figure at each
 corner and the source of the figure. The figures are those of
-``signoff run signoff/clasp_delta.toml`` on commit fbdd9e9, run by
-``.ci/run`` in a clean clone (SIGNOFF PASS, exit 0), in the layout that
+``signoff run signoff/clasp_delta.toml`` on commit c36e641, run by
+``.ci/run`` in a clean clone. That run ended SIGNOFF FAIL on the project's
+rows int2_rc_trimmed and model_states, which now stand in
+``signoff/pending``, and met every row of the specification. The table is in the layout that
 ``doc/results.tcl`` prints from a run's ``spec/values.csv``. Where a row has
 two runs at a corner (vin_fs = +0.5 and -0.5 FS) both are given, in that
 order. Each stability row is the worst of its cases: codes 0 and 31, and
@@ -322,14 +328,13 @@ The source column tells what was simulated:
      - Netlists
    * - transistors: int1 extracted, others schematic
      - int1 is its extracted layout with each transistor's fingers merged
-       (``make netlist``). int2, the quantizer and the bias block are
-       schematics with estimated wire loads. In the whole-modulator
-       benches the sequencer runs as RTL in ngspice.
-   * - transistors: int1 extracted
-     - the trim bench, which holds int1 alone
-   * - transistors: schematic
-     - op-amp 1 and its common-mode loop, opened inside the schematic int1
-       (path a of ``benches/stability.tcl``)
+       (``make netlist``). int2 is its schematic without wire loads, the
+       quantizer and the bias block are schematics with estimated wire
+       loads. In the whole-modulator benches the sequencer runs as RTL in
+       ngspice. The stability bench opens each op-amp inside these netlists.
+   * - transistors: int1 extracted, int2 schematic
+     - the trim bench, which searches on int1 and measures int2 at the
+       chosen code
    * - model from block simulations
      - the real-number model with its parameters from that corner
    * - RTL in Icarus, OpenROAD flow
@@ -348,114 +353,114 @@ The source column tells what was simulated:
    * - dc_mean_typ
      - min -0.5, max 0.5
      - % FS
-     - -0.001292
+     - -0.02668
      -
      -
      - transistors: int1 extracted, others schematic
    * - power
      - max 1.3
      - mW
-     - 0.7217
+     - 0.7221
      -
      -
      - transistors: int1 extracted, others schematic
    * - dc_mean_trimmed
      - min -1.0, max 1.0
      - % FS
-     - -0.002437 / -0.004096
-     - -0.06739 / 0.06514
-     - -0.01481 / 0.008613
+     - -0.001006 / -0.02866
+     - -0.0657 / 0.06401
+     - 0.01105 / 0.008761
      - transistors: int1 extracted, others schematic
    * - no_clipping
      - min 150
      - mV
-     - 378.7 / 374.7
-     - 282.1 / 268
-     - 379.1 / 380.4
+     - 371.6 / 372.8
+     - 271 / 262.9
+     - 370.4 / 378.2
      - transistors: int1 extracted, others schematic
    * - model_agreement
      - min -0.5, max 0.5
      - % FS
-     - 0.01965 / 0.0443
-     - -0.03297 / 0.04079
-     - -0.03801 / 0.04892
+     - 0.02195 / 0.07021
+     - 0.02453 / 0.04119
+     - -0.004271 / 0.04755
      - model from block simulations, against transistors
    * - rc_trimmed
      - min -3.0, max 3.0
      - %
-     - -0.5515
-     - -0.3721
-     - -0.3047
-     - transistors: int1 extracted
+     - -0.01399
+     - 0.4742
+     - -0.0494
+     - transistors: int1 extracted, int2 schematic
    * - trim_step_min
      - min 1.0
      - %
-     - 1.371
-     - 1.382
-     - 1.347
-     - transistors: int1 extracted
+     - 1.394
+     - 1.448
+     - 1.33
+     - transistors: int1 extracted, int2 schematic
    * - trim_step_max
      - max 3.0
      - %
-     - 2.574
-     - 2.57
-     - 2.578
-     - transistors: int1 extracted
+     - 2.847
+     - 2.851
+     - 2.842
+     - transistors: int1 extracted, int2 schematic
    * - offset
      - min -6.0, max 6.0
      - mV
-     - -5.78 / 5.114
+     - -3.999 / 3.334
      -
      -
      - transistors: int1 extracted, others schematic
    * - pm_opamp1
      - min 55
      - deg
-     - 75.24
-     - 86.53
-     - 71.51
-     - transistors: schematic
+     - 69.78
+     - 77.88
+     - 66.2
+     - transistors: int1 extracted, others schematic
    * - pm_opamp2
      - min 55
      - deg
-     - 95.13
-     - 105.5
-     - 87.82
+     - 100.6
+     - 111.4
+     - 93.26
      - transistors: int1 extracted, others schematic
    * - pm_cmfb1
      - min 55
      - deg
-     - 65.84
-     - 70.51
-     - 59.85
-     - transistors: schematic
+     - 62.13
+     - 67.95
+     - 55.17
+     - transistors: int1 extracted, others schematic
    * - pm_cmfb2
      - min 55
      - deg
-     - 74.4
-     - 76.41
-     - 72.47
+     - 72.94
+     - 74.64
+     - 71.21
      - transistors: int1 extracted, others schematic
    * - startup
      - max 64
      - cycles
      - 23
-     - 27
+     - 30
      - 17
      - transistors: int1 extracted, others schematic
    * - sndr_model
      - min 68
      - dB
-     - 69.34
-     - 68.78
-     - 69.15
+     - 69.07
+     - 69.13
+     - 69.31
      - model from block simulations
    * - sndr_model_stretch
      - min 72 (stretch)
      - dB
-     - 69.34
-     - 68.78
-     - 69.15
+     - 69.07
+     - 69.13
+     - 69.31
      - model from block simulations
    * - sequencer_bench
      - max 0
@@ -495,24 +500,45 @@ The source column tells what was simulated:
    * - startup_quarter
      - max 64
      - cycles
-     - 28
-     - 32
+     - 22
+     - 31
      - 22
      - transistors: int1 extracted, others schematic
    * - trim_hold_margin
      - min 150
      - mV
-     - 408.1
-     - 314.3
-     - 396.5
+     - 398.8
+     - 308
+     - 381.2
      - transistors: int1 extracted, others schematic
    * - trim_return_mean
      - min -1.0, max 1.0
      - % FS
-     - 0.02211
-     - -0.01894
-     - 0.04572
+     - 0.0648
+     - -0.02384
+     - -0.01974
      - transistors: int1 extracted, others schematic
+   * - trim_codes_margin
+     - min 3
+     - codes
+     - 15
+     - 7
+     - 5
+     - transistors: int1 extracted, int2 schematic
+   * - int2_rc_trimmed
+     - min -3.0, max 3.0
+     - %
+     - -5.675
+     - -5.409
+     - -5.51
+     - transistors: int1 extracted, int2 schematic
+   * - model_states
+     - min -5.0, max 5.0
+     - %
+     - 2.818 / 3.048
+     - -10.53 / 11.44
+     - -17.04 / 5.634
+     - model from block simulations, against transistors
 
 Plots
 -----

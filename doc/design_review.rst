@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by reading and hand arithmetic, with
 the ideal normalised loop run in Python. A second reading of the plan and
 the specification added S1 and S2. The first cut of the whole circuit was
-then read netlist by netlist and bench by bench, which added T1 to T8. Each
+then read netlist by netlist and bench by bench, which added T1 to T8, and
+the drawn int1 with the model and the sequencer's flow was read the same way,
+which added U1 to U8. Each
 finding below has a failing case, its severity, the fix, and the test or run
 that covers it. A cover that is not built yet is named as such and stands in
 ``signoff/pending``. Runs named as ``signoff sim ... BENCH --corner C`` use
@@ -228,4 +230,95 @@ that covers it. A cover that is not built yet is named as such and stands in
        time is 33.3 us plus 12 times the tester's settling time.
      - ``make hold`` (``signoff sim benches/hold.toml hold --corner
        ff_hot``) on commit 5d4e718, recorded in ``doc/datasheet.rst``.
-
+   * - U1
+     - pm_opamp1 and pm_cmfb1 opened op-amp 1 inside the schematic int1,
+       which lacks the extracted wire loads (about 140 fF on each first-stage
+       output, 150 fF on each output). pm_cmfb1 read 59.9 degrees at ff_hot
+       on that circuit.
+     - serious
+     - The stability bench opens both op-amps inside the integrators of the
+       netlist in use (``benches/netlist.tcl``): the differential loop at the
+       input pair's gates, the common-mode loop at the output stage, every
+       mode at codes 0 and 31. A missing device or net stops the bench.
+     - ``tests/netlist.test``; the stability bench at every corner in the CI
+       run of c36e641, with int1 extracted (pm_cmfb1 55.17 degrees at ff_hot). With
+       both integrators extracted, the single-corner runs of
+       ``doc/notes/stability-extracted-loops.md`` read 55.3 degrees for
+       pm_cmfb1 at ff_hot. The Miller fault still fails pm_opamp1
+       (45.3, 53.1 and 49.1 degrees at tt, ss_cold and ff_hot in the CI run).
+   * - U2
+     - The trim code came from the extracted int1, with about 4 % of wiring
+       capacitance on its bank, and was applied to a schematic int2 without
+       any, so R2 C2 read -5.6 % at tt and -5.2 % at ss_cold at the trimmed
+       code.
+     - serious
+     - int2 is drawn (``layout/int2.py``) with int1's unit capacitor, array
+       and wiring per unit. R2 and Rdac2 are 0.32 and 0.8 of Rin, in units
+       of Rin / 6.25. The trim bench measures int2's R2 C2 and Rdac2 C2 at
+       the trimmed code, element by element, under the project's row
+       int2_rc_trimmed at +/-3 %.
+     - ``signoff/crossed.toml`` on the extracted int2: -1.34 % to -2.92 %
+       at the five crossings in the CI run. ``signoff/clasp_delta.toml``
+       still simulates int2 from its schematic, because the whole-modulator
+       runs stop on its extraction, so the row reads -5.67 %, -5.41 % and -5.51 % at tt, ss_cold and ff_hot there and
+       stands in ``signoff/pending``.
+   * - U3
+     - On the extraction the banks sat off centre: the trim chose 10, 2 and
+       21 at tt, ss_cold and ff_hot, and code 1 at ff with wcs passives at
+       85 C. The slowest crossing was in no configuration.
+     - moderate
+     - Both banks hold 35 fixed units instead of 40, so tt trims to code 15.
+       ss_rcmax_hot (ss, 1.08 V, 85 C, wcs passives) is a crossing of its
+       own. The trim bench prints the codes left at each end under the
+       project's rows trim_codes_margin and crossed_trim_codes_margin (at
+       least 3).
+     - CI run of c36e641: codes 15, 7 and 26 at tt, ss_cold and ff_hot, and at least 4
+       codes left at every crossing (4 at ss_rcmin_cold).
+   * - U4
+     - sndr_model was one realisation (one tone bin, one seed), and the row
+       held by 0.78 dB at ss_cold, against 0.85 dB rms from bin to bin.
+     - moderate
+     - sndr_db is the SNDR of the in-band noise power averaged over five
+       runs (tone bins 49 to 53 of 2^15, seeds 1 to 5), with each run's
+       figure printed beside it. The stretch row reads the same figure.
+     - ``tests/sndr.test``; CI run: 69.07, 69.13 and 69.31 dB at tt, ss_cold and ff_hot, each from five runs, which read 68.23 to 70.42 dB.
+   * - U5
+     - model_agreement compares DC means, which resistor ratios fix, so it
+       cannot see an error in c2, b, k0, the ELD resistors or GBW. The
+       model's states had no rails.
+     - moderate
+     - mod_trim prints the rms and peak of x1 and x2 and the bit transitions
+       in the mean's window, and the model's at the same code and input.
+       The worst difference is the project's row model_states (+/-5 %). The
+       model's states have rails at the op-amps' output limits and it
+       counts the clocks on them.
+     - ``tests/states.test``, ``tests/model.test``; CI run: +2.8 % and +3.0 % at tt, but -10.5 % and +11.4 % at ss_cold and -17.0 % and +5.6 % at ff_hot, in x2, so the row stands in ``signoff/pending``.
+   * - U6
+     - ``benches/int1_reset.sp`` set nodesets on schematic names that the
+       extracted int1 lacks, and ngspice dropped them silently.
+     - moderate
+     - The nodesets use the extracted names, and every named node is read
+       back after each sweep, so a missing name leaves both figures unset
+       and the rows fail.
+     - ``signoff/crossed.toml``, rows crossed_reset_cm_open and
+       crossed_reset_cm_closed (7.4 mV to 13.7 mV in the CI run);
+       ``doc/notes/int1-reset-nodeset-names.md`` for a misspelt name.
+   * - U7
+     - The x1 correction of the mean used the nominal Rin C1 while offset
+       and dc_mean_typ ran at code 13, 5.6 % above nominal on the
+       extraction.
+     - moderate
+     - The correction takes the Rin C1 of the simulated code, from one AC
+       point on the netlist in use (rc_code_ns). dc and offset now run at
+       code 15, the trim's code at tt.
+     - ``tests/measure.test``: on the ideal loop 5.6 % above nominal, +3 mV
+       reads 3.000 mV with the code's RC and 2.841 mV with the nominal.
+   * - U8
+     - ``trim/trim.py`` accepted held voltages up to 0.5 V (3.1 units of
+       x1), while int2 holds x2 in HOLD only up to about 1.9 units.
+     - moderate
+     - The procedure refuses a held voltage above 0.304 V. With the
+       re-centred banks code 16, the first code searched, then held
+       0.3054 V at ff_hot, so Vtest is now 0.09 V.
+     - ``tests/test_trim.py``; the trim at ff_hot and ss_rcmin_cold in the
+       CI run (``doc/notes/trim-held-limit.md``).

@@ -38,6 +38,12 @@ proc model::blocks {code folder} {
 # side. Returns the path of the bits, the run time in seconds and the clocks
 # that each state spent on a rail.
 proc model::run {params folder settings {source_ohm 0.0}} {
+    return [model::collect [model::launch $params $folder $settings $source_ohm]]
+}
+
+# launch and collect split a run, so that a bench can keep several of them
+# running on idle cores at once
+proc model::launch {params folder settings {source_ohm 0.0}} {
     variable root
     file mkdir $folder
     set image [file join $folder model.vvp]
@@ -64,8 +70,15 @@ proc model::run {params folder settings {source_ohm 0.0}} {
         lappend arguments +$name=$value
     }
     set start [clock milliseconds]
-    if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
-        error "the model failed: $output"
+    set pipe [open |[list vvp -n $image {*}$arguments 2>@1] r]
+    return [list $pipe $bits $start]
+}
+
+proc model::collect {launched} {
+    lassign $launched pipe bits start
+    set output [read $pipe]
+    if {[catch {close $pipe} message]} {
+        error "the model failed: $output $message"
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set counts [dict create]
