@@ -30,6 +30,6 @@ The input pair is the largest contributor. The second was a fault. The start-up 
 2. Pull-downs at l = 0.13 um, for their higher threshold: the start-up group fell to 0.40 mV only. Not kept.
 3. Two inverters between SU and the pull-down gates (XMS5 to XMS8), which hold the gates at VSS until SU trips: the start-up group fell to 0.001 mV. Kept in op-amp 1. Op-amp 2 keeps its direct gates, since its offset is divided by int1's gain.
 
-The modulator's own offset row with the change is in the results of the CI run.
+The offset row with the change read -3.999 mV and +3.334 mV at mean - and + 3 sigma of its 16 samples in the clean-clone CI run of commit c36e641, against -5.78 mV and +5.114 mV before, so its margin to 6 mV grew from 0.22 mV to 2.0 mV. That run also re-centred the banks and moved dc and offset to code 15, so not all of the change is the inverters'.
 
 With the inverters, the drawn int1 passes `signoff run signoff/int1.toml` (zero DRC errors, LVS match), and the start-up bench settles in 23 cycles at tt and 30 at ss_cold (`signoff sim signoff/clasp_delta.toml startup --corner tt` and `--corner ss_cold`, on both integrators extracted).
