@@ -46,6 +46,24 @@ NGSPICE_ERRORS = re.compile(
     r"unable to open|mismatched|no such command|too (few|many) parameters for subcircuit|undefined parameter")
 
 
+# AC drive of an integrator at its input pins, with the differential hold that sets its operating
+# point (ac_rc explains it)
+DIFFERENTIAL_HOLD = """vinp inp_source 0 dc 0 ac 0.5
+rinp inp_source inp_ac 100
+cinp inp_ac inp 1
+vinn inn_source 0 dc 0 ac -0.5
+rinn inn_source inn_ac 100
+cinn inn_ac inn 1
+rcmp inp vcm 1k
+rcmn inn vcm 1k
+eout hold_out 0 outp outn 1
+ein hold_in 0 inp inn 1
+lhold hold_out hold_sense 1g
+vhold hold_sense hold_in 0
+fholdp 0 inp vhold 1
+fholdn inn 0 vhold 1"""
+
+
 class TrimError(Exception):
     pass
 
@@ -359,20 +377,7 @@ vtestb testb 0 {self.vdd}
 * input closes a positive common-mode loop through the input pair's tail and a weakly held one
 * left the operating point to chance. 1 F carries the test signal, and the transfer is taken
 * from the input pins, so the 1 kOhm divides nothing that is measured.
-vinp inp_source 0 dc 0 ac 0.5
-rinp inp_source inp_ac 100
-cinp inp_ac inp 1
-vinn inn_source 0 dc 0 ac -0.5
-rinn inn_source inn_ac 100
-cinn inn_ac inn 1
-rcmp inp vcm 1k
-rcmn inn vcm 1k
-eout hold_out 0 outp outn 1
-ein hold_in 0 inp inn 1
-lhold hold_out hold_sense 1g
-vhold hold_sense hold_in 0
-fholdp 0 inp vhold 1
-fholdn inn 0 vhold 1
+{DIFFERENTIAL_HOLD}
 catp atp vss 10p
 ratp atp vss 10meg
 catn atn vss 10p
@@ -430,20 +435,7 @@ vd2pb d2pb 0 {self.vdd}
 vd2nb d2nb 0 {self.vdd}
 
 * differential hold of int1's AC deck, which also takes up DAC2's DC current
-vinp inp_source 0 dc 0 ac 0.5
-rinp inp_source inp_ac 100
-cinp inp_ac inp 1
-vinn inn_source 0 dc 0 ac -0.5
-rinn inn_source inn_ac 100
-cinn inn_ac inn 1
-rcmp inp vcm 1k
-rcmn inn vcm 1k
-eout hold_out 0 outp outn 1
-ein hold_in 0 inp inn 1
-lhold hold_out hold_sense 1g
-vhold hold_sense hold_in 0
-fholdp 0 inp vhold 1
-fholdn inn 0 vhold 1
+{DIFFERENTIAL_HOLD}
 
 * pin currents
 vpin_inp inp inp_pin 0
