@@ -1,19 +1,14 @@
 namespace eval netlist {}
 
+# continuation lines are joined as the finger merge joins them
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout merge_fingers.tcl]
+
 # Subcircuits of a SPICE text by lower-case name, each with its name, ports,
 # parameters and lines (continuations joined, comments dropped)
 proc netlist::parse {text} {
     set circuits [dict create]
     set current {}
-    set lines {}
-    foreach line [split [string map {"\r" ""} $text] "\n"] {
-        if {[string match "+*" $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    foreach line $lines {
+    foreach line [fingers::lines $text] {
         regsub {\s\$.*$} $line {} line
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
