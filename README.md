@@ -15,7 +15,7 @@ clasp-delta is a hard macro for the low-IF receiver of a sub-GHz radio on IHP SG
 
 ## Results
 
-The table lists every row of the specification with its limit, its figure at each corner and the source of the figure (doc/datasheet.rst explains the sources). The figures are those of `signoff run signoff/clasp_delta.toml` on commit c36e641, run by `.ci/run` in a clean clone beside ../shared (120.1 minutes on 8 cores, exit 2), in the layout that `make results` (doc/results.tcl) prints from a run's values. That run ended SIGNOFF FAIL on two rows of the project's own, int2_rc_trimmed and model_states, which were not yet in signoff/pending and now are; every row of the specification was met at every corner. The commits after c36e641 add those two pending rows and the documents, and run the five model runs of model_sndr and the two decks of the stability bench side by side to shorten the CI run; they were checked with single-bench runs and not with a whole CI run. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given. The offset row is judged on the mean minus and plus 3 sigma of 16 mismatch samples at tt, and both are given. Each sequencer slack is the worse of the flow's slow and fast corners. The stretch row sndr_model_stretch (72 dB, above the ideal second-order loop's 70.9 dB) is missed at every corner, and is printed without gating anything. The last six rows are the project's own (start-up at +0.25 FS, one trim measurement through the whole circuit, the codes left at each end of the bank, int2's RC at the trimmed code, and the model's states against the transistors').
+The table lists every row of the specification with its limit, its figure at each corner and the source of the figure (doc/datasheet.rst explains the sources). The figures are those of `signoff run signoff/clasp_delta.toml` on commit c36e641, run by `.ci/run` in a clean clone beside ../shared (120.1 minutes on 8 cores, exit 2), in the layout that `make results` (doc/results.tcl) prints from a run's values. That run ended SIGNOFF FAIL on two rows of the project's own, int2_rc_trimmed and model_states, which were not yet in signoff/pending and now are; every row of the specification was met at every corner. The commits after c36e641 add those two pending rows and the documents, run the five model runs of model_sndr and the two decks of the stability bench side by side to shorten the CI run, and share two repeated pieces of code (the trim's AC hold, the joining of continuation lines); they were checked with single-bench runs, the unit tests and a byte comparison of the trim's decks, and not with a whole CI run. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given. The offset row is judged on the mean minus and plus 3 sigma of 16 mismatch samples at tt, and both are given. Each sequencer slack is the worse of the flow's slow and fast corners. The stretch row sndr_model_stretch (72 dB, above the ideal second-order loop's 70.9 dB) is missed at every corner, and is printed without gating anything. The last six rows are the project's own (start-up at +0.25 FS, one trim measurement through the whole circuit, the codes left at each end of the bank, int2's RC at the trimmed code, and the model's states against the transistors').
 
 | row | limit | unit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
