@@ -39,6 +39,14 @@ rinn un inn 100
 * with "timestep too small" under either integration method, and the same
 * deck without the sequencer's d_cosim instance did not.
 vclock_unit clock_unit 0 pulse(0 1 {period/2} 0.5n 0.5n {period/2-0.5n} {period})
+* ngspice's pulse source misses the breakpoint at the end of an edge when the
+* time of the corner before it rounds just short of a whole period, and the
+* next step then spans the whole edge. On such a step Newton diverges in the
+* quantizer's clock buffers, whose model has no step limiting, and the run
+* stops on "timestep too small". A second pulse 0.25 ns earlier puts one more
+* corner before and one inside every edge, so no step can span one.
+vclock_guard clock_guard 0 pulse(0 1 {period/2-0.25n} 0.5n 0.5n {period/2-0.5n} {period})
+rclock_guard clock_guard 0 1meg
 bclock clk_s 0 v = v(vdd) * v(clock_unit)
 rclock clk_s clk_pad 50
 cclock clk_pad 0 0.5p

@@ -49,6 +49,6 @@ Moving the bias block changes the named node and not the time of the stop, and t
 
 No further change of the bias block was tried, because the runs above show no fault there to mend. The block is as before and the Gear retry in benches/modulator.tcl stays.
 
-## Open
+## Cause
 
-The mod_dc bench fails at tt on the merged tree until the stop at 7.695 us is solved (dc_mean_typ and power are in signoff/pending). The 160 us deck was run at tt with attempt 1 and with the clock 1 ps later, and stopped both times. On the committed merged tree it cannot pass the stop at 7.695 us, and it was not run at ss_cold.
+Found later and outside the bias block: ngspice's pulse source sometimes misses the breakpoint at the end of a clock edge, one time step then spans the edge, and Newton diverges to NaN in the quantizer's clock buffers. NREF, IBIAS and NMIRROR were named only because they head the node list, and every node was NaN (clock-edge-steps.md).

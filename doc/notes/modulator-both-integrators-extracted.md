@@ -13,4 +13,4 @@ Once int2 was simulated from its extracted layout (the merge of branch int2-layo
 
 ## Cause and fix
 
-Not found. The bias block and the whole-modulator deck belong to other work, and the row model_states, which the same runs feed, stays in signoff/pending until mod_trim completes with both integrators extracted.
+The stops at 7.695 us and the others at clock edges came from single time steps across a whole clock edge, on which Newton diverged to NaN in the quantizer (clock-edge-steps.md). The bench's clock now has a guard source that keeps steps short at every edge.

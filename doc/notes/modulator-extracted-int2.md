@@ -22,8 +22,8 @@ Each was run once on copies of the same run folder, code 13 unless stated.
 
 ## Cause
 
-Not found. The stop is the bias block's, on its node between the stacked reference devices (bias-internal-nodes.md), which earlier runs had shown to move with small changes elsewhere. Here it did not move with the code, the smallest capacitors, IB's coupling or the sequencer. The run finished once int2's capacitors to VSS were left out, and stopped later once its coupling capacitors were left out, so the stop follows int2's parasitics as a whole rather than one net of the layout.
+The stop was not int2's. A step of 1 ns spanned the clock edge at 7.695 us because ngspice's pulse source missed the breakpoint at the end of that rise, and on that step Newton diverged in the quantizer to NaN (clock-edge-steps.md). int2's parasitics changed the time steps and the state at the edge, which decided whether the step diverged, and that is why the runs in the table came and went with them.
 
 ## Fix
 
-None yet. The rows of mod_dc stand in signoff/pending.
+The clock guard of clock-edge-steps.md. The same deck with it finished all 30.3 us on the trapezoidal rule: mean error -0.00066 % FS, 0.722 mW, 1141 CPU-s with other runs on the machine. signoff/clasp_delta.toml now gives int2 its layout key.
