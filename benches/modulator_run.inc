@@ -2,6 +2,9 @@
 * comparator), so the run starts from 0 V with the supply ramp.
 .tran 0.5n 30.3u 0 10n uic
 .control
+* only the table's vectors, which keeps a run at tens of megabytes
+save v(clk) v(dout) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(up) v(un)
++ i(vsupply) v(vrefp_s) i(vrefp_source) v(vrefn_s) i(vrefn_source) v(ibias) i(vibias)
 run
 * waveform table for measure/report.tcl, on a 0.5 ns grid
 let clk = v(clk)

@@ -2,6 +2,8 @@
 * 48 to 106 clocks, about 32 clocks of HOLD, and 192 clocks after the return
 .tran 0.5n {304*period} 0 10n uic
 .control
+* only the table's vectors, which keeps a run at tens of megabytes
+save v(clk) v(dout) v(vdd) v(held) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(up) v(un)
 run
 * waveform table for measure/report.tcl, on a 0.5 ns grid
 let clk = v(clk)

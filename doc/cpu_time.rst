@@ -212,5 +212,13 @@ excess is tails in which few runs are left:
   with ``signoff sim`` at one corner each and not yet in a whole CI run.
 
 mod_dc at tt on the extracted int1 with int2 from its schematic took 18.6
-minutes of wall time in that CI run, beside seven other runs on 8 cores. On
-both integrators extracted it stops at 7.7 us (above).
+minutes of wall time in that CI run, beside seven other runs on 8 cores.
+
+The stops at clock edges came from single time steps across a whole edge
+(``doc/notes/clock-edge-steps.md``), and the bench's clock now has a guard
+source that keeps the steps short at every edge. With it, mod_dc at tt on
+both integrators extracted ran all 30.3 us on the trapezoidal rule in 1141
+CPU-s (19.0 CPU-min, ngspice on the deck of commit e3fda9b with other runs
+on the machine). The guard costs 5 % in the first 3 us of the same deck
+(``rusage all``, both decks side by side): 22 002 Newton iterations and
+103 CPU-s with it, 20 892 and 98 CPU-s without.
