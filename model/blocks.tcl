@@ -6,6 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure waveform.tcl]
 source [file join $root model comparator.tcl]
+source [file join $root model dac_step.tcl]
 
 proc fail {message} {
     puts stderr "blocks.tcl: $message"
@@ -295,15 +296,63 @@ proc rails {index circuit dac reset} {
 rails 1 $int1_circuit d1 1
 rails 2 $int2_circuit d2 0
 
+# DAC legs: each integrator in its hold, its DAC gates turned over by ideal
+# steps at 10 ns. The output ramp is fitted from 25 ns to 45 ns, after the
+# op-amps of both have settled, and the ramp of the model's integrator with
+# the figures above is subtracted. The extracted int1 puts about 2.4 ns here
+# at ff_hot (doc/notes/model-states-corners.md), which the quantizer's gate
+# delays do not show.
+proc dac_leg {index circuit dac reset} {
+    global vdd vrefp vrefn figures
+    set step 10e-9
+    foreach side {pa na pb nb} {
+        set rest [expr {$side in {pa na} ? 0 : $vdd}]
+        set turned [expr {$side in {pa na} ? $vdd : 0}]
+        if {![regsub -line "^v$dac$side $dac$side 0 $rest\$" $circuit \
+                "v$dac$side $dac$side 0 pwl(0 $rest 10n $rest 10.05n $turned)" circuit]} {
+            fail "the int$index deck has no source v$dac$side at $rest V"
+        }
+    }
+    set control ".control\n"
+    if {$reset} {
+        append control "alter vrst dc=0\nalter vrstb dc=$vdd\n"
+    }
+    append control "tran 10p 50n 0 20p\nlet x = v(outp) - v(outn)\nset wr_singlescale\nset wr_vecnames\nwrdata int${index}_dac.txt x\n.endc\n"
+    simulate int${index}_dac $circuit$control {}
+    set wave [waveform::read [file join [pwd] int${index}_dac.txt]]
+    set times [dict get $wave _scale]
+    if {[catch {
+        set measured [dac_step::intercept $times [waveform::column $wave x] $step 25e-9 45e-9]
+        lassign [dac_step::response $figures $index [waveform::at $wave x $step] \
+            [dac_step::current $figures $index $vrefp $vrefn] $step 50e-9] model_times model_outputs
+        set model [dac_step::intercept $model_times $model_outputs $step 25e-9 45e-9]
+    } message]} {
+        fail "DAC leg of int$index: $message"
+    }
+    figure t_leg${index}_s [expr {$measured - $model}]
+}
+dac_leg 1 $int1_circuit d1 1
+dac_leg 2 $int2_circuit d2 0
+
 # quantizer, from its schematic, in two transients with the same bench: the
 # first toggles at x2 = 0 for the delays and resistances, the second steps x2
 # through the comparator's thresholds
-proc quantizer_deck {name levels} {
+# x2 holds one level a clock, or with slopes (V/s) moves through it at the
+# source's rising clock edge
+proc quantizer_deck {name levels {slopes {}}} {
     global vdd vrefp vrefn vcm period
     set pwl {}
     set k 0
     foreach x2 $levels {
-        lappend pwl [expr {$k * $period + 0.2e-9}] $x2 [expr {($k + 1) * $period}] $x2
+        set slope [expr {$k < [llength $slopes] ? [lindex $slopes $k] : 0.0}]
+        set start [expr {$k * $period + 0.2e-9}]
+        set end [expr {($k + 1) * $period}]
+        if {$slope == 0} {
+            lappend pwl $start $x2 $end $x2
+        } else {
+            set edge [expr {($k + 0.5) * $period + 0.25e-9}]
+            lappend pwl $start [expr {$x2 + $slope * ($start - $edge)}] $end [expr {$x2 + $slope * ($end - $edge)}]
+        }
         incr k
     }
     set stop [expr {([llength $levels] + 0.25) * $period}]
@@ -449,6 +498,7 @@ foreach bit {1 -1} {
 }
 set bits [dict get [quantizer_deck quantizer_threshold $levels] bits]
 set offsets {}
+set crossings {}
 foreach side {0 1} bit {1 -1} {
     set first [expr {$side * $steps}]
     set last [expr {$first + $steps}]
@@ -456,9 +506,49 @@ foreach side {0 1} bit {1 -1} {
         fail "comparator threshold: $crossing"
     }
     lappend offsets [comparator::summing $network $crossing $bit]
+    lappend crossings $crossing
 }
 figure vos_comp_v [expr {0.5 * ([lindex $offsets 0] + [lindex $offsets 1])}]
 figure comp_threshold_split_v [expr {[lindex $offsets 0] - [lindex $offsets 1]}]
+
+# Decision time under a moving x2. In the loop x2 falls through the threshold
+# after a high bit and rises through it after a low one, at 1 mV/ns to
+# 3 mV/ns, and the summing node's filter and the comparator's own
+# integration make it decide on x2 as it stood some time before. x2 now
+# ramps at 2 mV/ns that way through each clock edge, and the threshold read
+# at the source's edge, against the static one, gives that time.
+set ramp_steps 41
+set ramp_step 0.25e-3
+set ramp_slope 2e6
+set levels {0.0}
+set slopes {0.0}
+foreach bit {1 -1} crossing $crossings {
+    for {set j 0} {$j < $ramp_steps} {incr j} {
+        lappend levels [expr {$crossing + ($j - ($ramp_steps - 1) / 2) * $ramp_step}]
+        lappend slopes [expr {-$bit * $ramp_slope}]
+    }
+}
+set run [quantizer_deck quantizer_ramp $levels $slopes]
+set bits [dict get $run bits]
+set times {}
+foreach side {0 1} bit {1 -1} crossing $crossings {
+    set first [expr {$side * $ramp_steps}]
+    set last [expr {$first + $ramp_steps}]
+    if {[catch {comparator::crossing [lrange $levels $first $last] [lrange $bits $first $last] $bit} moving]} {
+        fail "comparator threshold under a ramp: $moving"
+    }
+    lappend times [comparator::decision_time $crossing $moving $bit $ramp_slope]
+}
+
+# the same time from the clock pin, as the model counts t_sample_s
+set lag 0.0
+set k 0
+foreach rise [dict get $run rising] {
+    set lag [expr {$lag + $rise - (($k + 0.5) * $period + 0.25e-9)}]
+    incr k
+}
+figure t_decide_s [expr {0.5 * ([lindex $times 0] + [lindex $times 1]) - $lag / $k}]
+figure t_decide_split_s [expr {[lindex $times 0] - [lindex $times 1]}]
 
 # bench levels and the model's clock
 figure vrefp_v $vrefp

@@ -3,12 +3,13 @@
 // states and input in differential volts
 module clasp_delta_model;
 
-  localparam integer COUNT = 31;
+  localparam integer COUNT = 33;
   string names[COUNT] = '{
     "period_s", "vrefp_v", "vrefn_v",
     "r_in1_ohm", "r_dac1_high_ohm", "r_dac1_low_ohm", "c1_f", "a1_db", "gbw1_hz", "vos1_v", "en1_v_rthz",
     "r_in2_ohm", "r_dac2_high_ohm", "r_dac2_low_ohm", "c2_f", "a2_db", "gbw2_hz", "vos2_v", "en2_v_rthz",
-    "r_sum_ohm", "r_eld_high_ohm", "r_eld_low_ohm", "vos_comp_v", "t_sample_s", "t_comp_s", "t_dac1_s", "t_dac2_s",
+    "r_sum_ohm", "r_eld_high_ohm", "r_eld_low_ohm", "vos_comp_v", "t_decide_s", "t_comp_s", "t_dac1_s", "t_dac2_s",
+    "t_leg1_s", "t_leg2_s",
     "x1_max_v", "x1_min_v", "x2_max_v", "x2_min_v"};
   real values[COUNT];
   bit found[COUNT];
@@ -23,7 +24,7 @@ module clasp_delta_model;
   real r_in1, r_dac1_high, r_dac1_low, c1, a1, gbw1, vos1, en1;
   real r_in2, r_dac2_high, r_dac2_low, c2, a2, gbw2, vos2, en2;
   real r_sum, r_eld_high, r_eld_low, vos_comp;
-  real t_sample, t_comp, t_dac1, t_dac2;
+  real t_decide, t_comp, t_dac1, t_dac2, t_leg1, t_leg2;
   real x1_max, x1_min, x2_max, x2_min;
 
   // states
@@ -123,10 +124,12 @@ module clasp_delta_model;
     r_eld_high = get("r_eld_high_ohm");
     r_eld_low = get("r_eld_low_ohm");
     vos_comp = get("vos_comp_v");
-    t_sample = get("t_sample_s");
+    t_decide = get("t_decide_s");
     t_comp = get("t_comp_s");
     t_dac1 = get("t_dac1_s");
     t_dac2 = get("t_dac2_s");
+    t_leg1 = get("t_leg1_s");
+    t_leg2 = get("t_leg2_s");
     x1_max = get("x1_max_v");
     x1_min = get("x1_min_v");
     x2_max = get("x2_max_v");
@@ -208,13 +211,23 @@ module clasp_delta_model;
     bit_dac2 = -1;
 
     // Rising edges fall at (k + 1/2) T as in the benches. The comparator
-    // samples t_sample after the edge, the retiming latch passes its bit at
+    // decides on x2 as it stood t_decide after the edge (before it, if
+    // negative), the retiming latch passes its bit at
     // the falling edge, or when the comparator is done if that is later, and
-    // each DAC follows its own driver delay later.
+    // each DAC follows its own driver and leg delays later.
     latch = t_comp > 0.5 * period ? t_comp : 0.5 * period;
-    sample_step = $rtoi(0.5 * steps + t_sample / h + 0.5);
-    dac1_step = $rtoi((0.5 * period + latch + t_dac1) / h + 0.5) % steps;
-    dac2_step = $rtoi((0.5 * period + latch + t_dac2) / h + 0.5) % steps;
+    if (t_dac1 + t_leg1 < 0.0 || t_dac2 + t_leg2 < 0.0 || latch + t_dac1 + t_leg1 >= period || latch + t_dac2 + t_leg2 >= period) begin
+      $display("clasp_delta_model: DAC delays of %g s and %g s do not fall within the clock after the decision",
+               t_dac1 + t_leg1, t_dac2 + t_leg2);
+      $fatal(1);
+    end
+    if (t_decide <= -0.5 * period || t_decide >= 0.5 * period) begin
+      $display("clasp_delta_model: a decision time of %g s does not fall within the clock", t_decide);
+      $fatal(1);
+    end
+    sample_step = $rtoi(0.5 * steps + t_decide / h + 0.5);
+    dac1_step = $rtoi((0.5 * period + latch + t_dac1 + t_leg1) / h + 0.5) % steps;
+    dac2_step = $rtoi((0.5 * period + latch + t_dac2 + t_leg2) / h + 0.5) % steps;
     read_step = $rtoi(0.125 * steps + 0.5);
 
     for (cycle = 0; cycle < cycles + 2; cycle = cycle + 1) begin

@@ -50,3 +50,15 @@ proc comparator::crossing {levels bits bit} {
     }
     return [expr {0.5 * ($failed + $passed) * $bit}]
 }
+
+# Time from the clock edge at which the comparator reads x2, from the
+# threshold with x2 held (static) and with x2 moving at slope (V/s) through
+# the edge (moving). In the loop x2 falls after a high bit and rises after a
+# low one, so the slope's sign is that of -bit. Negative times lie before the
+# edge.
+proc comparator::decision_time {static moving bit slope} {
+    if {![string is double -strict $slope] || $slope <= 0} {
+        error "the ramp's slope is $slope, not a positive rate"
+    }
+    return [expr {($static - $moving) / (-$bit * $slope)}]
+}

@@ -23,7 +23,7 @@ proc model::blocks {code folder} {
             lappend lines $line
         }
     }
-    if {![dict exists $figures r_in1_ohm] || ![dict exists $figures t_dac2_s]} {
+    if {![dict exists $figures r_in1_ohm] || ![dict exists $figures t_dac2_s] || ![dict exists $figures t_leg2_s]} {
         error "block simulations printed no parameters: $output"
     }
     set channel [open [file join $folder blocks.txt] w]

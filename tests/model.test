@@ -173,4 +173,17 @@ test comparator-crossing-disorder {decisions that pass below a failure fail} -bo
     comparator::crossing {0.0 0.071 0.0713 0.0716 0.0719} {1 1 -1 1 1} 1
 } -returnCodes error -match glob -result {no single threshold*}
 
+# After a high bit x2 falls at 2 mV/ns; a comparator that reads x2 0.5 ns
+# before the edge still decides high 1 mV below the static threshold. After a
+# low bit x2 rises, and the same reading time moves the crossing up.
+test comparator-decision-time {a reading 0.5 ns before the edge, after either bit} -body {
+    list [format %.3f [expr {1e9 * [comparator::decision_time 0.0725 0.0715 1 2e6]}]] \
+        [format %.3f [expr {1e9 * [comparator::decision_time -0.0725 -0.0715 -1 2e6]}]] \
+        [format %.3f [expr {1e9 * [comparator::decision_time 0.0725 0.0745 1 2e6]}]]
+} -result {-0.500 -0.500 1.000}
+
+test comparator-decision-time-slope {a ramp without a positive slope fails} -body {
+    comparator::decision_time 0.0725 0.0715 1 0.0
+} -returnCodes error -match glob -result {the ramp's slope is 0.0*}
+
 cleanupTests
