@@ -50,8 +50,10 @@ proc figure {name value} {
 }
 
 # One ngspice run a deck. A failed measure only prints a message and
-# leaves no value, so every expected name must be printed once.
-proc simulate {name body expected} {
+# leaves no value, so every expected name must be printed once. A deck that
+# stops on "timestep too small" is run once more with the body fallback, if
+# there is one; its first log is kept beside.
+proc simulate {name body expected {fallback {}}} {
     global env folder cpu_seconds
     set channel [open $name.sp w]
     puts $channel "clasp-delta block simulation, $name"
@@ -71,6 +73,10 @@ proc simulate {name body expected} {
     close $channel
     set errors {(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|mismatched|no such command|undefined parameter|too (few|many) parameters for subcircuit|transient op started|measure .* failed|meas.*failed}
     set match "ngspice exited with an error"
+    if {$fallback ne {} && [regexp -nocase {timestep too small} $log]} {
+        file rename -force $name.log $name.1.log
+        return [simulate $name $fallback $expected]
+    }
     if {[regexp $errors $log match] || $status} {
         fail "ngspice failed on $name.sp ([string trim $match]), see [file join $folder $name.log]"
     }
@@ -301,7 +307,12 @@ rails 2 $int2_circuit d2 0
 # op-amps of both have settled, and the ramp of the model's integrator with
 # the figures above is subtracted. The extracted int1 puts about 2.4 ns here
 # at ff_hot (doc/notes/model-states-corners.md), which the quantizer's gate
-# delays do not show.
+# delays do not show. The steps use Gear integration: under the trapezoidal
+# rule the int2 step rang at 4 ps steps and took 4 minutes at ss_cold, for
+# the same output to 3 uV. A step that stops on "timestep too small" is run
+# again with 1 TOhm shunts on every node: the extracted int1 stopped 0.13 ps
+# into the transient at tt without them, while with them the step of int2 at
+# tt took over 14 minutes and that of int1 at ff_hot over 6.
 proc dac_leg {index circuit dac reset} {
     global vdd vrefp vrefn figures
     set step 10e-9
@@ -317,8 +328,8 @@ proc dac_leg {index circuit dac reset} {
     if {$reset} {
         append control "alter vrst dc=0\nalter vrstb dc=$vdd\n"
     }
-    append control "tran 10p 50n 0 20p\nlet x = v(outp) - v(outn)\nset wr_singlescale\nset wr_vecnames\nwrdata int${index}_dac.txt x\n.endc\n"
-    simulate int${index}_dac $circuit$control {}
+    set run "tran 10p 50n 0 20p\nlet x = v(outp) - v(outn)\nset wr_singlescale\nset wr_vecnames\nwrdata int${index}_dac.txt x\n.endc\n"
+    simulate int${index}_dac "$circuit${control}option method=gear\n$run" {} "$circuit${control}option method=gear rshunt=1e12\n$run"
     set wave [waveform::read [file join [pwd] int${index}_dac.txt]]
     set times [dict get $wave _scale]
     if {[catch {
