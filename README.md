@@ -47,7 +47,7 @@ The table lists every row of the specification with its limit, its figure at eac
 | int2_rc_trimmed | min -3.0, max 3.0 | % | -5.675 | -5.409 | -5.51 | transistors: int1 extracted, int2 schematic |
 | model_states | min -5.0, max 5.0 | % | 2.818 / 3.048 | -10.53 / 11.44 | -17.04 / 5.634 | model from block simulations, against transistors |
 
-Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET, each loop opened inside the integrator that the netlist brings (doc/notes/stability-extracted-loops.md). int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`). int2 is drawn too (layout/int2.py) and passes `signoff run signoff/int2.toml`, but signoff/clasp_delta.toml simulates it from its schematic, because whole-modulator runs on its extraction stop on "timestep too small" (doc/notes/modulator-extracted-int2.md). The quantizer and the bias block are simulated from their schematics. The same run gave SIGNOFF PASS for `signoff run signoff/int1.toml` and `signoff run signoff/int2.toml` (zero DRC errors, LVS match, RC steps within 1 % to 3 %, each bank-bit fault caught) and for `signoff run signoff/crossed.toml` (doc/crossed_corners.rst), which trims on the extracted int1 and measures the extracted int2 at the five crossings. The Miller fault read 45.3 degrees at tt, the ELD fault 42.2 dB and the integration-count fault 15 failures, each caught. `signoff/pending` holds int2_rc_trimmed (-5.4 % to -5.7 % against the schematic int2, -1.3 % to -2.9 % on the extracted int2 at the crossings), model_states (the model's x2 off by up to 17 % at ff_hot), and two items of the project's own: int2's extraction in the modulator runs, and 160 us runs that stop on clock edges (doc/notes/bias-long-runs.md).
+Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET, each loop opened inside the integrator that the netlist brings (doc/notes/stability-extracted-loops.md). int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`). int2 is drawn too (layout/int2.py) and passes `signoff run signoff/int2.toml`, but signoff/clasp_delta.toml simulates it from its schematic, because whole-modulator runs on its extraction stop on "timestep too small" (doc/notes/modulator-extracted-int2.md). The quantizer and the bias block are simulated from their schematics. The same run gave SIGNOFF PASS for `signoff run signoff/int1.toml` and `signoff run signoff/int2.toml` (zero DRC errors, LVS match, RC steps within 1 % to 3 %, each bank-bit fault caught) and for `signoff run signoff/crossed.toml` (doc/crossed_corners.rst), which trims on the extracted int1 and measures the extracted int2 at the five crossings. The Miller fault read 45.3 degrees at tt, the ELD fault 42.2 dB and the integration-count fault 15 failures, each caught. `signoff/pending` holds int2_rc_trimmed (-5.4 % to -5.7 % against the schematic int2, -1.3 % to -2.9 % on the extracted int2 at the crossings), model_states (the model's x2 off by up to 17 % at ff_hot in that run; doc/notes/model-states-corners.md gives the figures after the model's DAC leg delays and decision time, and the spread of the figure from one window to the next), and two items of the project's own: int2's extraction in the modulator runs, and 160 us runs that stop on clock edges (doc/notes/bias-long-runs.md).
 
 After a whole `signoff run signoff/clasp_delta.toml`, `make results` prints this table from `build/signoff/clasp_delta/spec/values.csv` (`make results FORMAT=rst` for the datasheet), and `make plots` draws the plots in doc/plots/ from the run folders beside it. `RUNS=FOLDER` takes the `spec` folder of another run, and `PLOTS=` picks some of spectrum, trim_rc, modulator and loop. Both fail on a missing or garbled file. The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and names the run that drew each plot: model_spectrum_tt.png, trim_rc.png, loop_opamp1_tt.png and modulator_tt.png are from the run in the table (`make plots` on its folders), and int1_layout.png is from `make layout-plot`.
 

@@ -6,7 +6,7 @@ model/clasp_delta.sv is the loop of the architecture in differential volts, run 
 
     C (g - x)' = I - G g,    tau x' = -x - A (g - vos),    tau = A / (2 pi GBW)
 
-where I is the differential current that the input and DAC resistors would drive into a grounded virtual ground, and G is their conductance. The DAC legs of the two sides take their own resistance (the VREFP leg through its PMOS switch, the VREFN leg through its NMOS switch). Both equations are stepped together by backward Euler, 128 steps a clock, which stays stable for any gain and GBW. int2 takes x1 as its input. The comparator compares the summing network's differential (10 kOhm from x2 and the ELD leg of each side at its reference) with its offset, t_sample after each rising clock edge. The retiming latch passes the bit at the falling edge, or when the comparator is done if that is later, and each DAC follows its driver delay after that. DAC levels are VREFP and VREFN of the corner.
+where I is the differential current that the input and DAC resistors would drive into a grounded virtual ground, and G is their conductance. The DAC legs of the two sides take their own resistance (the VREFP leg through its PMOS switch, the VREFN leg through its NMOS switch). Both equations are stepped together by backward Euler, 128 steps a clock, which stays stable for any gain and GBW. int2 takes x1 as its input. The comparator compares the summing network's differential (10 kOhm from x2 and the ELD leg of each side at its reference) with its offset, on x2 as it stood t_decide after each rising clock edge (before it, where t_decide is negative). The retiming latch passes the bit at the falling edge, or when the comparator is done if that is later, and each DAC follows its driver delay and its leg delay after that. DAC levels are VREFP and VREFN of the corner.
 
 The input-referred noise of each integrator is drawn once a clock from a seeded normal sequence, with sigma^2 = S / (2 T) for the one-sided density S, and added to its input. ngspice has no periodic noise analysis and its devices are silent in transient, so this noise is an estimate from .noise of each integrator in its hold, averaged over 1 kHz to 100 kHz.
 
@@ -27,6 +27,8 @@ The model reads nothing but its parameter file, which the benches write from wha
 | r_in2_ohm, r_dac2_*, vos2_v, a2_db, gbw2_hz, c2_f, en2_v_rthz | int2 in the same hold, loaded by 10 kOhm |
 | x1_max_v, x1_min_v, x2_max_v, x2_min_v | each integrator with its reset open and the hold off, at an operating point with the DAC as in the hold and again turned round: the op-amp has no DC feedback, and x rests at its limit on either side |
 | t_sample_s, t_comp_s, t_dac1_s, t_dac2_s | quantizer transient, x2 = 0, 5 clocks: clock pin to CLK_COMP, to the SR latch output, and from the falling edge to the DAC1 gates and to V and VB |
+| t_leg1_s, t_leg2_s | each integrator in its hold, its DAC turned over by ideal gate steps: the output ramp's intercept, fitted from 25 ns to 45 ns after the step, less that of the model's own integrator (model/dac_step.tcl); added to t_dac1_s and t_dac2_s |
+| t_decide_s | quantizer transient, x2 ramped at 2 mV/ns through the thresholds (falling after a high bit, rising after a low one): the time from the clock pin at which the comparator reads x2, from the shift of the threshold against the static one; the comparator samples there (t_sample_s is printed but not used) |
 | r_sum_ohm, r_eld_high_ohm, r_eld_low_ohm | same transient, 3 ns before each rising edge, in both bit states |
 | vos_comp_v | quantizer transient, x2 stepped by 0.3 mV a clock through the threshold after a high bit and after a low bit, good to one step (model/comparator.tcl); the summing node at the two crossings, averaged |
 
