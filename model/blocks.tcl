@@ -303,16 +303,13 @@ rails 1 $int1_circuit d1 1
 rails 2 $int2_circuit d2 0
 
 # DAC legs: each integrator in its hold, its DAC gates turned over by ideal
-# steps at 10 ns. The output ramp is fitted from 25 ns to 45 ns, after the
-# op-amps of both have settled, and the ramp of the model's integrator with
-# the figures above is subtracted. The extracted int1 puts about 2.4 ns here
-# at ff_hot (doc/notes/model-states-corners.md), which the quantizer's gate
-# delays do not show. The steps use Gear integration: under the trapezoidal
-# rule the int2 step rang at 4 ps steps and took 4 minutes at ss_cold, for
-# the same output to 3 uV. A step that stops on "timestep too small" is run
-# again with 1 TOhm shunts on every node: the extracted int1 stopped 0.13 ps
-# into the transient at tt without them, while with them the step of int2 at
-# tt took over 14 minutes and that of int1 at ff_hot over 6.
+# steps at 10 ns, against the model's integrator with the figures above. The
+# extracted int1 puts about 2.4 ns here, which the quantizer's gate delays do
+# not show (doc/notes/model-states-corners.md).
+# Gear, because under the trapezoidal rule the int2 step rang at 4 ps steps
+# for 4 minutes at ss_cold. The 1 TOhm shunts only on a second run, because
+# the extracted int1 at tt stops 0.13 ps into the transient without them, and
+# with them the int2 step at tt took over 14 minutes.
 proc dac_leg {index circuit dac reset} {
     global vdd vrefp vrefn figures
     set step 10e-9
@@ -345,11 +342,10 @@ proc dac_leg {index circuit dac reset} {
 dac_leg 1 $int1_circuit d1 1
 dac_leg 2 $int2_circuit d2 0
 
-# quantizer, from its schematic, in two transients with the same bench: the
+# quantizer, from its schematic, in three transients with the same bench: the
 # first toggles at x2 = 0 for the delays and resistances, the second steps x2
-# through the comparator's thresholds
-# x2 holds one level a clock, or with slopes (V/s) moves through it at the
-# source's rising clock edge
+# through the comparator's thresholds, and the third ramps x2 through them.
+# With slopes (V/s) each level is passed at the source's rising clock edge.
 proc quantizer_deck {name levels {slopes {}}} {
     global vdd vrefp vrefn vcm period
     set pwl {}
