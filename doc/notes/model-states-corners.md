@@ -12,12 +12,12 @@ The row model_states compares the rms and peak of x1 and x2 and the bit transiti
 
 The comparison was taken apart by replaying single clocks of the transistor runs. Each clock, the model's integrator starts from the transistors' state and is driven by their x1 (for int2) and their bits, and its change over the clock is set against theirs. The comparator is fed the transistors' x2 at its decision time and its bit set against theirs.
 
-| block | figure (rms of the error over the window) | model before | model after |
+| block | figure over the window | model before | model after |
 |---|---|---|---|
-| int1 | change of x1 in a clock, ff_hot +0.5 FS | 7.2 % | 0.4 % |
-| int1 | change of x1 in a clock, ss_cold -0.5 FS | 7.2 % | 0.7 % |
-| int2 | change of x2 in a clock, ss_cold -0.5 FS | 1.8 % | 1.3 % |
-| int2 | change of x2 in a clock, ff_hot +0.5 FS | 1.4 % | not replayed |
+| int1 | rms error of the change of x1 in a clock, ff_hot +0.5 FS | 7.2 % | 0.4 % |
+| int1 | rms error of the change of x1 in a clock, ss_cold -0.5 FS | 7.2 % | 0.7 % |
+| int2 | rms error of the change of x2 in a clock, ss_cold -0.5 FS | 1.8 % | 1.3 % |
+| int2 | rms error of the change of x2 in a clock, ff_hot +0.5 FS | 1.4 % | not replayed |
 | quantizer | decisions in the window that differ, ss_cold -0.5 FS | 1 | 0 |
 
 The int1 error lay wholly in the clocks where the bit changes, with opposite signs for the two changes: the transistors' DAC1 acts about 2.1 ns later than the model's. The int2 error of about 1.4 % is a gain error, as if C2 were 1.4 % smaller than its AC figure. It is not traced.
@@ -53,10 +53,10 @@ At +/-0.5 FS the loop runs near the patterns of a mean of one half (+++- and +++
 | figure | spread (1 sigma) of the window figure |
 |---|---|
 | x1 rms | 1.3 % to 1.6 % |
-| x1 peak | 3.5 % to 6.3 % |
+| x1 peak | 3.8 % to 6.3 % |
 | x2 rms | 4.8 % to 6.5 % |
-| x2 peak | 6.1 % to 10.3 % |
-| transitions | 2.8 % to 4.2 % |
+| x2 peak | 7.3 % to 10.3 % |
+| transitions | 2.8 % to 3.9 % |
 
 Only 11 % (ss_cold) to 29 % (ff_hot, -0.5 FS) of those windows have all five figures within 5 % of the model's own mean over the run, so a model that matched the transistors exactly would still miss the row in most windows. The transistors' windows lie within 1.2 sigma of the model's distribution at ss_cold on every figure, and within 2.5 sigma at ff_hot, where x1 rms and x2 rms of the transistors still lie above the model's mean (the int2 gain above would move them that way).
 
