@@ -10,7 +10,7 @@ The row model_states compares the rms and peak of x1 and x2 and the bit transiti
 
 ## Local comparison
 
-The comparison was taken apart by replaying single clocks of the transistor runs. Each clock, the model's integrator starts from the transistors' state and is driven by their x1 (for int2) and their bits, and its change over the clock is set against theirs. The comparator is fed the transistors' x2 at its decision time and its bit set against theirs.
+The comparison was taken apart by replaying single clocks of the transistor runs. Each clock, the model's integrator starts from the transistors' state and is driven by their x1 (for int2) and their bits, and its change over the clock is set against theirs. The comparator is fed the transistors' x2 at its decision time and its bit set against theirs. The replay, the noise and alignment runs of attempt 3 and the long runs under Cause were made with scratch scripts around model/clasp_delta.sv, which are not part of the project.
 
 | block | figure over the window | model before | model after |
 |---|---|---|---|
