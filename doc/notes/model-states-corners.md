@@ -6,7 +6,7 @@ The row model_states compares the rms and peak of x1 and x2 and the bit transiti
 
 ## Runs
 
-`signoff sim signoff/clasp_delta.toml mod_trim --corner CORNER -j 2 --out build/states/CORNER` was run once at each corner. The ff_hot run used commit 67915a4 and repeated the CI figures exactly. The transistor runs at ss_cold and tt finished, but their model step failed: at ss_cold the block simulations had started on a half-edited working tree, and at tt (commit c9077c5) the step of the extracted int1 stopped on "timestep too small". The figures below are therefore the model rerun on the transistor figures of those three runs, with block simulations by model/blocks.tcl of commit 6fe35c3 at the same corner, code and netlists (tt code 15, ss_cold code 7, ff_hot code 26), seed 1 and the bench's settings. With the leg delays set to zero and the decision time set back to t_sample_s, this rerun gives the CI figures of c36e641 at every corner to the last digit.
+`signoff sim signoff/clasp_delta.toml mod_trim --corner CORNER -j 2 --out build/states/CORNER` was run once at each corner. The ff_hot run used commit 67915a4 and repeated the CI figures exactly. The transistor runs at ss_cold and tt finished, but their model step failed: at ss_cold the block simulations had started on a half-edited working tree, and at tt (commit c9077c5) the step of the extracted int1 stopped on "timestep too small". The figures below are therefore the model rerun on the transistor figures of those three runs, with block simulations by model/blocks.tcl of commit 6fe35c3 at the same corner, code and netlists (tt code 15, ss_cold code 7, ff_hot code 26), seed 1 and the bench's settings. With the leg delays set to zero and the decision time set back to t_sample_s, this rerun gives the CI figures of c36e641 at every corner to the last digit. The bench itself was then run once more at tt on commit 292522b (`--out build/states/tt_final`, blocks with the second run of the int1 step) and printed the same figures as the rerun of attempt 2: state_error_pct = +1.459 % at +0.5 FS and +12.083 % at -0.5 FS, model_error_pct_fs = -0.0239 and +0.0292, and blocks_cpu_s = 99 and 101. ss_cold and ff_hot were not run again through the bench.
 
 ## Local comparison
 
