@@ -28,3 +28,9 @@ The stop therefore follows the arithmetic of the edge times and not a node of th
 benches/modulator.inc adds a second pulse source, 0.25 ns ahead of the clock and loaded only by 1 MOhm. Its corners sit before and inside every clock edge, so a step can reach a clock corner only from a short one, and no step spans an edge when either source misses a breakpoint.
 
 With it, the same 8 us deck ran through 7.695 us (14 184 time points against 11 603 to the stop, 264 CPU-s), and the largest step from any clock corner in the 8 us was 129 ps, during the supply ramp.
+
+mod_trim at tt, where both runs had stopped before, then finished both runs on the trapezoidal rule (`signoff sim signoff/clasp_delta.toml mod_trim --corner tt` on the working tree of e3fda9b, attempts = 1 at +0.5 and -0.5 FS), and so did mod_trim at ff_hot on commit d8443b7.
+
+## Still open
+
+The 160 us deck (benches/modulator_long_run.inc) with the guard, both integrators extracted, was run at ss_cold at code 7 and stopped at 140.04 us, the rising edge 1792.5 clocks in, again with every node NaN. It saves only a few vectors, so the steps before that stop are not known. The guard makes the stops rarer without ruling them out, and the Gear retry of benches/modulator.tcl stays.
