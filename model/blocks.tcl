@@ -72,6 +72,15 @@ proc simulate {name body expected {fallback {}}} {
     set log [read $channel]
     close $channel
     set errors {(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|mismatched|no such command|undefined parameter|too (few|many) parameters for subcircuit|transient op started|measure .* failed|meas.*failed}
+    # The rails decks hold no latch, and on the extracted int2 at ss_cold only
+    # ngspice's transient operating point finds the negative limit, so there
+    # the point that it settles to is taken, if it finishes.
+    if {$name in {int1_rails int2_rails}} {
+        set errors [string map {{|transient op started} {}} $errors]
+        if {[regexp {Transient op started} $log] && ![regexp {Transient op finished successfully} $log]} {
+            fail "ngspice's transient operating point did not finish on $name.sp, see [file join $folder $name.log]"
+        }
+    }
     set match "ngspice exited with an error"
     if {$fallback ne {} && [regexp -nocase {timestep too small} $log]} {
         file rename -force $name.log $name.1.log

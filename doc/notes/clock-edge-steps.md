@@ -33,4 +33,4 @@ mod_trim at tt, where both runs had stopped before, then finished both runs on t
 
 ## Still open
 
-The 160 us deck (benches/modulator_long_run.inc) with the guard, both integrators extracted, was run at ss_cold at code 7 and stopped at 140.04 us, the rising edge 1792.5 clocks in, again with every node NaN. It saves only a few vectors, so the steps before that stop are not known. The guard makes the stops rarer without ruling them out, and the Gear retry of benches/modulator.tcl stays.
+The 160 us deck (benches/modulator_long_run.inc) with the guard and both integrators extracted was run with ngspice at tt at code 15 and at ss_cold at code 7, side by side. At tt it finished all 160 us on the trapezoidal rule (5364 CPU-s, mean of DOUT +0.24968 FS for +0.25 FS, NREF steady at 394.35 mV). At ss_cold it stopped at 140.04 us, the rising edge 1792.5 clocks in, again with every node NaN. It saves only a few vectors, so the steps before that stop are not known. The guard makes the stops rarer without ruling them out, and the Gear retry of benches/modulator.tcl stays.
