@@ -119,7 +119,13 @@ leaner before anything else.
      - 678 CPU-min (120.1 min of wall time)
      - ``.ci/run`` in a clean clone of commit c36e641 on 8 cores, user time
        of ``time``, with single-bench runs beside it for about 35 minutes
-       of its first hour; exit 0
+       of its first hour; exit 2
+   * - whole CI run on both integrators extracted, with the clock guard,
+       the modulator runs keeping only their tables' vectors, and the
+       model's DAC leg delays
+     - 652 CPU-min (101.1 min of wall time)
+     - ``.ci/run`` in a clean clone of commit 06a11dc on 8 cores, user time
+       of ``time``; exit 0, SIGNOFF PASS for int1, int2 and crossed, SIGNOFF OPEN for clasp_delta
 
 The whole CI run on the extracted int1 took 92.5 minutes on 8 cores (commit
 74e555f), and 97.9 minutes in the CI run of commit cf6ac2c, above the 90
@@ -222,3 +228,11 @@ CPU-s (19.0 CPU-min, ngspice on the deck of commit e3fda9b with other runs
 on the machine). The guard costs 5 % in the first 3 us of the same deck
 (``rusage all``, both decks side by side): 22 002 Newton iterations and
 103 CPU-s with it, 20 892 and 98 CPU-s without.
+
+In the CI run of 06a11dc the rows took 79 minutes (00:25 to 01:43) and the
+fault check 21.7 minutes. One modulator run of 32 needed the Gear retry. Most
+of what is left above 90 minutes is the stability bench at ss_cold, 18
+minutes in the rows and again in the Miller fault, where it is the longest
+run of the fault check: every AC sweep finds its own operating point, and at
+ss_cold each of them goes through dynamic gmin stepping, because the PSP103
+model has no Newton step limiting. That cause is not yet mended.

@@ -273,8 +273,8 @@ The real-number model (``model/clasp_delta.sv``) is the loop above in
 SystemVerilog, for the records that are too long for transistors: the SNDR
 over 2^15 samples and the agreement with the transistors on the DC mean.
 Its parameters come from block simulations (``model/blocks.tcl``) at each
-corner, on the same netlists as the transistor benches (int1 extracted,
-int2, the quantizer and the bias block from their schematics), at the code
+corner, on the same netlists as the transistor benches (int1 and int2
+extracted, the quantizer and the bias block from their schematics), at the code
 that the trim search chose at that corner. They are the input and DAC
 resistances with their switches, the summing network and the ELD
 resistances in both bit states, the bank capacitances, each op-amp's DC
@@ -305,10 +305,9 @@ Performance
 
 Every row of the specification is listed with its limit, its figure at each
 corner and the source of the figure. The figures are those of
-``signoff run signoff/clasp_delta.toml`` on commit c36e641, run by
-``.ci/run`` in a clean clone. That run ended SIGNOFF FAIL on the project's
-rows int2_rc_trimmed and model_states, which now stand in
-``signoff/pending``, and met every row of the specification. The table is in the layout that
+``signoff run signoff/clasp_delta.toml`` on commit 06a11dc, run by
+``.ci/run`` in a clean clone (101.1 minutes, exit 0). It met every row of
+the specification and ended SIGNOFF OPEN, on the project's row model_states alone, which stands in ``signoff/pending``. The table is in the layout that
 ``doc/results.tcl`` prints from a run's ``spec/values.csv``. Where a row has
 two runs at a corner (vin_fs = +0.5 and -0.5 FS) both are given, in that
 order. Each stability row is the worst of its cases: codes 0 and 31, and
@@ -316,8 +315,10 @@ op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET. The
 offset row is judged on the mean minus and plus 3 sigma of 16 mismatch
 samples at tt, and both are given. Each sequencer slack is the worse of
 the flow's slow and fast corners. The stretch row sndr_model_stretch is
-printed and gates nothing. The last three rows are the project's own (start-up at +0.25 FS,
-and one trim measurement through the whole circuit).
+printed and gates nothing. The last six rows are the project's own (one
+trim measurement through the whole circuit, start-up at +0.25 FS, the codes
+left at each end of the bank, int2's RC at the trimmed code, and the model's
+states against the transistors').
 
 The source column tells what was simulated:
 
@@ -326,13 +327,13 @@ The source column tells what was simulated:
 
    * - Source
      - Netlists
-   * - transistors: int1 extracted, others schematic
-     - int1 is its extracted layout with each transistor's fingers merged
-       (``make netlist``). int2 is its schematic without wire loads, the
-       quantizer and the bias block are schematics with estimated wire
-       loads. In the whole-modulator benches the sequencer runs as RTL in
-       ngspice. The stability bench opens each op-amp inside these netlists.
-   * - transistors: int1 extracted, int2 schematic
+   * - transistors: int1 and int2 extracted, others schematic
+     - int1 and int2 are their extracted layouts with each transistor's
+       fingers merged (``make netlist``). The quantizer and the bias block
+       are schematics with estimated wire loads. In the whole-modulator
+       benches the sequencer runs as RTL in ngspice. The stability bench
+       opens each op-amp inside these netlists.
+   * - transistors: int1 and int2 extracted
      - the trim bench, which searches on int1 and measures int2 at the
        chosen code
    * - model from block simulations
@@ -353,37 +354,37 @@ The source column tells what was simulated:
    * - dc_mean_typ
      - min -0.5, max 0.5
      - % FS
-     - -0.02668
+     - -0.0006632
      -
      -
-     - transistors: int1 extracted, others schematic
+     - transistors: int1 and int2 extracted, others schematic
    * - power
      - max 1.3
      - mW
-     - 0.7221
+     - 0.7224
      -
      -
-     - transistors: int1 extracted, others schematic
+     - transistors: int1 and int2 extracted, others schematic
    * - dc_mean_trimmed
      - min -1.0, max 1.0
      - % FS
-     - -0.001006 / -0.02866
-     - -0.0657 / 0.06401
-     - 0.01105 / 0.008761
-     - transistors: int1 extracted, others schematic
+     - -0.0001147 / -0.0006725
+     - -0.06722 / 0.06538
+     - -3.463e-5 / 0.01044
+     - transistors: int1 and int2 extracted, others schematic
    * - no_clipping
      - min 150
      - mV
-     - 371.6 / 372.8
-     - 271 / 262.9
-     - 370.4 / 378.2
-     - transistors: int1 extracted, others schematic
+     - 399.6 / 381.4
+     - 286.8 / 263.8
+     - 382 / 376.6
+     - transistors: int1 and int2 extracted, others schematic
    * - model_agreement
      - min -0.5, max 0.5
      - % FS
-     - 0.02195 / 0.07021
-     - 0.02453 / 0.04119
-     - -0.004271 / 0.04755
+     - 0.007071 / 0.001033
+     - -0.03366 / -0.003748
+     - -0.04006 / 0.006438
      - model from block simulations, against transistors
    * - rc_trimmed
      - min -3.0, max 3.0
@@ -391,76 +392,76 @@ The source column tells what was simulated:
      - -0.01399
      - 0.4742
      - -0.0494
-     - transistors: int1 extracted, int2 schematic
+     - transistors: int1 and int2 extracted
    * - trim_step_min
      - min 1.0
      - %
      - 1.394
      - 1.448
      - 1.33
-     - transistors: int1 extracted, int2 schematic
+     - transistors: int1 and int2 extracted
    * - trim_step_max
      - max 3.0
      - %
      - 2.847
      - 2.851
      - 2.842
-     - transistors: int1 extracted, int2 schematic
+     - transistors: int1 and int2 extracted
    * - offset
      - min -6.0, max 6.0
      - mV
-     - -3.999 / 3.334
+     - -4.403 / 3.659
      -
      -
-     - transistors: int1 extracted, others schematic
+     - transistors: int1 and int2 extracted, others schematic
    * - pm_opamp1
      - min 55
      - deg
-     - 69.78
-     - 77.88
-     - 66.2
-     - transistors: int1 extracted, others schematic
+     - 69.77
+     - 77.87
+     - 66.18
+     - transistors: int1 and int2 extracted, others schematic
    * - pm_opamp2
      - min 55
      - deg
-     - 100.6
-     - 111.4
-     - 93.26
-     - transistors: int1 extracted, others schematic
+     - 86.6
+     - 95.96
+     - 79.72
+     - transistors: int1 and int2 extracted, others schematic
    * - pm_cmfb1
      - min 55
      - deg
-     - 62.13
-     - 67.95
-     - 55.17
-     - transistors: int1 extracted, others schematic
+     - 62.16
+     - 67.97
+     - 55.21
+     - transistors: int1 and int2 extracted, others schematic
    * - pm_cmfb2
      - min 55
      - deg
-     - 72.94
-     - 74.64
-     - 71.21
-     - transistors: int1 extracted, others schematic
+     - 62.8
+     - 64.47
+     - 60.23
+     - transistors: int1 and int2 extracted, others schematic
    * - startup
      - max 64
      - cycles
      - 23
-     - 30
-     - 17
-     - transistors: int1 extracted, others schematic
+     - 27
+     - 18
+     - transistors: int1 and int2 extracted, others schematic
    * - sndr_model
      - min 68
      - dB
-     - 69.07
-     - 69.13
-     - 69.31
+     - 68.7
+     - 69.3
+     - 68.8
      - model from block simulations
    * - sndr_model_stretch
      - min 72 (stretch)
      - dB
-     - 69.07
-     - 69.13
-     - 69.31
+     - 68.7
+     - 69.3
+     - 68.8
      - model from block simulations
    * - sequencer_bench
      - max 0
@@ -497,47 +498,47 @@ The source column tells what was simulated:
      -
      -
      - OpenROAD flow, no corner
+   * - trim_hold_margin
+     - min 150
+     - mV
+     - 390.9
+     - 323.3
+     - 387.4
+     - transistors: int1 and int2 extracted, others schematic
+   * - trim_return_mean
+     - min -1.0, max 1.0
+     - % FS
+     - 0.0001281
+     - -0.01296
+     - -0.003525
+     - transistors: int1 and int2 extracted, others schematic
    * - startup_quarter
      - max 64
      - cycles
      - 22
-     - 31
+     - 34
      - 22
-     - transistors: int1 extracted, others schematic
-   * - trim_hold_margin
-     - min 150
-     - mV
-     - 398.8
-     - 308
-     - 381.2
-     - transistors: int1 extracted, others schematic
-   * - trim_return_mean
-     - min -1.0, max 1.0
-     - % FS
-     - 0.0648
-     - -0.02384
-     - -0.01974
-     - transistors: int1 extracted, others schematic
+     - transistors: int1 and int2 extracted, others schematic
    * - trim_codes_margin
      - min 3
      - codes
      - 15
      - 7
      - 5
-     - transistors: int1 extracted, int2 schematic
+     - transistors: int1 and int2 extracted
    * - int2_rc_trimmed
      - min -3.0, max 3.0
      - %
-     - -5.675
-     - -5.409
-     - -5.51
-     - transistors: int1 extracted, int2 schematic
+     - -1.668
+     - -1.648
+     - -1.586
+     - transistors: int1 and int2 extracted
    * - model_states
      - min -5.0, max 5.0
      - %
-     - 2.818 / 3.048
-     - -10.53 / 11.44
-     - -17.04 / 5.634
+     - 26.42 / 1.373
+     - 16.5 / -15.69
+     - 10.78 / -3.947
      - model from block simulations, against transistors
 
 Plots
@@ -547,7 +548,7 @@ Plots
 
 Rin C1 against code at the three corners on the extracted int1, from the AC
 analyses of the trim bench. The dashed line is the nominal 488.3 ns. The run
-is the trim bench of the signoff run in the table, by
+is the trim bench of a signoff run older than the one in the table, by
 ``.ci/run`` in a clean clone of commit fbdd9e9 (``make plots`` on that
 run's folders).
 

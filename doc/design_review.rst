@@ -176,13 +176,18 @@ that covers it. A cover that is not built yet is named as such and stands in
        on stiff nodes, such as CLK driven through 50 Ohm into a few fF.
      - moderate
      - CLK, IBIAS, RST_N and TRIM_EN carry a 0.5 pF pad, the clock's behind
-       20 Ohm of ESD resistance. A run that finishes on the Gear retry
-       counts as good, because one run gave the same mean both ways. Of
-       the 10 whole-circuit runs made since, startup_quarter at ss_cold
-       and ff_hot still needed the retry, on the bias block's nodes.
+       20 Ohm of ESD resistance. The stops that remained were single time
+       steps across a whole clock edge, where ngspice's pulse source had
+       missed a breakpoint, on which Newton diverged to NaN in the
+       quantizer. A guard pulse 0.25 ns ahead of the clock now puts corners
+       before and inside every edge. A run that finishes on the Gear retry
+       counts as good, because one run gave the same mean both ways.
      - mod_dc at tt on commit 286f51d: -0.00259 % FS with the trapezoidal
        rule, -0.00249 % FS from the same deck with Gear
-       (``doc/notes/clock-pad.md``).
+       (``doc/notes/clock-pad.md``). CI run of 06a11dc: 1 of 32 modulator
+       runs needed the retry (mod_offset sample 11, at 1.55 us, not on a
+       clock edge), against 5 of 35 in the run of c36e641
+       (``doc/notes/clock-edge-steps.md``).
    * - T6
      - TRIM_EN was low in every whole-circuit bench, so DAC1 gating in the
        quantizer, int2 while x1 is held (up to 1.9 units of x1 against the
@@ -241,11 +246,10 @@ that covers it. A cover that is not built yet is named as such and stands in
        input pair's gates, the common-mode loop at the output stage, every
        mode at codes 0 and 31. A missing device or net stops the bench.
      - ``tests/netlist.test``; the stability bench at every corner in the CI
-       run of c36e641, with int1 extracted (pm_cmfb1 55.17 degrees at ff_hot). With
-       both integrators extracted, the single-corner runs of
-       ``doc/notes/stability-extracted-loops.md`` read 55.3 degrees for
-       pm_cmfb1 at ff_hot. The Miller fault still fails pm_opamp1
-       (45.3, 53.1 and 49.1 degrees at tt, ss_cold and ff_hot in the CI run).
+       run of 06a11dc, with both integrators extracted: pm_opamp1 66.2 to
+       77.9 degrees, pm_opamp2 79.7 to 96.0, pm_cmfb1 55.21 at ff_hot, pm_cmfb2
+       60.2 to 64.5. The Miller fault still fails pm_opamp1 (49.1, 53.1 and 45.3 degrees at tt, ss_cold and ff_hot in that
+       run).
    * - U2
      - The trim code came from the extracted int1, with about 4 % of wiring
        capacitance on its bank, and was applied to a schematic int2 without
@@ -257,11 +261,10 @@ that covers it. A cover that is not built yet is named as such and stands in
        of Rin / 6.25. The trim bench measures int2's R2 C2 and Rdac2 C2 at
        the trimmed code, element by element, under the project's row
        int2_rc_trimmed at +/-3 %.
-     - ``signoff/crossed.toml`` on the extracted int2: -1.34 % to -2.92 %
-       at the five crossings in the CI run. ``signoff/clasp_delta.toml``
-       still simulates int2 from its schematic, because the whole-modulator
-       runs stop on its extraction, so the row reads -5.67 %, -5.41 % and -5.51 % at tt, ss_cold and ff_hot there and
-       stands in ``signoff/pending``.
+     - CI run of 06a11dc, with both integrators extracted in every
+       configuration: -1.67 %, -1.65 % and -1.59 % at tt, ss_cold and
+       ff_hot, and -1.34 % to -2.92 % at the five crossings of
+       ``signoff/crossed.toml``.
    * - U3
      - On the extraction the banks sat off centre: the trim chose 10, 2 and
        21 at tt, ss_cold and ff_hot, and code 1 at ff with wcs passives at
@@ -281,7 +284,7 @@ that covers it. A cover that is not built yet is named as such and stands in
      - sndr_db is the SNDR of the in-band noise power averaged over five
        runs (tone bins 49 to 53 of 2^15, seeds 1 to 5), with each run's
        figure printed beside it. The stretch row reads the same figure.
-     - ``tests/sndr.test``; CI run: 69.07, 69.13 and 69.31 dB at tt, ss_cold and ff_hot, each from five runs, which read 68.23 to 70.42 dB.
+     - ``tests/sndr.test``; CI run of c36e641: 69.07, 69.13 and 69.31 dB at tt, ss_cold and ff_hot, each from five runs, which read 68.23 to 70.42 dB. CI run of 06a11dc, both integrators extracted and the model with its DAC leg delays and decision time: 68.70, 69.30 and 68.80 dB at tt, ss_cold and ff_hot, from runs of 67.96 to 70.08 dB.
    * - U5
      - model_agreement compares DC means, which resistor ratios fix, so it
        cannot see an error in c2, b, k0, the ELD resistors or GBW. The
@@ -292,7 +295,16 @@ that covers it. A cover that is not built yet is named as such and stands in
        The worst difference is the project's row model_states (+/-5 %). The
        model's states have rails at the op-amps' output limits and it
        counts the clocks on them.
-     - ``tests/states.test``, ``tests/model.test``; CI run: +2.8 % and +3.0 % at tt, but -10.5 % and +11.4 % at ss_cold and -17.0 % and +5.6 % at ff_hot, in x2, so the row stands in ``signoff/pending``.
+     - ``tests/states.test``, ``tests/model.test``, ``tests/dac_step.test``.
+       The model now takes the DAC legs' delays and the comparator's
+       decision time from block simulations, and follows the transistors
+       clock by clock within 0.4 % to 1.4 %. The row still reads
+       +26.4 % / +1.4 % at tt, +16.5 % / -15.7 % at ss_cold and
+       +10.8 % / -3.9 % at ff_hot in the CI run of 06a11dc, because at
+       +/-0.5 FS the loop wanders between bit patterns and the model's own
+       x2 figures move by 5 % to 10 % from one 320-clock window to the
+       next. It stands in ``signoff/pending``
+       (``doc/notes/model-states-corners.md``).
    * - U6
      - ``benches/int1_reset.sp`` set nodesets on schematic names that the
        extracted int1 lacks, and ngspice dropped them silently.

@@ -41,19 +41,19 @@ test results-header {corners in the order of the locked file, and the source col
 
 test results-two-runs-a-corner {both inputs at each corner, in the order printed} -body {
     line [results markdown $case] dc_mean_trimmed
-} -result {| dc_mean_trimmed | min -1.0, max 1.0 | % FS | 0.21 / -0.22 | 0.31 / -0.32 | 0.41 / -0.42 | transistors: int1 extracted, others schematic |}
+} -result {| dc_mean_trimmed | min -1.0, max 1.0 | % FS | 0.21 / -0.22 | 0.31 / -0.32 | 0.41 / -0.42 | transistors: int1 and int2 extracted, others schematic |}
 
 test results-typical-only {a row held at tt alone leaves the other corners empty} -body {
     line [results markdown $case] dc_mean_typ
-} -result {| dc_mean_typ | min -0.5, max 0.5 | % FS | 0.125 | | | transistors: int1 extracted, others schematic |}
+} -result {| dc_mean_typ | min -0.5, max 0.5 | % FS | 0.125 | | | transistors: int1 and int2 extracted, others schematic |}
 
 test results-samples {both ends of mean -/+ 3 sigma, at tt only} -body {
     line [results markdown $case] offset
-} -result {| offset | min -6.0, max 6.0 | mV | -4.5 / 3.25 | | | transistors: int1 extracted, others schematic |}
+} -result {| offset | min -6.0, max 6.0 | mV | -4.5 / 3.25 | | | transistors: int1 and int2 extracted, others schematic |}
 
 test results-corner-missing {a corner with no figure is not yet run} -body {
     line [results markdown $case] pm_opamp1
-} -result {| pm_opamp1 | min 55 | deg | 61.5 | 72.5 | not yet run | transistors: int1 extracted, others schematic |}
+} -result {| pm_opamp1 | min 55 | deg | 61.5 | 72.5 | not yet run | transistors: int1 and int2 extracted, others schematic |}
 
 test results-row-missing {a row with no figure is not yet run at each of its corners} -body {
     list [line [results markdown $case] sndr_model] [line [results markdown $case] sndr_model_stretch]
@@ -74,7 +74,7 @@ test results-rst {the same row as a list table} -body {
      - 0.21 / -0.22
      - 0.31 / -0.32
      - 0.41 / -0.42
-     - transistors: int1 extracted, others schematic}
+     - transistors: int1 and int2 extracted, others schematic}
 
 test results-missing {a missing values.csv fails} -body {
     fails [file join $scratch none.csv]

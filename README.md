@@ -15,41 +15,41 @@ clasp-delta is a hard macro for the low-IF receiver of a sub-GHz radio on IHP SG
 
 ## Results
 
-The table lists every row of the specification with its limit, its figure at each corner and the source of the figure (doc/datasheet.rst explains the sources). The figures are those of `signoff run signoff/clasp_delta.toml` on commit c36e641, run by `.ci/run` in a clean clone beside ../shared (120.1 minutes on 8 cores, exit 2), in the layout that `make results` (doc/results.tcl) prints from a run's values. That run ended SIGNOFF FAIL on two rows of the project's own, int2_rc_trimmed and model_states, which were not yet in signoff/pending and now are; every row of the specification was met at every corner. The commits after c36e641 add those two pending rows and the documents, run the five model runs of model_sndr and the two decks of the stability bench side by side to shorten the CI run, and share two repeated pieces of code (the trim's AC hold, the joining of continuation lines); they were checked with single-bench runs, the unit tests and a byte comparison of the trim's decks, and not with a whole CI run. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given. The offset row is judged on the mean minus and plus 3 sigma of 16 mismatch samples at tt, and both are given. Each sequencer slack is the worse of the flow's slow and fast corners. The stretch row sndr_model_stretch (72 dB, above the ideal second-order loop's 70.9 dB) is missed at every corner, and is printed without gating anything. The last six rows are the project's own (start-up at +0.25 FS, one trim measurement through the whole circuit, the codes left at each end of the bank, int2's RC at the trimmed code, and the model's states against the transistors').
+The table lists every row of the specification with its limit, its figure at each corner and the source of the figure (doc/datasheet.rst explains the sources). The figures are those of `signoff run signoff/clasp_delta.toml` on commit 06a11dc, run by `.ci/run` in a clean clone beside ../shared (101.1 minutes on 8 cores, exit 0), in the layout that `make results` (doc/results.tcl) prints from a run's values. It is the first run with both integrators simulated from their extracted layouts in every transistor bench. Every row of the specification was met at every corner, and the run ended SIGNOFF OPEN, on model_states alone, which stands in signoff/pending. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given. The offset row is judged on the mean minus and plus 3 sigma of 16 mismatch samples at tt, and both are given. Each sequencer slack is the worse of the flow's slow and fast corners. The stretch row sndr_model_stretch (72 dB, above the ideal second-order loop's 70.9 dB) is missed at every corner, and is printed without gating anything. The last six rows are the project's own (one trim measurement through the whole circuit, start-up at +0.25 FS, the codes left at each end of the bank, int2's RC at the trimmed code, and the model's states against the transistors').
 
 | row | limit | unit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| dc_mean_typ | min -0.5, max 0.5 | % FS | -0.02668 | | | transistors: int1 extracted, others schematic |
-| power | max 1.3 | mW | 0.7221 | | | transistors: int1 extracted, others schematic |
-| dc_mean_trimmed | min -1.0, max 1.0 | % FS | -0.001006 / -0.02866 | -0.0657 / 0.06401 | 0.01105 / 0.008761 | transistors: int1 extracted, others schematic |
-| no_clipping | min 150 | mV | 371.6 / 372.8 | 271 / 262.9 | 370.4 / 378.2 | transistors: int1 extracted, others schematic |
-| model_agreement | min -0.5, max 0.5 | % FS | 0.02195 / 0.07021 | 0.02453 / 0.04119 | -0.004271 / 0.04755 | model from block simulations, against transistors |
-| rc_trimmed | min -3.0, max 3.0 | % | -0.01399 | 0.4742 | -0.0494 | transistors: int1 extracted, int2 schematic |
-| trim_step_min | min 1.0 | % | 1.394 | 1.448 | 1.33 | transistors: int1 extracted, int2 schematic |
-| trim_step_max | max 3.0 | % | 2.847 | 2.851 | 2.842 | transistors: int1 extracted, int2 schematic |
-| offset | min -6.0, max 6.0 | mV | -3.999 / 3.334 | | | transistors: int1 extracted, others schematic |
-| pm_opamp1 | min 55 | deg | 69.78 | 77.88 | 66.2 | transistors: int1 extracted, others schematic |
-| pm_opamp2 | min 55 | deg | 100.6 | 111.4 | 93.26 | transistors: int1 extracted, others schematic |
-| pm_cmfb1 | min 55 | deg | 62.13 | 67.95 | 55.17 | transistors: int1 extracted, others schematic |
-| pm_cmfb2 | min 55 | deg | 72.94 | 74.64 | 71.21 | transistors: int1 extracted, others schematic |
-| startup | max 64 | cycles | 23 | 30 | 17 | transistors: int1 extracted, others schematic |
-| sndr_model | min 68 | dB | 69.07 | 69.13 | 69.31 | model from block simulations |
-| sndr_model_stretch | min 72 (stretch) | dB | 69.07 | 69.13 | 69.31 | model from block simulations |
+| dc_mean_typ | min -0.5, max 0.5 | % FS | -0.0006632 | | | transistors: int1 and int2 extracted, others schematic |
+| power | max 1.3 | mW | 0.7224 | | | transistors: int1 and int2 extracted, others schematic |
+| dc_mean_trimmed | min -1.0, max 1.0 | % FS | -0.0001147 / -0.0006725 | -0.06722 / 0.06538 | -3.463e-5 / 0.01044 | transistors: int1 and int2 extracted, others schematic |
+| no_clipping | min 150 | mV | 399.6 / 381.4 | 286.8 / 263.8 | 382 / 376.6 | transistors: int1 and int2 extracted, others schematic |
+| model_agreement | min -0.5, max 0.5 | % FS | 0.007071 / 0.001033 | -0.03366 / -0.003748 | -0.04006 / 0.006438 | model from block simulations, against transistors |
+| rc_trimmed | min -3.0, max 3.0 | % | -0.01399 | 0.4742 | -0.0494 | transistors: int1 and int2 extracted |
+| trim_step_min | min 1.0 | % | 1.394 | 1.448 | 1.33 | transistors: int1 and int2 extracted |
+| trim_step_max | max 3.0 | % | 2.847 | 2.851 | 2.842 | transistors: int1 and int2 extracted |
+| offset | min -6.0, max 6.0 | mV | -4.403 / 3.659 | | | transistors: int1 and int2 extracted, others schematic |
+| pm_opamp1 | min 55 | deg | 69.77 | 77.87 | 66.18 | transistors: int1 and int2 extracted, others schematic |
+| pm_opamp2 | min 55 | deg | 86.6 | 95.96 | 79.72 | transistors: int1 and int2 extracted, others schematic |
+| pm_cmfb1 | min 55 | deg | 62.16 | 67.97 | 55.21 | transistors: int1 and int2 extracted, others schematic |
+| pm_cmfb2 | min 55 | deg | 62.8 | 64.47 | 60.23 | transistors: int1 and int2 extracted, others schematic |
+| startup | max 64 | cycles | 23 | 27 | 18 | transistors: int1 and int2 extracted, others schematic |
+| sndr_model | min 68 | dB | 68.7 | 69.3 | 68.8 | model from block simulations |
+| sndr_model_stretch | min 72 (stretch) | dB | 68.7 | 69.3 | 68.8 | model from block simulations |
 | sequencer_bench | max 0 | | 0 | | | RTL in Icarus, no corner |
 | sequencer_reset | max 0 | | 0 | | | RTL in Icarus, no corner |
 | sequencer_setup_slack | min 0 | ns | 60.82 | | | OpenROAD flow, no corner |
 | sequencer_hold_slack | min 0 | ns | 0.0981 | | | OpenROAD flow, no corner |
 | sequencer_route | max 0 | | 0 | | | OpenROAD flow, no corner |
-| startup_quarter | max 64 | cycles | 22 | 31 | 22 | transistors: int1 extracted, others schematic |
-| trim_hold_margin | min 150 | mV | 398.8 | 308 | 381.2 | transistors: int1 extracted, others schematic |
-| trim_return_mean | min -1.0, max 1.0 | % FS | 0.0648 | -0.02384 | -0.01974 | transistors: int1 extracted, others schematic |
-| trim_codes_margin | min 3 | codes | 15 | 7 | 5 | transistors: int1 extracted, int2 schematic |
-| int2_rc_trimmed | min -3.0, max 3.0 | % | -5.675 | -5.409 | -5.51 | transistors: int1 extracted, int2 schematic |
-| model_states | min -5.0, max 5.0 | % | 2.818 / 3.048 | -10.53 / 11.44 | -17.04 / 5.634 | model from block simulations, against transistors |
+| trim_hold_margin | min 150 | mV | 390.9 | 323.3 | 387.4 | transistors: int1 and int2 extracted, others schematic |
+| trim_return_mean | min -1.0, max 1.0 | % FS | 0.0001281 | -0.01296 | -0.003525 | transistors: int1 and int2 extracted, others schematic |
+| startup_quarter | max 64 | cycles | 22 | 34 | 22 | transistors: int1 and int2 extracted, others schematic |
+| trim_codes_margin | min 3 | codes | 15 | 7 | 5 | transistors: int1 and int2 extracted |
+| int2_rc_trimmed | min -3.0, max 3.0 | % | -1.668 | -1.648 | -1.586 | transistors: int1 and int2 extracted |
+| model_states | min -5.0, max 5.0 | % | 26.42 / 1.373 | 16.5 / -15.69 | 10.78 / -3.947 | model from block simulations, against transistors |
 
-Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET, each loop opened inside the integrator that the netlist brings (doc/notes/stability-extracted-loops.md). int1 is the drawn core in every figure: its extracted layout, with each transistor's fingers merged (`make netlist`). int2 is drawn too (layout/int2.py) and passes `signoff run signoff/int2.toml`, but signoff/clasp_delta.toml simulates it from its schematic, because whole-modulator runs on its extraction stop on "timestep too small" (doc/notes/modulator-extracted-int2.md). The quantizer and the bias block are simulated from their schematics. The same run gave SIGNOFF PASS for `signoff run signoff/int1.toml` and `signoff run signoff/int2.toml` (zero DRC errors, LVS match, RC steps within 1 % to 3 %, each bank-bit fault caught) and for `signoff run signoff/crossed.toml` (doc/crossed_corners.rst), which trims on the extracted int1 and measures the extracted int2 at the five crossings. The Miller fault read 45.3 degrees at tt, the ELD fault 42.2 dB and the integration-count fault 15 failures, each caught. `signoff/pending` holds int2_rc_trimmed (-5.4 % to -5.7 % against the schematic int2, -1.3 % to -2.9 % on the extracted int2 at the crossings), model_states (the model's x2 off by up to 17 % at ff_hot in that run; doc/notes/model-states-corners.md gives the figures after the model's DAC leg delays and decision time, and the spread of the figure from one window to the next), and two items of the project's own: int2's extraction in the modulator runs, and 160 us runs that stop on clock edges (doc/notes/bias-long-runs.md).
+Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET, each loop opened inside the integrator that the netlist brings (doc/notes/stability-extracted-loops.md). int1 and int2 are the drawn cores in every transistor figure: their extracted layouts, with each transistor's fingers merged (`make netlist`). The quantizer and the bias block are simulated from their schematics. The same run gave SIGNOFF PASS for `signoff run signoff/int1.toml`, SIGNOFF PASS for `signoff run signoff/int2.toml` and SIGNOFF PASS for `signoff run signoff/crossed.toml` (doc/crossed_corners.rst). The Miller fault read 49.1, 53.1 and 45.3 degrees for pm_opamp1 at tt, ss_cold and ff_hot, the ELD fault 41.9 dB and the integration-count fault 15 failures, each caught. Every whole-modulator run now carries a guard pulse beside the bench's clock, because single time steps across a clock edge were the cause of the "timestep too small" stops (doc/notes/clock-edge-steps.md). 1 of the 32 modulator runs still needed the Gear retry (mod_offset sample 11, at 1.55 us and not on a clock edge), against 5 of 35 in the run before. `signoff/pending` holds model_states, which cannot be resolved in one 320-clock window because the loop wanders between bit patterns at +/-0.5 FS (doc/notes/model-states-corners.md), and long_runs_160us: the 160 us run at tt finished on the trapezoidal rule, the one at ss_cold stopped at 140 us.
 
-After a whole `signoff run signoff/clasp_delta.toml`, `make results` prints this table from `build/signoff/clasp_delta/spec/values.csv` (`make results FORMAT=rst` for the datasheet), and `make plots` draws the plots in doc/plots/ from the run folders beside it. `RUNS=FOLDER` takes the `spec` folder of another run, and `PLOTS=` picks some of spectrum, trim_rc, modulator and loop. Both fail on a missing or garbled file. The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and names the run that drew each plot: model_spectrum_tt.png, trim_rc.png, loop_opamp1_tt.png and modulator_tt.png are from the run in the table (`make plots` on its folders), and int1_layout.png is from `make layout-plot`.
+After a whole `signoff run signoff/clasp_delta.toml`, `make results` prints this table from `build/signoff/clasp_delta/spec/values.csv` (`make results FORMAT=rst` for the datasheet), and `make plots` draws the plots in doc/plots/ from the run folders beside it. `RUNS=FOLDER` takes the `spec` folder of another run, and `PLOTS=` picks some of spectrum, trim_rc, modulator and loop. Both fail on a missing or garbled file. The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and names the run that drew each plot: model_spectrum_tt.png, trim_rc.png, loop_opamp1_tt.png and modulator_tt.png are from the CI run of commit fbdd9e9 (`make plots` on its folders, int1 extracted and int2 from its schematic) and were not redrawn from the run in the table, because the image has no gnuplot, and int1_layout.png and int2_layout.png are from `make layout-plot`.
 
 ## Setting up
 
@@ -60,7 +60,7 @@ make typ     # the whole modulator in ngspice at tt: bitstream mean against the 
 make test    # measurement, model, sequencer, trim and netlist tests, the integrator layouts, then signoff run on signoff/int1.toml, signoff/int2.toml, signoff/clasp_delta.toml and signoff/crossed.toml
 ```
 
-`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds both integrator layouts, runs `signoff run signoff/int1.toml` and `signoff run signoff/int2.toml` (DRC, LVS and the RC steps of each extracted integrator at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds and build/layout/int2.gds, `make netlist` also extracts them and writes build/layout/int1_merged.spice and build/layout/int2_merged.spice (signoff/clasp_delta.toml simulates the first and int2's schematic, signoff/crossed.toml and signoff/int2.toml both), and `make layout-plot` redraws doc/plots/int1_layout.png and doc/plots/int2_layout.png. `make model-sndr CORNER=ss_cold` trims int1 at the corner, runs the block simulations there and then the real-number model over 2^15 samples, and prints the SNDR. `make seq-bench`, `make seq-reset` and `make seq-flow` run the sequencer's self-checking testbench and its reset test in Icarus, and its OpenROAD flow (about two minutes on two cores). `make plots` also needs gnuplot (the Debian package gnuplot-nox), which the image lacks. `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml). `make offset-split` splits the offset of the schematic int1 by device group over 40 mismatch samples at tt (benches/offset_split.toml, doc/notes/offset-contributors.md).
+`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds both integrator layouts, runs `signoff run signoff/int1.toml` and `signoff run signoff/int2.toml` (DRC, LVS and the RC steps of each extracted integrator at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds and build/layout/int2.gds, `make netlist` also extracts them and writes build/layout/int1_merged.spice and build/layout/int2_merged.spice, which signoff/clasp_delta.toml, signoff/crossed.toml and signoff/int2.toml simulate, and `make layout-plot` redraws doc/plots/int1_layout.png and doc/plots/int2_layout.png. `make model-sndr CORNER=ss_cold` trims int1 at the corner, runs the block simulations there and then the real-number model over 2^15 samples, and prints the SNDR. `make seq-bench`, `make seq-reset` and `make seq-flow` run the sequencer's self-checking testbench and its reset test in Icarus, and its OpenROAD flow (about two minutes on two cores). `make plots` also needs gnuplot (the Debian package gnuplot-nox), which the image lacks. `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml). `make offset-split` splits the offset of the schematic int1 by device group over 40 mismatch samples at tt (benches/offset_split.toml, doc/notes/offset-contributors.md).
 
 ## Sign-off
 
