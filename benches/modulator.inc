@@ -39,12 +39,12 @@ rinn un inn 100
 * with "timestep too small" under either integration method, and the same
 * deck without the sequencer's d_cosim instance did not.
 vclock_unit clock_unit 0 pulse(0 1 {period/2} 0.5n 0.5n {period/2-0.5n} {period})
-* ngspice's pulse source misses the breakpoint at the end of an edge when the
-* time of the corner before it rounds just short of a whole period, and the
-* next step then spans the whole edge. On such a step Newton diverges in the
-* quantizer's clock buffers, whose model has no step limiting, and the run
-* stops on "timestep too small". A second pulse 0.25 ns earlier puts one more
-* corner before and one inside every edge, so no step can span one.
+* ngspice's pulse source now and then sets no breakpoint at the end of an edge,
+* and the next step then spans the whole edge. On such a step Newton diverges
+* in the quantizer's clock buffers, whose model has no step limiting, and the
+* run stops on "timestep too small". A second pulse 0.25 ns earlier puts one
+* more corner before and one inside every edge, so a missed breakpoint no
+* longer leaves a long step there. It makes the stops rarer, not impossible.
 vclock_guard clock_guard 0 pulse(0 1 {period/2-0.25n} 0.5n 0.5n {period/2-0.5n} {period})
 rclock_guard clock_guard 0 1meg
 bclock clk_s 0 v = v(vdd) * v(clock_unit)

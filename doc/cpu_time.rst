@@ -222,7 +222,8 @@ minutes of wall time in that CI run, beside seven other runs on 8 cores.
 
 The stops at clock edges came from single time steps across a whole edge
 (``doc/notes/clock-edge-steps.md``), and the bench's clock now has a guard
-source that keeps the steps short at every edge. With it, mod_dc at tt on
+source that puts corners before and inside every edge, so a missed
+breakpoint no longer leaves one long step there. With it, mod_dc at tt on
 both integrators extracted ran all 30.3 us on the trapezoidal rule in 1141
 CPU-s (19.0 CPU-min, ngspice on the deck of commit e3fda9b with other runs
 on the machine). The guard costs 5 % in the first 3 us of the same deck

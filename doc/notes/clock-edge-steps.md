@@ -17,9 +17,9 @@ The mod_dc deck at tt on both extracted integrators (code 15, working tree of co
 | the time points of v(clk_s) over the 8 us | at 195 of 196 edges the first step after the corner is 9 ps to 200 ps; the step tried after the corner at 7.6953125 us is 1 ns, twice the 0.5 ns edge |
 | a wrapper around the kit's PSP103 library that prints every instance whose terminal voltages leave +/-2 V (built outside the project for this run) | on that 1 ns step the iterates reach -3.7 V on CLKN_LATCH and -7.0 V on CLKN_COMP in the quantizer's clock buffer, then 668 V and -7002 V on the ELD switch XMELDAN, whose residual reaches 3e63 |
 
-Every node of the solution is NaN after that iteration, so ngspice names the first node of its list (NREF of xbias, the first instance), and every smaller step fails as well because the OSDI models take their next iterate from the poisoned solution, without the predictor that ngspice's own models use.
+Every node of the solution is NaN after that iteration, so ngspice names the first node of its list (NREF of xbias, the first instance). Every smaller step fails as well. By ngspice's source, the OSDI models take their next iterate from the last solution, now NaN, without the predictor that ngspice's own models use.
 
-The 1 ns step comes from ngspice's pulse source. At each corner it sets a breakpoint at the next corner, working out the place in the period with `floor(time / PER)`. At 7.6953125 us the quotient rounds just below 98, the source sees the end of the previous period and asks for a breakpoint a rounding error away, which is dropped, and the end of the rise is never set. The first step after the corner is then 0.1 of the 10 ns step before it, and it spans the whole edge. The PSP103 model in the kit has no Newton step limiting, so on that step the clock buffers' iterates overshoot by volts and the ELD switch's by kilovolts.
+The 1 ns step comes from a breakpoint that ngspice's pulse source did not set. At each accepted corner the source sets a breakpoint at the next corner, working out the place in the period with `floor(time / PER)`. The likely path, read from ngspice's source and not traced in the running simulator, is that at 7.6953125 us the quotient rounds just below 98, so the source sees the end of the previous period and asks for a breakpoint a rounding error away, which is dropped, and the end of the rise is never set. The first step after the corner is then 0.1 of the 10 ns step before it, and it spans the whole edge. The PSP103 model in the kit has no Newton step limiting, so on that step the clock buffers' iterates overshoot by volts and the ELD switch's by kilovolts.
 
 The stop therefore follows the arithmetic of the edge times and not a node of the circuit. That is why it stayed at 7.695 us through the changes above, moved to another edge with the clock 1 ps later, and came and went with changes that altered the step sequence.
 
