@@ -5,9 +5,11 @@
 #
 #   tclsh benches/stability.tcl
 #
-# Path a (op-amp 1, 16 AC sweeps) and path b (op-amp 2, 4 sweeps in run mode)
-# run as two decks. Every sweep finds its own operating point, which is most
-# of the cost, and in one deck path b's copies took part in all 16.
+# ngspice sets the circuit up afresh for every analysis and starts each
+# operating point from zero, which took gmin and source stepping for every
+# sweep. So each mode of path a and path b first finds its operating point in
+# a deck of its own, and the sweeps of that mode then run in a second deck
+# whose nodesets hold every node of that point (doc/notes/stability-speed.md).
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches netlist.tcl]
 source [file join $root measure loop.tcl]
@@ -94,36 +96,172 @@ if {[catch {
     fail "opening the loops: $message"
 }
 
-set errors {(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|mismatched|no such command|undefined parameter|too (few|many) parameters for subcircuit|operating point failed}
-cd $folder
-# the two paths share nothing, so they run side by side
-set runs {}
+# the copies of each path at codes 0 and 31, and guesses at mid-supply
+set copies(a) {xa0 0 xa31 31}
+set copies(b) {xb0 0 xb31 31}
+set instances(a) {
+    "XA0 VDD CLK RSTA RSTBA CONNA CONNBA TESTA TESTBA DACENA 0 0 0 0 0 path_a"
+    "XA31 VDD CLK RSTA RSTBA CONNA CONNBA TESTA TESTBA DACENA VDD VDD VDD VDD VDD path_a"
+}
+set instances(b) {
+    "XB0 VDD CLK RSTB RSTBB CONNB CONNBB TESTB TESTBB DACENB 0 0 0 0 0 path_b"
+    "XB31 VDD CLK RSTB RSTBB CONNB CONNBB TESTB TESTBB DACENB VDD VDD VDD VDD VDD path_b"
+}
+set mid(a) {x1p x1n y1p y1n g1a g1b i1a i1b x2p x2n xi2.ga xi2.gb}
+set mid(b) {x3p x3n xi1.ga xi1.gb x4p x4n y2p y2n g2a g2b i2a i2b}
 foreach path {a b} {
-    set deck stability_$path.sp
-    set channel [open $deck w]
-    puts $channel "clasp-delta stability, path $path"
+    foreach {copy code} $copies($path) {
+        append nodesets($path) "\n.nodeset[join [lmap net $mid($path) {format { v(%s.%s)=0.6} $copy $net}] {}]"
+    }
+}
+
+# Path a leaves run mode one step at a time, as the sequencer does: INTEGRATE
+# connects the test pins and opens DAC1, HOLD opens the input and closes the
+# common-mode hold, RESET closes the reset switches. Path b stays in run mode.
+set integrate {
+    "alter @vtesta\[dc\] = vsupply" "alter @vtestba\[dc\] = 0" "alter @vdacena\[dc\] = 0"
+}
+set hold [concat $integrate {
+    "alter @vconna\[dc\] = 0" "alter @vconnba\[dc\] = vsupply"
+    "alter @r.xa0.xc1.r1\[resistance\] = 1" "alter @r.xa31.xc1.r1\[resistance\] = 1"
+}]
+set reset [concat $hold {"alter @vrsta\[dc\] = vsupply" "alter @vrstba\[dc\] = 0"}]
+set modes [list a run {} a integrate $integrate a hold $hold a reset $reset b run {}]
+
+# The two sweeps of Tian's method for one loop in both copies: voltage probes
+# driven, then current probes. COPY stands for the copy's name.
+proc loop_sweeps {copies name probes voltage_ratio current_sign} {
+    lassign $probes va vb ia ib
+    set lines {}
+    foreach {drive value} [list "@v.COPY.$va" 0.5 "@v.COPY.$vb" 0.5] {
+        foreach {copy code} $copies {
+            lappend lines "alter [string map [list COPY $copy] $drive]\[acmag\] = $value"
+        }
+    }
+    lappend lines "ac dec 10 1k 10g"
+    foreach {copy code} $copies {
+        lappend lines "let tv_code$code = [string map [list COPY $copy] $voltage_ratio]"
+    }
+    lappend lines {set voltage_plot = $curplot}
+    foreach {drive value} [list "@v.COPY.$va" 0 "@v.COPY.$vb" 0 "@i.COPY.$ia" 0.5 "@i.COPY.$ib" 0.5] {
+        foreach {copy code} $copies {
+            lappend lines "alter [string map [list COPY $copy] $drive]\[acmag\] = $value"
+        }
+    }
+    lappend lines "ac dec 10 1k 10g"
+    foreach {copy code} $copies {
+        lappend lines "let ti = $current_sign / (i(v.$copy.$va) + i(v.$copy.$vb)) - 1"
+        lappend lines "let t = (\{\$voltage_plot\}.tv_code$code * ti - 1) / (\{\$voltage_plot\}.tv_code$code + ti + 2)"
+        lappend lines "wrdata loop_${name}_code$code.txt real(t) imag(t)"
+    }
+    foreach drive [list "@i.COPY.$ia" "@i.COPY.$ib"] {
+        foreach {copy code} $copies {
+            lappend lines "alter [string map [list COPY $copy] $drive]\[acmag\] = 0"
+        }
+    }
+    return $lines
+}
+
+# op-amp loop opened at the input pair, common-mode loop at the outputs
+proc sweeps {path mode copies} {
+    set suffix [expr {$path eq "a" ? "_$mode" : ""}]
+    set index [expr {$path eq "a" ? 1 : 2}]
+    set output [expr {$path eq "a" ? 1 : 4}]
+    return [concat \
+        [loop_sweeps $copies opamp$index$suffix [list v${index}a v${index}b i${index}a i${index}b] \
+            "-(v(COPY.g${index}a) - v(COPY.g${index}b)) / (v(COPY.i${index}a) - v(COPY.i${index}b))" -1] \
+        [loop_sweeps $copies cmfb$index$suffix [list vo${index}a vo${index}b io${index}a io${index}b] \
+            "-(v(COPY.y${index}p) + v(COPY.y${index}n)) / (v(COPY.x${output}p) + v(COPY.x${output}n))" 1]]
+}
+
+proc write_deck {name title path body} {
+    global env root instances
+    set channel [open $name.sp w]
+    puts $channel $title
     puts $channel ".include $env(SIGNOFF_HEADER)"
     puts $channel ".include $env(SIGNOFF_NETLIST)"
     puts $channel ".include loops.sp"
     puts $channel ".include [file join $root benches stability_paths.inc]"
-    puts $channel ".include [file join $root benches stability_$path.inc]"
-    puts $channel $nodesets($path)
+    puts $channel [join $instances($path) \n]
+    puts $channel $body
     puts $channel ".end"
     close $channel
-    lappend runs $path $deck [open |[list sh -c "exec stdbuf -o0 -e0 ngspice -b $deck > path_$path.log 2>&1"] r]
 }
-foreach {path deck pipe} $runs {
-    read $pipe
-    set status [catch {close $pipe}]
-    set channel [open path_$path.log r]
+
+# decks side by side, one ngspice each, unbuffered so that the echo lines
+# stay in order with ngspice's notes
+proc run_decks {names} {
+    set runs {}
+    foreach name $names {
+        lappend runs $name [open |[list sh -c "exec stdbuf -o0 -e0 ngspice -b $name.sp > $name.log 2>&1"] r]
+    }
+    set status {}
+    foreach {name pipe} $runs {
+        read $pipe
+        dict set status $name [catch {close $pipe}]
+    }
+    return $status
+}
+
+set errors {(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|mismatched|no such command|undefined parameter|too (few|many) parameters for subcircuit|operating point failed}
+proc check_log {name status guess} {
+    global errors folder
+    set channel [open $name.log r]
     set log [read $channel]
     close $channel
-    if {$path eq "a" && [catch {loop::without_guesses $log {run integrate hold reset}} log]} {
-        fail "[file join $folder path_$path.log]: $log"
+    if {$guess ne {} && [catch {loop::without_guesses $log [list $guess]} log]} {
+        fail "[file join $folder $name.log]: $log"
     }
-    if {$status || [regexp $errors $log match]} {
-        fail "ngspice failed on $deck, see [file join $folder path_$path.log]"
+    if {$status || [regexp $errors $log]} {
+        fail "ngspice failed on $name.sp, see [file join $folder $name.log]"
     }
+}
+
+cd $folder
+
+# Operating points: path a's may come from a transient, between the echo
+# lines, because in HOLD and RESET that was once the only way to one.
+set names {}
+foreach {path mode settings} $modes {
+    set name guess_${path}_$mode
+    set control [list .control "let vsupply = @vdd\[dc\]" {*}$settings]
+    if {$path eq "a"} {
+        lappend control "echo $mode guess begins" op "echo $mode guess ends"
+    } else {
+        lappend control op
+    }
+    lappend control "set filetype=ascii" "write $name.raw" .endc
+    write_deck $name "clasp-delta stability, operating point of path $path, $mode" $path \
+        "$nodesets($path)\n[join $control \n]"
+    lappend names $name
+}
+set status [run_decks $names]
+foreach {path mode settings} $modes {
+    set name guess_${path}_$mode
+    check_log $name [dict get $status $name] [expr {$path eq "a" ? $mode : ""}]
+    if {[catch {
+        set channel [open $name.raw r]
+        set point [loop::nodesets [read $channel]]
+        close $channel
+    } message]} {
+        fail "[file join $folder $name.raw]: $message"
+    }
+    set points($path,$mode) $point
+}
+
+# sweeps from those points, none of which may need a transient
+set names {}
+foreach {path mode settings} $modes {
+    set name sweep_${path}_$mode
+    set control [list .control "set wr_singlescale" "set wr_vecnames" "let vsupply = @vdd\[dc\]" \
+        {*}$settings {*}[sweeps $path $mode $copies($path)] .endc]
+    write_deck $name "clasp-delta stability, sweeps of path $path, $mode" $path \
+        "$points($path,$mode)\n[join $control \n]"
+    lappend names $name
+}
+set status [run_decks $names]
+foreach name $names {
+    check_log $name [dict get $status $name] {}
 }
 
 if {[catch {exec tclsh [file join $root measure report.tcl] stability $folder} figures]} {

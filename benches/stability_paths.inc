@@ -1,7 +1,6 @@
-* clasp-delta stability: the two modulator paths, their controls and DC holds, shared by
-* benches/stability_a.inc and benches/stability_b.inc, which benches/stability.tcl runs as
-* two decks: path b's copies are needed in run mode only, and every AC sweep finds its own
-* operating point, so in one deck they doubled the cost of the twelve sweeps of the other modes.
+* clasp-delta stability: the two modulator paths, their controls and DC holds, for the decks
+* that benches/stability.tcl writes. Path a and path b never share a deck, because path b's
+* copies are needed in run mode only.
 
 * Four copies of the modulator path, each with its own references, bias and input. Path a
 * opens op-amp 1 and loads it with the second integrator and the quantizer. Path b opens

@@ -27,7 +27,7 @@ proc loop::read {path} {
             error "loop gain file $path line $number has [llength $values] values, expected 3"
         }
         foreach value $values {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
                 error "loop gain file $path line $number holds '$value', not a number"
             }
         }
@@ -115,4 +115,45 @@ proc loop::without_guesses {text modes} {
         }
     }
     return $text
+}
+
+# One .nodeset line for every node voltage of an operating point that ngspice
+# wrote as an ASCII raw file, so that a later deck starts from that point.
+# The internal nodes of the compact models ("#" in the name) are left out.
+proc loop::nodesets {text} {
+    if {![regexp -line {^Plotname:\s*Operating Point\s*$} $text]} {
+        error "the raw file holds no operating point"
+    }
+    set first [string first "\nVariables:\n" $text]
+    set second [string first "\nValues:\n" $text]
+    if {![regexp -line {^No\. Variables:\s*(\d+)\s*$} $text -> count] || $first < 0 || $second < $first} {
+        error "the raw file has no variable or value section"
+    }
+    set variables [string range $text [expr {$first + 12}] $second]
+    set values [string range $text [expr {$second + 9}] end]
+    set values [regexp -all -inline {\S+} $values]
+    if {[lindex $values 0] ne "0" || [llength $values] != $count + 1} {
+        error "the raw file holds [expr {[llength $values] - 1}] values for $count variables"
+    }
+    set lines {}
+    set index 0
+    foreach line [split [string trim $variables] \n] value [lrange $values 1 end] {
+        if {![regexp {^\s*(\d+)\s+(\S+)\s+(\S+)\s*$} $line -> number name type] || $number != $index} {
+            error "unexpected variable line in the raw file: $line"
+        }
+        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+            error "$name has the value $value in the raw file"
+        }
+        if {$type eq "voltage" && [string first # $name] < 0} {
+            lappend lines ".nodeset $name=$value"
+        }
+        incr index
+    }
+    if {$index != $count} {
+        error "the raw file lists $index variables, not $count"
+    }
+    if {$lines eq {}} {
+        error "the raw file holds no node voltage"
+    }
+    return [join $lines \n]
 }

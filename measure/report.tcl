@@ -69,20 +69,22 @@ proc report_trim_sequence {folder} {
 # each locked figure is the worst of its cases
 proc report_stability {folder} {
     # An AC sweep about a point that ngspice found only by a transient is not
-    # about the DC point: the 1 GH holds have not settled in its few microseconds.
-    foreach path {a b} {
-        set log [file join $folder path_$path.log]
+    # about the DC point: the 1 GH holds have not settled in its few
+    # microseconds. Path a's operating points may come from one, between the
+    # echo lines of their mode, because the sweeps then find the DC point
+    # from them.
+    foreach {name guess} {guess_a_run run guess_a_integrate integrate guess_a_hold hold
+            guess_a_reset reset guess_b_run {} sweep_a_run {} sweep_a_integrate {}
+            sweep_a_hold {} sweep_a_reset {} sweep_b_run {}} {
+        set log [file join $folder $name.log]
         if {![file exists $log]} {
             error "$log is missing"
         }
         set channel [open $log r]
         set text [read $channel]
         close $channel
-        # path a's guesses may come from a transient; its sweeps may not
-        if {$path eq "a"} {
-            if {[catch {loop::without_guesses $text {run integrate hold reset}} text]} {
-                error "$log: $text"
-            }
+        if {$guess ne {} && [catch {loop::without_guesses $text [list $guess]} text]} {
+            error "$log: $text"
         }
         if {[regexp -nocase {transient op started} $text]} {
             error "ngspice found an operating point only by a transient (see $log), so the loop gains after it are not about the DC point"

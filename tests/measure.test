@@ -372,17 +372,10 @@ test margin-band-pass {an integrator-like loop rising from below 1 takes the mar
     format %.1f [dict get $result margin]
 } -result 95.7
 
-# ngspice's lines for the guesses of the four modes of path a, with lines in HOLD's
-proc guesses {args} {
-    set lines {}
-    foreach mode {run integrate hold reset} {
-        lappend lines "$mode guess begins"
-        if {$mode eq "hold"} {
-            lappend lines {*}$args
-        }
-        lappend lines "$mode guess ends"
-    }
-    return $lines
+# path a's log of its operating point in a mode, with lines between the echo lines
+proc guess_log {folder mode args} {
+    write_table [file join $folder guess_a_$mode.log] "Note: Dynamic gmin stepping completed" \
+        [list "$mode guess begins" {*}$args "$mode guess ends"]
 }
 
 # a stability run folder with every case at 76.4 deg, one case at 51.9 deg
@@ -401,8 +394,12 @@ proc stability_folder {name worse} {
             }
         }
     }
-    write_table [file join $name path_a.log] "Note: Dynamic gmin stepping completed" [guesses]
-    write_table [file join $name path_b.log] "Note: Dynamic gmin stepping completed" {}
+    foreach mode {run integrate hold reset} {
+        guess_log $name $mode
+    }
+    foreach log {guess_b_run sweep_a_run sweep_a_integrate sweep_a_hold sweep_a_reset sweep_b_run} {
+        write_table [file join $name $log.log] "Note: Dynamic gmin stepping completed" {}
+    }
     return $folder
 }
 
@@ -443,34 +440,80 @@ test stability-missing {a missing case table fails the report} -body {
 
 test stability-transient-op {an operating point found by a transient fails the report} -body {
     set folder [stability_folder transient none]
-    write_table [file join transient path_b.log] "Warning: source stepping failed" {{Note: Transient op started}}
+    write_table [file join transient sweep_b_run.log] "Warning: source stepping failed" {{Note: Transient op started}}
     exec tclsh [file join $::root measure report.tcl] stability $folder
-} -returnCodes error -match glob -result {*only by a transient*}
+} -returnCodes error -match glob -result {*only by a transient*sweep_b_run.log*}
+
+test stability-guess-b-transient {path b's operating point may not come from a transient} -body {
+    set folder [stability_folder guessb none]
+    write_table [file join guessb guess_b_run.log] "Warning: source stepping failed" {{Note: Transient op started}}
+    exec tclsh [file join $::root measure report.tcl] stability $folder
+} -returnCodes error -match glob -result {*only by a transient*guess_b_run.log*}
 
 test stability-guess-transient {a transient for the HOLD guess is accepted} -body {
     set folder [stability_folder guess none]
-    write_table [file join guess path_a.log] "Note: Dynamic gmin stepping completed" \
-        [guesses {Note: Transient op started} {Note: Transient op finished successfully}]
+    guess_log guess hold {Note: Transient op started} {Note: Transient op finished successfully}
     stability_figures $folder
 } -result {opamp1 76.4 cmfb1 76.4 opamp2 76.4 cmfb2 76.4}
 
-test stability-sweep-transient {a transient after the RESET guess fails the report} -body {
-    set folder [stability_folder sweep none]
-    write_table [file join sweep path_a.log] "Note: Dynamic gmin stepping completed" \
-        [concat [guesses] {{Note: Transient op started}}]
+test stability-guess-outside {a transient after the echo lines of the RESET guess fails the report} -body {
+    set folder [stability_folder outside none]
+    write_table [file join outside guess_a_reset.log] "Note: Dynamic gmin stepping completed" \
+        {{reset guess begins} {reset guess ends} {Note: Transient op started}}
     exec tclsh [file join $::root measure report.tcl] stability $folder
-} -returnCodes error -match glob -result {*only by a transient*}
+} -returnCodes error -match glob -result {*only by a transient*guess_a_reset.log*}
 
-test stability-no-guess {a path a log without the RESET guess fails the report} -body {
+test stability-sweep-transient {a transient in the RESET sweeps fails the report} -body {
+    set folder [stability_folder sweep none]
+    write_table [file join sweep sweep_a_reset.log] "Note: Dynamic gmin stepping completed" \
+        {{Note: Transient op started}}
+    exec tclsh [file join $::root measure report.tcl] stability $folder
+} -returnCodes error -match glob -result {*only by a transient*sweep_a_reset.log*}
+
+test stability-no-guess {a RESET guess log without its echo lines fails the report} -body {
     set folder [stability_folder noguess none]
-    write_table [file join noguess path_a.log] "Note: Dynamic gmin stepping completed" [lrange [guesses] 0 end-2]
+    write_table [file join noguess guess_a_reset.log] "Note: Dynamic gmin stepping completed" {}
     exec tclsh [file join $::root measure report.tcl] stability $folder
 } -returnCodes error -match glob -result {*the reset guess*}
 
-test stability-no-log {a run folder without ngspice's log fails the report} -body {
+test stability-no-log {a run folder without one of ngspice's logs fails the report} -body {
     set folder [stability_folder nolog none]
-    file delete [file join $folder path_a.log]
+    file delete [file join $folder sweep_a_hold.log]
     exec tclsh [file join $::root measure report.tcl] stability $folder
-} -returnCodes error -match glob -result {*path_a.log is missing*}
+} -returnCodes error -match glob -result {*sweep_a_hold.log is missing*}
+
+# an operating point as ngspice writes it with filetype=ascii
+proc raw_point {count rows values} {
+    set text "Title: point\nPlotname: Operating Point\nFlags: real\nNo. Variables: $count\nNo. Points: 1\nVariables:\n"
+    foreach row $rows {
+        append text "\t[join $row \t]\n"
+    }
+    append text "Values:\n 0"
+    foreach value $values {
+        append text "\t$value\n"
+    }
+    return $text
+}
+
+test nodesets-voltages {every node voltage becomes a nodeset, currents and model nodes do not} -body {
+    loop::nodesets [raw_point 4 {{0 v(vdd) voltage} {1 i(v.xa0.v1a) current} {2 v(n.xa0.xm1.nsg13_lv_nmos#gp) voltage} {3 v(xa0.x1p) voltage}} \
+        {1.2 -3.5e-06 0.7 5.981e-01}]
+} -result ".nodeset v(vdd)=1.2\n.nodeset v(xa0.x1p)=5.981e-01"
+
+test nodesets-count {a raw file with fewer values than variables fails} -body {
+    loop::nodesets [raw_point 3 {{0 v(vdd) voltage} {1 v(a) voltage} {2 v(b) voltage}} {1.2 0.6}]
+} -returnCodes error -match glob -result {*2 values for 3 variables*}
+
+test nodesets-garbled {a value that is not a number fails} -body {
+    loop::nodesets [raw_point 2 {{0 v(vdd) voltage} {1 v(a) voltage}} {1.2 nan}]
+} -returnCodes error -match glob -result {*v(a) has the value nan*}
+
+test nodesets-not-op {a raw file of another analysis fails} -body {
+    loop::nodesets [string map {{Operating Point} {AC Analysis}} [raw_point 1 {{0 v(vdd) voltage}} {1.2}]]
+} -returnCodes error -match glob -result {*no operating point*}
+
+test nodesets-empty {a raw file without its values fails} -body {
+    loop::nodesets "Title: point\nPlotname: Operating Point\nNo. Variables: 1\nVariables:\n\t0\tv(vdd)\tvoltage\n"
+} -returnCodes error -match glob -result {*no variable or value section*}
 
 cleanupTests

@@ -45,3 +45,5 @@ Phase margins in degrees, code 0 / code 31, from `signoff sim signoff/clasp_delt
 The worst case of op-amp 1 is RESET at code 31, and of its common-mode loop RESET at ff_hot. A first trial without the common-mode hold met 55 degrees in every case at tt and ff_hot (narrower reset switches) but found no operating point at ss_cold at code 0, nor reliably in RESET and HOLD.
 
 The Miller-capacitor fault (tests/faults/opamp1_half_miller.patch) is caught by this deck: `signoff run signoff/clasp_delta.toml --only faults` on the same working tree planted it and read pm_opamp1 = 50.2 degrees at ff_hot, below 55 at two of the three corners (values 50.2 to 61.2 degrees). The same command also started a clean run of every row, which was stopped; the whole CI run repeats the fault check.
+
+The two decks were later split by mode, with each mode's operating point found once and handed to its sweeps as nodesets (stability-speed.md).
