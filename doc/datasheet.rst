@@ -548,25 +548,25 @@ Plots
 
 Rin C1 against code at the three corners on the extracted int1, from the AC
 analyses of the trim bench. The dashed line is the nominal 488.3 ns. The run
-is the trim bench of a signoff run older than the one in the table, by
-``.ci/run`` in a clean clone of commit fbdd9e9 (``make plots`` on that
-run's folders).
+is the trim bench of the CI run of commit 06a11dc.
 
 .. image:: plots/loop_opamp1_tt.png
 
 Loop gain of op-amp 1 in its integrator, run mode, at codes 0 and 31, tt,
-on the schematic int1, from the stability bench of the same run.
+opened in the extracted int1, from the stability bench of the same run.
 
 .. image:: plots/modulator_tt.png
 
-The states x1 and x2 and DOUT at +0.25 FS, tt, with int1 extracted and the
-other blocks schematic, from the mod_dc run of the same signoff run.
+The states x1 and x2 and DOUT at +0.25 FS, tt, with int1 and int2 extracted
+and the quantizer and bias block schematic, from the mod_dc run of the CI run
+of commit 06a11dc (``make plots`` on that run's folders).
 
 .. image:: plots/model_spectrum_tt.png
 
-The spectrum of the real-number model at tt, trimmed to code 10, with a
--6 dBFS tone at 19.92 kHz over 2^15 samples (Blackman window), from the
-model_sndr run of the same signoff run: 69.34 dB SNDR in 100 kHz. The
+The spectrum of the real-number model at tt, trimmed to code 15, with a
+-6 dBFS tone at 19.92 kHz (bin 51) over 2^15 samples (Blackman window), from
+the model_sndr run of the same CI run: 68.51 dB SNDR in 100 kHz for this tone,
+68.70 dB from the noise power of its five runs. The
 dashed line marks the band edge. The noise rises at 40 dB a decade above the band, as the
 second-order loop shapes it.
 

@@ -49,7 +49,7 @@ The table lists every row of the specification with its limit, its figure at eac
 
 Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET, each loop opened inside the integrator that the netlist brings (doc/notes/stability-extracted-loops.md). int1 and int2 are the drawn cores in every transistor figure: their extracted layouts, with each transistor's fingers merged (`make netlist`). The quantizer and the bias block are simulated from their schematics. The same run gave SIGNOFF PASS for `signoff run signoff/int1.toml`, SIGNOFF PASS for `signoff run signoff/int2.toml` and SIGNOFF PASS for `signoff run signoff/crossed.toml` (doc/crossed_corners.rst). The Miller fault read 49.1, 53.1 and 45.3 degrees for pm_opamp1 at tt, ss_cold and ff_hot, the ELD fault 41.9 dB and the integration-count fault 15 failures, each caught. Every whole-modulator run now carries a guard pulse beside the bench's clock, because single time steps across a clock edge were the cause of the "timestep too small" stops (doc/notes/clock-edge-steps.md). 1 of the 32 modulator runs still needed the Gear retry (mod_offset sample 11, at 1.55 us and not on a clock edge), against 5 of 35 in the run before. `signoff/pending` holds model_states, which cannot be resolved in one 320-clock window because the loop wanders between bit patterns at +/-0.5 FS (doc/notes/model-states-corners.md), long_runs_160us: the 160 us run at tt finished on the trapezoidal rule, the one at ss_cold stopped at 140 us, and model_rails_operating_point: the model's output-limit decks accept ngspice's transient operating point, which every other block deck refuses (doc/notes/model-rails-extracted-int2.md).
 
-After a whole `signoff run signoff/clasp_delta.toml`, `make results` prints this table from `build/signoff/clasp_delta/spec/values.csv` (`make results FORMAT=rst` for the datasheet), and `make plots` draws the plots in doc/plots/ from the run folders beside it. `RUNS=FOLDER` takes the `spec` folder of another run, and `PLOTS=` picks some of spectrum, trim_rc, modulator and loop. Both fail on a missing or garbled file. The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and names the run that drew each plot: model_spectrum_tt.png, trim_rc.png, loop_opamp1_tt.png and modulator_tt.png are from the CI run of commit fbdd9e9 (`make plots` on its folders, int1 extracted and int2 from its schematic) and were not redrawn from the run in the table, because the image has no gnuplot, and int1_layout.png and int2_layout.png are from `make layout-plot`.
+After a whole `signoff run signoff/clasp_delta.toml`, `make results` prints this table from `build/signoff/clasp_delta/spec/values.csv` (`make results FORMAT=rst` for the datasheet), and `make plots` draws the plots in doc/plots/ from the run folders beside it. `RUNS=FOLDER` takes the `spec` folder of another run, and `PLOTS=` picks some of spectrum, trim_rc, modulator and loop. Both fail on a missing or garbled file. The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and names the run that drew each plot: model_spectrum_tt.png, trim_rc.png, loop_opamp1_tt.png and modulator_tt.png are from the clean-clone CI run of commit 06a11dc (`make plots` on its folders, both integrators extracted), and int1_layout.png and int2_layout.png are from `make layout-plot`.
 
 ## Setting up
 
@@ -60,7 +60,7 @@ make typ     # the whole modulator in ngspice at tt: bitstream mean against the 
 make test    # measurement, model, sequencer, trim and netlist tests, the integrator layouts, then signoff run on signoff/int1.toml, signoff/int2.toml, signoff/clasp_delta.toml and signoff/crossed.toml
 ```
 
-`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds both integrator layouts, runs `signoff run signoff/int1.toml` and `signoff run signoff/int2.toml` (DRC, LVS and the RC steps of each extracted integrator at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds and build/layout/int2.gds, `make netlist` also extracts them and writes build/layout/int1_merged.spice and build/layout/int2_merged.spice, which signoff/clasp_delta.toml, signoff/crossed.toml and signoff/int2.toml simulate, and `make layout-plot` redraws doc/plots/int1_layout.png and doc/plots/int2_layout.png. `make model-sndr CORNER=ss_cold` trims int1 at the corner, runs the block simulations there and then the real-number model over 2^15 samples, and prints the SNDR. `make seq-bench`, `make seq-reset` and `make seq-flow` run the sequencer's self-checking testbench and its reset test in Icarus, and its OpenROAD flow (about two minutes on two cores). `make plots` also needs gnuplot (the Debian package gnuplot-nox), which the image lacks. `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml). `make offset-split` splits the offset of the schematic int1 by device group over 40 mismatch samples at tt (benches/offset_split.toml, doc/notes/offset-contributors.md).
+`make trim CORNER=ss_cold` builds the int1 layout and runs the production trim at a corner on its extracted netlist. `make layout` builds both integrator layouts, runs `signoff run signoff/int1.toml` and `signoff run signoff/int2.toml` (DRC, LVS and the RC steps of each extracted integrator at every corner) and then the trim at CORNER. `make gds` only writes build/layout/int1.gds and build/layout/int2.gds, `make netlist` also extracts them and writes build/layout/int1_merged.spice and build/layout/int2_merged.spice, which signoff/clasp_delta.toml, signoff/crossed.toml and signoff/int2.toml simulate, and `make layout-plot` redraws doc/plots/int1_layout.png and doc/plots/int2_layout.png. `make model-sndr CORNER=ss_cold` trims int1 at the corner, runs the block simulations there and then the real-number model over 2^15 samples, and prints the SNDR. `make seq-bench`, `make seq-reset` and `make seq-flow` run the sequencer's self-checking testbench and its reset test in Icarus, and its OpenROAD flow (about two minutes on two cores). `make plots` also needs gnuplot (the Debian package gnuplot-nox). `make stability CORNER=ss_cold` runs the stability bench at one corner: every loop at codes 0 and 31, op-amp 1 and its common-mode loop in every mode. `make hold` holds int1 for 100 us at ff_hot with the clock running, a record too long for CI (benches/hold.toml). `make offset-split` splits the offset of the schematic int1 by device group over 40 mismatch samples at tt (benches/offset_split.toml, doc/notes/offset-contributors.md).
 
 ## Sign-off
 
