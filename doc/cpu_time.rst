@@ -237,3 +237,18 @@ minutes in the rows and again in the Miller fault, where it is the longest
 run of the fault check: every AC sweep finds its own operating point, and at
 ss_cold each of them goes through dynamic gmin stepping, because the PSP103
 model has no Newton step limiting. That cause is not yet mended.
+
+The cause was that ngspice sets the circuit up afresh for every analysis of a
+control section, so every sweep started its operating point from zero. Each
+mode's operating point is now found once, in a deck of its own, and handed to
+that mode's sweeps as nodesets on every node
+(``doc/notes/stability-speed.md``). ``signoff sim signoff/clasp_delta.toml
+stability --corner ss_cold`` then took 1.1 minutes and 3.3 CPU-min, with
+every margin within 0.001 degree of the CI run of 06a11dc, and the three
+corners of the Miller fault took 4.4 minutes on a loaded machine. The block
+simulations of the model now run the quantizer's three decks in a second
+process beside the integrators' decks: 61 s of wall time at tt against about
+2 minutes, with the same figures (``signoff sim signoff/clasp_delta.toml
+model_sndr --corner tt`` on the working tree that became commit ab00efe). Because the
+fault check gives each fault two corners at once, the ELD fault's model_sndr
+runs in two waves, and each wave is now about a minute shorter.
