@@ -72,15 +72,6 @@ proc simulate {name body expected {fallback {}}} {
     set log [read $channel]
     close $channel
     set errors {(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|unable to open|mismatched|no such command|undefined parameter|too (few|many) parameters for subcircuit|transient op started|measure .* failed|meas.*failed}
-    # The rails decks hold no latch, and on the extracted int2 at ss_cold only
-    # ngspice's transient operating point finds the negative limit, so there
-    # the point that it settles to is taken, if it finishes.
-    if {$name in {int1_rails int2_rails}} {
-        set errors [string map {{|transient op started} {}} $errors]
-        if {[regexp {Transient op started} $log] && ![regexp {Transient op finished successfully} $log]} {
-            fail "ngspice's transient operating point did not finish on $name.sp, see [file join $folder $name.log]"
-        }
-    }
     set match "ngspice exited with an error"
     if {$fallback ne {} && [regexp -nocase {timestep too small} $log]} {
         file rename -force $name.log $name.1.log
@@ -285,20 +276,27 @@ integrator_figures 2 $int2
 # Output limits of both integrators, for the rails of the model's states:
 # reset open and the hold off, the op-amp has no DC feedback, so the DAC
 # drives its output to one limit and, turned round, to the other.
+# Each limit is the last point of a DC sweep that fades the hold out, each
+# point starting from the one before. An op would meet a singular matrix in
+# its first iteration and restart gmin stepping from zero, and so found no
+# point for the extracted int2 at ss_cold. Near a limit the idle bank bits on
+# the low output float on leakage, and some points took over 200 Newton
+# iterations, hence the higher itl2.
 proc rails {index circuit dac reset} {
     global vdd
-    set control ".control\n"
+    set control ".control\noption itl2=1000\n"
     if {$reset} {
         append control "alter vrst dc=0\nalter vrstb dc=$vdd\n"
     }
-    append control "alter vmode dc=0\nop\nlet x${index}_rail_a_v = v(outp) - v(outn)\nprint x${index}_rail_a_v\n"
+    set sweep "dc vmode 1 0 -0.01\nlet x = v(outp) - v(outn)\n"
+    append control $sweep "let x${index}_rail_a_v = x\[length(x) - 1\]\nprint x${index}_rail_a_v\n"
     foreach side {pa na} {
         append control "alter v$dac$side dc=$vdd\n"
     }
     foreach side {pb nb} {
         append control "alter v$dac$side dc=0\n"
     }
-    append control "op\nlet x${index}_rail_b_v = v(outp) - v(outn)\nprint x${index}_rail_b_v\n.endc\n"
+    append control $sweep "let x${index}_rail_b_v = x\[length(x) - 1\]\nprint x${index}_rail_b_v\n.endc\n"
     set values [simulate int${index}_rails $circuit$control [list x${index}_rail_a_v x${index}_rail_b_v]]
     set a [dict get $values x${index}_rail_a_v]
     set b [dict get $values x${index}_rail_b_v]

@@ -25,7 +25,7 @@ The model reads nothing but its parameter file, which the benches write from wha
 | a1_db, gbw1_hz, c1_f | AC of int1 about the hold: A = -x / g at 100 Hz; GBW = abs(A) f at 4 MHz; C from the bank current over the voltage across it at 200 kHz |
 | en1_v_rthz | .noise of int1 about the hold, input-referred, 1 kHz to 100 kHz |
 | r_in2_ohm, r_dac2_*, vos2_v, a2_db, gbw2_hz, c2_f, en2_v_rthz | int2 in the same hold, loaded by 10 kOhm |
-| x1_max_v, x1_min_v, x2_max_v, x2_min_v | each integrator with its reset open and the hold off, at an operating point with the DAC as in the hold and again turned round: the op-amp has no DC feedback, and x rests at its limit on either side |
+| x1_max_v, x1_min_v, x2_max_v, x2_min_v | each integrator with its reset open and the hold off, with the DAC as in the hold and again turned round: the op-amp has no DC feedback, and x rests at its limit on either side. Each limit is the last point of a DC sweep that fades the hold out (doc/notes/model-rails-extracted-int2.md) |
 | t_sample_s, t_comp_s, t_dac1_s, t_dac2_s | quantizer transient, x2 = 0, 5 clocks: clock pin to CLK_COMP, to the SR latch output, and from the falling edge to the DAC1 gates and to V and VB |
 | t_leg1_s, t_leg2_s | each integrator in its hold, its DAC turned over by ideal gate steps: the output ramp's intercept, fitted from 25 ns to 45 ns after the step, less that of the model's own integrator (model/dac_step.tcl); added to t_dac1_s and t_dac2_s |
 | t_decide_s | quantizer transient, x2 ramped at 2 mV/ns through the thresholds (falling after a high bit, rising after a low one): the time from the clock pin at which the comparator reads x2, from the shift of the threshold against the static one; the comparator samples there (t_sample_s is printed but not used) |
