@@ -42,6 +42,7 @@ set boltzmann 1.380649e-23
 
 set figures [dict create]
 set cpu_seconds 0.0
+set runs [dict create]
 
 proc figure {name value} {
     if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
@@ -53,9 +54,15 @@ proc figure {name value} {
 # One ngspice run a deck. A failed measure only prints a message and
 # leaves no value, so every expected name must be printed once. A deck that
 # stops on "timestep too small" is run once more with the body fallback, if
-# there is one; its first log is kept beside.
+# there is one; its first log is kept beside. start and finish split a run,
+# so that other decks can go on beside it.
 proc simulate {name body expected {fallback {}}} {
-    global env folder cpu_seconds
+    start $name $body
+    return [finish $name $expected $fallback]
+}
+
+proc start {name body} {
+    global env runs
     set channel [open $name.sp w]
     puts $channel "clasp-delta block simulation, $name"
     puts $channel ".include $env(SIGNOFF_HEADER)"
@@ -63,8 +70,15 @@ proc simulate {name body expected {fallback {}}} {
     puts $channel $body
     puts $channel ".end"
     close $channel
+    dict set runs $name [open |[list sh -c "ngspice -b $name.sp > $name.log 2>&1; status=\$?; times; exit \$status"] r]
+}
 
-    set status [catch {exec sh -c "ngspice -b $name.sp > $name.log 2>&1; status=\$?; times; exit \$status"} times]
+proc finish {name expected {fallback {}}} {
+    global folder cpu_seconds runs
+    set pipe [dict get $runs $name]
+    dict unset runs $name
+    set times [read $pipe]
+    set status [catch {close $pipe}]
     set times [lindex [split [string trim $times] \n] end]
     foreach {match minutes seconds} [regexp -all -inline {(\d+)m([0-9.]+)s} $times] {
         set cpu_seconds [expr {$cpu_seconds + $minutes * 60 + $seconds}]
@@ -295,7 +309,7 @@ integrator_figures 2 $int2
 # point for the extracted int2 at ss_cold. Near a limit the idle bank bits on
 # the low output float on leakage, and some points took over 200 Newton
 # iterations, hence the higher itl2.
-proc rails {index circuit dac reset} {
+proc start_rails {index circuit dac reset} {
     global vdd
     set control ".control\noption itl2=1000\n"
     if {$reset} {
@@ -310,7 +324,11 @@ proc rails {index circuit dac reset} {
         append control "alter v$dac$side dc=0\n"
     }
     append control $sweep "let x${index}_rail_b_v = x\[length(x) - 1\]\nprint x${index}_rail_b_v\n.endc\n"
-    set values [simulate int${index}_rails $circuit$control [list x${index}_rail_a_v x${index}_rail_b_v]]
+    start int${index}_rails $circuit$control
+}
+
+proc finish_rails {index} {
+    set values [finish int${index}_rails [list x${index}_rail_a_v x${index}_rail_b_v]]
     set a [dict get $values x${index}_rail_a_v]
     set b [dict get $values x${index}_rail_b_v]
     if {$a * $b >= 0} {
@@ -319,8 +337,10 @@ proc rails {index circuit dac reset} {
     figure x${index}_max_v [expr {max($a, $b)}]
     figure x${index}_min_v [expr {min($a, $b)}]
 }
-rails 1 $int1_circuit d1 1
-rails 2 $int2_circuit d2 0
+
+# the rails decks run beside the DAC legs, which need nothing from them
+start_rails 1 $int1_circuit d1 1
+start_rails 2 $int2_circuit d2 0
 
 # DAC legs: each integrator in its hold, its DAC gates turned over by ideal
 # steps at 10 ns, against the model's integrator with the figures above. The
@@ -361,6 +381,8 @@ proc dac_leg {index circuit dac reset} {
 }
 dac_leg 1 $int1_circuit d1 1
 dac_leg 2 $int2_circuit d2 0
+finish_rails 1
+finish_rails 2
 
 # the quantizer's figures and CPU time from the second process
 set output [read $quantizer_run]
