@@ -126,6 +126,13 @@ leaner before anything else.
      - 652 CPU-min (101.1 min of wall time)
      - ``.ci/run`` in a clean clone of commit 06a11dc on 8 cores, user time
        of ``time``; exit 0, SIGNOFF PASS for int1, int2 and crossed, SIGNOFF OPEN for clasp_delta
+   * - whole CI run with each stability mode's operating point found once,
+       and the quantizer's and rails' block decks beside the others
+     - 577 CPU-min (92.6 min of wall time)
+     - ``.ci/run`` in a clean clone of commit b81063c on 8 cores, user time
+       of ``time``, with simulations of another worktree beside it for
+       about 50 minutes of its rows; exit 0, the same verdicts and figures
+       as the run of 06a11dc
 
 The whole CI run on the extracted int1 took 92.5 minutes on 8 cores (commit
 74e555f), and 97.9 minutes in the CI run of commit cf6ac2c, above the 90
@@ -252,3 +259,19 @@ process beside the integrators' decks: 61 s of wall time at tt against about
 model_sndr --corner tt`` on the working tree that became commit ab00efe). Because the
 fault check gives each fault two corners at once, the ELD fault's model_sndr
 runs in two waves, and each wave is now about a minute shorter.
+
+The clean-clone CI run of commit b81063c, with both changes, took 92.6
+minutes and 577 CPU-min of its own, against 101.1 minutes and 652 CPU-min for
+06a11dc: 1.6 minutes to build, 82.8 minutes for the rows and 8.3 minutes for
+the fault check, in which the Miller fault took 2.5 minutes and the ELD
+fault, the longest, 8 minutes. Other simulations shared the 8 cores with its
+rows: short ngspice runs of a few seconds each, up to four at once, from the
+4th to the 50th minute, and two 160 us modulator runs at full priority from
+the 36th to the 51st minute (then at the lowest), about 30 CPU-min of the
+machine's time in all. Without them the rows would have taken about 4 minutes
+less, by the CPU time they took. The whole run thus came out 2.6 minutes
+above the 90 that the project allows itself, and an undisturbed run is
+expected at about 88 minutes, which is not yet shown. The largest costs left
+are the 22 whole-modulator runs of 384 clocks, 17 to 22 minutes each, and
+the three trim_sequence runs, 15 to 16 minutes, which start last.
+

@@ -305,8 +305,9 @@ Performance
 
 Every row of the specification is listed with its limit, its figure at each
 corner and the source of the figure. The figures are those of
-``signoff run signoff/clasp_delta.toml`` on commit 06a11dc, run by
-``.ci/run`` in a clean clone (101.1 minutes, exit 0). It met every row of
+``signoff run signoff/clasp_delta.toml`` on commit b81063c, run by
+``.ci/run`` in a clean clone (92.6 minutes, exit 0), and are the same to the
+printed digits as those of the clean-clone run of commit 06a11dc. It met every row of
 the specification and ended SIGNOFF OPEN, on the project's row model_states alone, which stands in ``signoff/pending``. The table is in the layout that
 ``doc/results.tcl`` prints from a run's ``spec/values.csv``. Where a row has
 two runs at a corner (vin_fs = +0.5 and -0.5 FS) both are given, in that
