@@ -47,7 +47,7 @@ The table lists every row of the specification with its limit, its figure at eac
 | int2_rc_trimmed | min -3.0, max 3.0 | % | -1.668 | -1.648 | -1.586 | transistors: int1 and int2 extracted |
 | model_states | min -5.0, max 5.0 | % | 26.42 / 1.373 | 16.5 / -15.69 | 10.78 / -3.947 | model from block simulations, against transistors |
 
-Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET, each loop opened inside the integrator that the netlist brings (doc/notes/stability-extracted-loops.md). int1 and int2 are the drawn cores in every transistor figure: their extracted layouts, with each transistor's fingers merged (`make netlist`). The quantizer and the bias block are simulated from their schematics. The same run gave SIGNOFF PASS for `signoff run signoff/int1.toml`, SIGNOFF PASS for `signoff run signoff/int2.toml` and SIGNOFF PASS for `signoff run signoff/crossed.toml` (doc/crossed_corners.rst). The Miller fault read 45.3 to 53.1 degrees for pm_opamp1 over tt, ss_cold and ff_hot, the ELD fault 41.9 dB and the integration-count fault 15 failures, each caught, and the fault check took 8.3 minutes. Every whole-modulator run now carries a guard pulse beside the bench's clock, because single time steps across a clock edge were the cause of the "timestep too small" stops (doc/notes/clock-edge-steps.md). 1 of the 32 modulator runs still needed the Gear retry (mod_offset sample 11, at 1.55 us and not on a clock edge, as in the run of 06a11dc), against 5 of 35 in the run before those. `signoff/pending` holds model_states, which cannot be resolved in one 320-clock window because the loop wanders between bit patterns at +/-0.5 FS (doc/notes/model-states-corners.md), and long_runs_160us: the 160 us run at tt finished on the trapezoidal rule, the one at ss_cold stopped at 140 us (doc/notes/clock-edge-steps.md). The model's output-limit decks now reach each limit by a DC sweep that fades the integrator's hold out, so every block deck again refuses ngspice's transient operating point (doc/notes/model-rails-extracted-int2.md).
+Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET, each loop opened inside the integrator that the netlist brings (doc/notes/stability-extracted-loops.md). int1 and int2 are the drawn cores in every transistor figure: their extracted layouts, with each transistor's fingers merged (`make netlist`). The quantizer and the bias block are simulated from their schematics. The same run gave SIGNOFF PASS for `signoff run signoff/int1.toml`, SIGNOFF PASS for `signoff run signoff/int2.toml` and SIGNOFF PASS for `signoff run signoff/crossed.toml` (doc/crossed_corners.rst). The Miller fault read 45.3 to 53.1 degrees for pm_opamp1 over tt, ss_cold and ff_hot, the ELD fault 41.9 dB and the integration-count fault 15 failures, each caught, and the fault check took 8.3 minutes. Every whole-modulator run now carries a guard pulse beside the bench's clock, because single time steps across a clock edge were the cause of the "timestep too small" stops (doc/notes/clock-edge-steps.md). 1 of the 32 modulator runs still needed the Gear retry (mod_offset sample 11, at 1.55 us and not on a clock edge, as in the run of 06a11dc), against 5 of 35 in the run before those. `signoff/pending` holds model_states, which cannot be resolved in one 320-clock window because the loop wanders between bit patterns at +/-0.5 FS (doc/notes/model-states-corners.md), and decision_steps_ci: the 160 us runs at tt and ss_cold now finish on the trapezoidal rule with a breakpoint source over the comparator's decision, which the CI benches do not carry yet for its CPU cost (doc/notes/clock-edge-steps.md). The model's output-limit decks now reach each limit by a DC sweep that fades the integrator's hold out, so every block deck again refuses ngspice's transient operating point (doc/notes/model-rails-extracted-int2.md).
 
 After a whole `signoff run signoff/clasp_delta.toml`, `make results` prints this table from `build/signoff/clasp_delta/spec/values.csv` (`make results FORMAT=rst` for the datasheet), and `make plots` draws the plots in doc/plots/ from the run folders beside it. `RUNS=FOLDER` takes the `spec` folder of another run, and `PLOTS=` picks some of spectrum, trim_rc, modulator and loop. Both fail on a missing or garbled file. The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and names the run that drew each plot: model_spectrum_tt.png, trim_rc.png, loop_opamp1_tt.png and modulator_tt.png are from the clean-clone CI run of commit 06a11dc (`make plots` on its folders, both integrators extracted), and int1_layout.png and int2_layout.png are from `make layout-plot`.
 
