@@ -95,7 +95,7 @@ Pins
      - 12.8 MHz clock
    * - RST_N
      - in
-     - sequencer reset, active low
+     - sequencer reset, active low, required after power-up
    * - TRIM_EN
      - in
      - asynchronous, starts one trim measurement
@@ -146,6 +146,8 @@ Sequencer
 ---------
 
 The sequencer (``rtl/trim_seq.sv``) rests in RUN, which RST_N low also sets.
+RST_N must be low across at least one rising CLK edge after power-up,
+because the flops have no power-on state.
 A rising TRIM_EN, after a two-flop synchroniser, starts one measurement.
 Reset clears the synchroniser, so a TRIM_EN that is high when RST_N is
 released also starts one. A TRIM_EN pulse that spans a rising clock edge
