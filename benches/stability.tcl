@@ -115,17 +115,18 @@ foreach path {a b} {
     }
 }
 
-# Path a leaves run mode one step at a time, as the sequencer does: INTEGRATE
-# connects the test pins and opens DAC1, HOLD opens the input and closes the
-# common-mode hold, RESET closes the reset switches. Path b stays in run mode.
+# Path a takes the switch settings of the sequencer's states: INTEGRATE
+# connects the test pins and opens DAC1, RESET also closes the reset switches,
+# HOLD opens the input and closes the common-mode hold in its place. Path b
+# stays in run mode.
 set integrate {
     "alter @vtesta\[dc\] = vsupply" "alter @vtestba\[dc\] = 0" "alter @vdacena\[dc\] = 0"
 }
+set reset [concat $integrate {"alter @vrsta\[dc\] = vsupply" "alter @vrstba\[dc\] = 0"}]
 set hold [concat $integrate {
     "alter @vconna\[dc\] = 0" "alter @vconnba\[dc\] = vsupply"
     "alter @r.xa0.xc1.r1\[resistance\] = 1" "alter @r.xa31.xc1.r1\[resistance\] = 1"
 }]
-set reset [concat $hold {"alter @vrsta\[dc\] = vsupply" "alter @vrstba\[dc\] = 0"}]
 set modes [list a run {} a integrate $integrate a hold $hold a reset $reset b run {}]
 
 # The two sweeps of Tian's method for one loop in both copies: voltage probes
@@ -220,34 +221,49 @@ proc check_log {name status guess} {
 cd $folder
 
 # Operating points: path a's may come from a transient, between the echo
-# lines, because in HOLD and RESET that was once the only way to one.
-set names {}
-foreach {path mode settings} $modes {
-    set name guess_${path}_$mode
-    set control [list .control "let vsupply = @vdd\[dc\]" {*}$settings]
-    if {$path eq "a"} {
-        lappend control "echo $mode guess begins" op "echo $mode guess ends"
-    } else {
-        lappend control op
+# lines, because in HOLD and RESET that was once the only way to one. RESET
+# starts from the INTEGRATE point, which differs only in the reset switches:
+# from the guesses alone it found no point at ss_cold with the input
+# switches closed, not even by a transient.
+set starts {reset integrate}
+proc find_points {chained} {
+    global modes starts nodesets points folder
+    set names {}
+    set decks {}
+    foreach {path mode settings} $modes {
+        set start [expr {[dict exists $starts $mode] ? [dict get $starts $mode] : ""}]
+        if {($start ne "") != $chained} {
+            continue
+        }
+        set guess [expr {$start eq "" ? $nodesets($path) : $points($path,$start)}]
+        set name guess_${path}_$mode
+        set control [list .control "let vsupply = @vdd\[dc\]" {*}$settings]
+        if {$path eq "a"} {
+            lappend control "echo $mode guess begins" op "echo $mode guess ends"
+        } else {
+            lappend control op
+        }
+        lappend control "set filetype=ascii" "write $name.raw" .endc
+        write_deck $name "clasp-delta stability, operating point of path $path, $mode" $path \
+            "$guess\n[join $control \n]"
+        lappend names $name $path $mode
+        lappend decks $name
     }
-    lappend control "set filetype=ascii" "write $name.raw" .endc
-    write_deck $name "clasp-delta stability, operating point of path $path, $mode" $path \
-        "$nodesets($path)\n[join $control \n]"
-    lappend names $name
-}
-set status [run_decks $names]
-foreach {path mode settings} $modes {
-    set name guess_${path}_$mode
-    check_log $name [dict get $status $name] [expr {$path eq "a" ? $mode : ""}]
-    if {[catch {
-        set channel [open $name.raw r]
-        set point [loop::nodesets [read $channel]]
-        close $channel
-    } message]} {
-        fail "[file join $folder $name.raw]: $message"
+    set status [run_decks $decks]
+    foreach {name path mode} $names {
+        check_log $name [dict get $status $name] [expr {$path eq "a" ? $mode : ""}]
+        if {[catch {
+            set channel [open $name.raw r]
+            set point [loop::nodesets [read $channel]]
+            close $channel
+        } message]} {
+            fail "[file join $folder $name.raw]: $message"
+        }
+        set points($path,$mode) $point
     }
-    set points($path,$mode) $point
 }
+find_points 0
+find_points 1
 
 # sweeps from those points, none of which may need a transient
 set names {}

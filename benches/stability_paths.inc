@@ -33,8 +33,8 @@ VDACENB DACENB 0 {vdd}
 * path a: op-amp 1 opened at its inputs and outputs
 * Each dchold closes the differential loop of an integrator at DC, because a static DAC would
 * otherwise run it into a rail. It leaves the common mode of the virtual grounds to the input
-* and DAC resistors, as in the modulator. In HOLD and RESET nothing else sets that common mode,
-* and the common-mode hold (cmhold) stands in for the held charge there.
+* and DAC resistors, as in the modulator. In HOLD nothing else sets that common mode, and the
+* common-mode hold (cmhold) stands in for the held charge there.
 .subckt path_a VDD CLKS RST RSTB CONN CONNB TEST TESTB DACEN C0 C1 C2 C3 C4
 
 * references, bias, input
@@ -145,11 +145,10 @@ FB GB 0 VSENSE 1
 
 * common-mode dc hold
 * A 1 GH inductor carries the common mode of the virtual grounds against VCM, and its
-* current is taken equally from both. R1 leaves it open in run mode and INTEGRATE, where the
-* input resistors set that common mode. In RESET the closed reset switches tie each input of
-* op-amp 1 to its output, which closes the positive common-mode loop through the tail of the
-* input pair, and dynamic gmin stepping failed at ss_cold without the hold. At ss_cold the
-* hold carries 1.5 uA and sets the virtual grounds 3 mV above the outputs. In HOLD it replaced
+* current is taken equally from both. R1 leaves it open in run mode, INTEGRATE and RESET,
+* where the input resistors are connected. Closed in RESET, it held the virtual grounds at VCM
+* against the outputs through the reset switches, and op-amp 1's loop at ff, 1.32 V, -40 C
+* then read 60 dB of DC gain and 49 degrees instead of 77 dB and 69 degrees. In HOLD it replaced
 * 10 MOhm to VCM from each virtual ground: with the extracted int1, the 1 nS of rshunt on every
 * node of the banks pulled the virtual grounds through those 10 MOhm to 0.40 V at code 0 and
 * 0.32 V at code 31 (tt), the tail of op-amp 1 fell to 0.09 V, its start-up node rose to
