@@ -21,7 +21,7 @@ m3, m4 = parts("XM3", 2, "pmos", "D1", "PB", "VDD"), parts("XM4", 2, "pmos", "D2
 switches = {name: switch(name, *nets) for name, nets in {
     "XSIA": ("RA", "GA", "CONN", "CONNB"), "XSIB": ("RB", "GB", "CONN", "CONNB"),
     "XSRA": ("GA", "OUTP", "RST", "RSTB"), "XSRB": ("GB", "OUTN", "RST", "RSTB"),
-    "XSTA": ("OUTP", "ATP", "TEST", "TESTB"), "XSTB": ("OUTN", "ATN", "TEST", "TESTB")}.items()}
+    "XSTA": ("OUTP", "TA", "TEST", "TESTB"), "XSTB": ("OUTN", "TB", "TEST", "TESTB")}.items()}
 switch_order = ["XSIA", "XSIB", "XSRA", "XSRB", "XSTA", "XSTB"]
 
 rows = [
@@ -61,23 +61,25 @@ size = sizes("XRZ1")
 rows.append(Row("passives", -1, 1, resistors + [
     Resistor("XRZ1", "D1", "Z1", l=size["l"]), Resistor("XRZ2", "D2", "Z2", l=size["l"]),
     Capacitor("XCC1", "Z1", "OUTN", sizes("XCC1")["w"]), Capacitor("XCC2", "Z2", "OUTP", sizes("XCC2")["w"]),
-    Capacitor("XCS1", "OUTP", "CM", sizes("XCS1")["w"]), Capacitor("XCS2", "OUTN", "CM", sizes("XCS2")["w"])]))
+    Capacitor("XCS1", "OUTP", "CM", sizes("XCS1")["w"]), Capacitor("XCS2", "OUTN", "CM", sizes("XCS2")["w"]),
+    Resistor("XRTA", "TA", "ATP", l=sizes("XRTA")["l"]), Resistor("XRTB", "TB", "ATN", l=sizes("XRTB")["l"])]))
 
 channels = [Channel(name) for name in "ABCD"]
 draw.assign(rows, channels)
 
-# test pins beside the rail
-# The test switches are closed while int1 integrates in the trim. With ATN next to DA, the
-# opposite output reached GA through RDA and read as a smaller C1 in the held voltages, so the
-# pins and their gate get tracks away from every net that leads to a virtual ground.
+# test nets beside the rail
+# The test switches are closed while int1 integrates in the trim. With the test pin next to DA,
+# the opposite output reached GA through RDA and read as a smaller C1 in the held voltages, so
+# the switch ends and their gate get tracks away from every net that leads to a virtual ground.
+# ATP and ATN take the last tracks of the far channel.
 for channel in channels:
-    if "ATN" in channel.nets:
+    if "TB" in channel.nets:
         gate = "TEST" if "TEST" in channel.nets else "TESTB"
-        for net in ("ATP", gate, "ATN"):
+        for net in ("TA", gate, "TB"):
             channel.nets.remove(net)
         rail = max(("VDD", "VSS"), key=channel.nets.index)
         position = channel.nets.index(rail) + 1
-        channel.nets[position:position] = ["ATP", gate, "ATN"]
+        channel.nets[position:position] = ["TA", gate, "TB"]
 
 draw.place_rows(rows, channels)
 
