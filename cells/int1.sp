@@ -145,11 +145,11 @@ XMI4P C4B C4 VDD VDD sg13_lv_pmos w=1u l=0.13u
 * reset and test switches
 XSRA GA OUTP RST RSTB VDD VSS int1_tg wn=16u wp=32u l=0.3u $ the input current flows through it in RESET
 XSRB GB OUTN RST RSTB VDD VSS int1_tg wn=16u wp=32u l=0.3u $ the input current flows through it in RESET
-* The tester's 10 pF hung on the outputs through the switch alone, whose resistance ran from
-* 1.4 kOhm (ff) to about 9 kOhm (ss_cold). Near op-amp 1's common-mode crossing at ff, 1.32 V,
-* -40 C that cost 5 degrees of its margin. A poly resistor now sets the isolation, and a switch
-* four times wider keeps the pin's time constant under 100 ns at every corner, so the held
-* voltage still settles in the five clocks before a read.
+* Through a 1 um / 2 um switch alone (1.9 kOhm at ff, -40 C) the tester's 10 pF loaded the
+* outputs near op-amp 1's common-mode crossing and left that loop 54.3 degrees in RESET. A poly
+* resistor now sets the isolation. The switch is four times wider, so the path stays below the
+* 18 kOhm that the small switch had at ss_cold, and the held voltage still settles in the
+* five clocks before a read.
 XSTA OUTP TA TEST TESTB VDD VSS int1_tg wn=4u wp=8u l=0.3u
 XSTB OUTN TB TEST TESTB VDD VSS int1_tg wn=4u wp=8u l=0.3u
 XRTA TA ATP VSS rppd w=1u l=29.17u b=0 $ 7.5 kOhm, three eighths of a resistor unit

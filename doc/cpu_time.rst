@@ -133,6 +133,13 @@ leaner before anything else.
        of ``time``, with simulations of another worktree beside it for
        about 50 minutes of its rows; exit 0, the same verdicts and figures
        as the run of 06a11dc
+   * - whole CI run with the test-pin resistors of int1, RESET's operating
+       point found from INTEGRATE's, and the stability rows at ff_cold
+     - 347 CPU-min (54.1 min of wall time)
+     - ``.ci/run`` in a clean clone of commit ddf56ed on 8 cores, user time
+       of ``time``, alone on the machine but for a few seconds of ngspice;
+       exit 0, SIGNOFF PASS for int1, int2 and crossed, SIGNOFF OPEN for
+       clasp_delta
 
 The whole CI run on the extracted int1 took 92.5 minutes on 8 cores (commit
 74e555f), and 97.9 minutes in the CI run of commit cf6ac2c, above the 90
@@ -275,3 +282,14 @@ expected at about 88 minutes, which is not yet shown. The largest costs left
 are the 22 whole-modulator runs of 384 clocks, 17 to 22 minutes each, and
 the three trim_sequence runs, 15 to 16 minutes, which start last.
 
+The clean-clone CI run of commit ddf56ed took 54.1 minutes and 347 CPU-min:
+49.2 minutes for the rows of ``signoff/clasp_delta.toml`` and 4.1 minutes
+for the fault check. Its trim searches took 34.7 to 44.4 CPU-s
+(``search_cpu_s``) against 57 to 70 CPU-s in the runs above, so this machine
+ran the same work about 1.5 times as fast, and its minutes cannot be set
+against theirs. The CI run that landed commit 450b545 took 114.6 minutes.
+The commit adds the stability bench, the trim and the reset sweep at ff_cold
+to ``signoff/crossed.toml``, whose rows took 2.7 minutes beside the other
+configurations, and the stability bench now finds RESET's operating point
+after the other modes' instead of beside them. 1 of the 32 modulator runs
+needed the Gear retry (trim_sequence at ss_cold, at 22.7 us).

@@ -8,7 +8,8 @@ lose headroom, gain or trim range that the locked corners do not show. Each
 block's shortest bench was run once at each of them, outside CI, from
 ``signoff/crossed.toml``, which holds these corners. The same
 configuration keeps the op-amp 1 reset sweep and the trim of the extracted
-int1 at the crossings as rows, which CI runs.
+int1 at the crossings as rows, which CI runs, and the four stability rows at
+ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -43,10 +44,18 @@ int1 at the crossings as rows, which CI runs.
      - 1.08 V
      - 85 C
      - wcs (largest RC)
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs (smallest RC)
 
 ss_rcmax_hot is the slowest crossing and holds the largest RC with the
 slowest op-amps. It was added after the first cut and the drawn int1 runs
-below, so their tables do not list it.
+below, so their tables do not list it. ff_cold is ff_hot at -40 C, where
+op-amp 1's common-mode loop crosses highest. It was added with rows of
+its own on the stability bench (section Stability at ff_cold), and the
+earlier tables do not list it either.
 
 The benches are:
 
@@ -66,7 +75,8 @@ The benches are:
        near VDD would show as an error of several hundred millivolts.
    * - stability
      - int1, int2, quantizer, bias
-     - Phase margins of both op-amps and both common-mode loops.
+     - Phase margins of both op-amps and both common-mode loops, with rows
+       at ff_cold alone.
    * - trim
      - int1
      - The trim procedure, then the RC error at the chosen code and the
@@ -489,3 +499,49 @@ At ss_rcmin_cold the trim chooses no code: the first code searched holds
 for that corner. At ff_lowv_hot Rdac2 C2 reads -2.99 %, at the edge of
 the 3 % row. The largest step is at code 0 and reads 2.97 % to 2.996 % at
 every crossing that trimmed, against a limit of 3 %. The stability and start-up benches were not run on this tree.
+
+Stability at ff_cold
+--------------------
+
+With fast transistors at 1.32 V and -40 C, op-amp 1's common-mode loop
+crosses highest, at 7.2 MHz in RESET against about 5 MHz at ff_hot. Through
+the 1 um / 2 um test switches alone the tester's 10 pF then left that loop
+54.31 degrees in RESET (commit e35fe67). The test pins now reach the
+outputs through a switch four times wider and 7.5 kOhm
+(``doc/notes/opamp1-cmfb-tester-load.md``), and four rows of
+``signoff/crossed.toml`` hold each loop to 55 degrees at ff_cold alone.
+The trim and reset-sweep rows run there too. Figures of the clean-clone CI
+run of commit ddf56ed (``signoff run signoff/crossed.toml``, SIGNOFF PASS),
+int1 and int2 extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+   * - crossed_pm_opamp1 (deg)
+     - 62.17
+   * - crossed_pm_opamp2 (deg)
+     - 85.40
+   * - crossed_pm_cmfb1 (deg)
+     - 59.02
+   * - crossed_pm_cmfb2 (deg)
+     - 57.88
+   * - int1_reset cm_error_open / cm_error_closed (mV)
+     - 11.77 / 11.77
+   * - trim code (codes below / above)
+     - 27 (27 / 4)
+   * - trim rc_error_pct
+     - -0.86
+   * - trim step_min_pct / step_max_pct
+     - 1.33 / 2.85
+   * - trim int2_rc_error_pct
+     - -2.07
+
+The least margin of op-amp 1's common-mode loop at ff_cold is now in run
+mode, where the test switches are open. At the other crossings the same run
+gave the trim codes 14, 16, 27, 6 and 6 (ff_lowv_hot, ss_highv_cold,
+ss_rcmin_cold, ff_rcmax_hot, ss_rcmax_hot) and int2 errors from -2.92 %
+(ff_lowv_hot) to -1.34 %, the same as the trim bench gave on commit
+e35fe67. At ff_cold that commit trimmed to code 28, three codes from the
+end of the bank, with int2 at -0.55 %.

@@ -34,7 +34,8 @@ trim holds the RC products.
    * - int1 (drawn)
      - op-amp 1, Rin 100 kOhm with its series switch at the virtual-ground
        end, Rdac1 80 kOhm with its VREFP and VREFN switches, the C1 bank,
-       the reset switches across C1, the test switches to ATP and ATN
+       the reset switches across C1, the test switches with 7.5 kOhm in
+       series to ATP and ATN
    * - int2 (drawn)
      - op-amp 2, R2 32 kOhm, Rdac2 80 kOhm with its switches, the C2 bank
        on the same code
@@ -111,7 +112,7 @@ Pins
      - the first integrator is holding
    * - ATP, ATN
      - out
-     - first integrator output through the test switches
+     - first integrator output through the test switches and 7.5 kOhm
 
 Operating conditions
 --------------------
@@ -200,7 +201,10 @@ switches (DACEN) and HELD, each through a kit buffer or inverter.
 
 The test switches close at the start of RESET, while the reset switches hold
 the virtual grounds, so that the tester's pins (up to 10 pF, starting at
-0 V) charge without collapsing the op-amp's common mode. The input switches
+0 V) charge without collapsing the op-amp's common mode. Each pin is driven
+through its switch and 7.5 kOhm of rppd (7.2 kOhm in all at ff and -40 C,
+12 kOhm at ss_cold), which keeps the tester's capacitance off op-amp 1's
+outputs near its common-mode crossing. The input switches
 stay closed through RESET, so the node between each input resistor and its
 switch sits at the virtual ground, and the integration starts when the reset
 switches open. DAC2 and the ELD DAC run in every state, which keeps x2
@@ -232,7 +236,7 @@ code misses the nominal RC by more than half a step. The upper limit is
 1.9 units of x1 (0.16 V a unit), the most that DAC2 can hold x2 against
 while int1 holds. Both banks take the chosen code. On the extracted int1 the search chose code 15 at tt, 7 at
 ss_cold and 26 at ff_hot, measuring five codes at each (the trim bench of
-the clean-clone run of commit c36e641 under Performance).
+the clean-clone run of commit ddf56ed under Performance).
 
 In HOLD nothing sets the virtual-ground common mode, so a hold must not last
 longer than 100 us. A hold of int1 for 100 us at ff_hot, at code 24, with
@@ -245,16 +249,16 @@ the clock running and the test pins loaded by 10 pF and 10 MOhm, gave:
      - Five clocks into HOLD
      - Change over 100 us
    * - ATP - ATN
-     - -0.2559 V
-     - +0.07 mV
+     - -0.2490 V
+     - -0.01 mV
    * - Virtual-ground common mode
      - 0.601 V
-     - +17.7 mV
+     - +21.7 mV
 
 The run is ``make hold`` (``signoff sim benches/hold.toml hold --corner
-ff_hot``) on commit 5d4e718, kept out of CI for its length. The held
-difference moves by 0.03 % of itself, and the virtual grounds' common mode
-by 17.7 mV, small against the 0.2 V that the input pair's tail has at
+ff_hot``, schematic int1) on commit b0a495b, kept out of CI for its length.
+The held difference moves by 0.004 % of itself, and the virtual grounds'
+common mode by 21.7 mV, small against the 0.2 V that the input pair's tail has at
 0.6 V.
 
 Each measurement takes 2.5 clocks for the synchroniser, 8 clocks of RESET,
@@ -307,10 +311,19 @@ Performance
 
 Every row of the specification is listed with its limit, its figure at each
 corner and the source of the figure. The figures are those of
-``signoff run signoff/clasp_delta.toml`` on commit b81063c, run by
-``.ci/run`` in a clean clone (92.6 minutes, exit 0), and are the same to the
-printed digits as those of the clean-clone run of commit 06a11dc. It met every row of
-the specification and ended SIGNOFF OPEN, on the project's row model_states alone, which stands in ``signoff/pending``. The table is in the layout that
+``signoff run signoff/clasp_delta.toml`` on commit ddf56ed, run by
+``.ci/run`` in a clean clone (54.1 minutes, exit 0). The run met every row
+of the specification at tt, ss_cold and ff_hot with the test pins loaded by
+10 pF and 10 MOhm, and ended SIGNOFF OPEN on the project's row model_states
+alone, which stands in ``signoff/pending``. The same run gave SIGNOFF PASS
+for ``signoff/crossed.toml``, which also holds the four stability rows at
+ff_cold (ff, 1.32 V, -40 C, smallest RC): 62.17 degrees for op-amp 1,
+85.40 for op-amp 2, 59.02 for op-amp 1's common-mode loop and 57.88 for
+op-amp 2's. With a lighter tester, 0.1 pF on ATP and ATN in place of 10 pF,
+op-amp 1 in RESET at ff_hot has 54.6 degrees, below the 55 of the
+specification. No row runs the stability bench with that load, and the item
+stands in ``signoff/pending``
+(``doc/notes/opamp1-cmfb-tester-load.md``). The table is in the layout that
 ``doc/results.tcl`` prints from a run's ``spec/values.csv``. Where a row has
 two runs at a corner (vin_fs = +0.5 and -0.5 FS) both are given, in that
 order. Each stability row is the worst of its cases: codes 0 and 31, and
@@ -357,44 +370,44 @@ The source column tells what was simulated:
    * - dc_mean_typ
      - min -0.5, max 0.5
      - % FS
-     - -0.0006632
+     - -0.000677
      -
      -
      - transistors: int1 and int2 extracted, others schematic
    * - power
      - max 1.3
      - mW
-     - 0.7224
+     - 0.7223
      -
      -
      - transistors: int1 and int2 extracted, others schematic
    * - dc_mean_trimmed
      - min -1.0, max 1.0
      - % FS
-     - -0.0001147 / -0.0006725
-     - -0.06722 / 0.06538
-     - -3.463e-5 / 0.01044
+     - -0.0001436 / -0.0005709
+     - -0.06731 / 0.03369
+     - 0.0199 / 0.01049
      - transistors: int1 and int2 extracted, others schematic
    * - no_clipping
      - min 150
      - mV
-     - 399.6 / 381.4
-     - 286.8 / 263.8
-     - 382 / 376.6
+     - 404.5 / 381
+     - 285.5 / 264.7
+     - 381.5 / 370.7
      - transistors: int1 and int2 extracted, others schematic
    * - model_agreement
      - min -0.5, max 0.5
      - % FS
-     - 0.007071 / 0.001033
-     - -0.03366 / -0.003748
-     - -0.04006 / 0.006438
+     - 0.007071 / 0.0009335
+     - -0.03356 / 0.02795
+     - -0.05995 / 0.006337
      - model from block simulations, against transistors
    * - rc_trimmed
      - min -3.0, max 3.0
      - %
-     - -0.01399
-     - 0.4742
-     - -0.0494
+     - -0.01475
+     - 0.4734
+     - -0.0501
      - transistors: int1 and int2 extracted
    * - trim_step_min
      - min 1.0
@@ -413,16 +426,16 @@ The source column tells what was simulated:
    * - offset
      - min -6.0, max 6.0
      - mV
-     - -4.403 / 3.659
+     - -4.424 / 3.422
      -
      -
      - transistors: int1 and int2 extracted, others schematic
    * - pm_opamp1
      - min 55
      - deg
-     - 69.77
-     - 77.87
-     - 66.18
+     - 65.42
+     - 73.94
+     - 59.16
      - transistors: int1 and int2 extracted, others schematic
    * - pm_opamp2
      - min 55
@@ -434,9 +447,9 @@ The source column tells what was simulated:
    * - pm_cmfb1
      - min 55
      - deg
-     - 62.16
-     - 67.97
-     - 55.21
+     - 63.95
+     - 68.01
+     - 59.85
      - transistors: int1 and int2 extracted, others schematic
    * - pm_cmfb2
      - min 55
@@ -455,16 +468,16 @@ The source column tells what was simulated:
    * - sndr_model
      - min 68
      - dB
-     - 68.7
-     - 69.3
-     - 68.8
+     - 68.88
+     - 69.31
+     - 68.82
      - model from block simulations
    * - sndr_model_stretch
      - min 72 (stretch)
      - dB
-     - 68.7
-     - 69.3
-     - 68.8
+     - 68.88
+     - 69.31
+     - 68.82
      - model from block simulations
    * - sequencer_bench
      - max 0
@@ -504,16 +517,16 @@ The source column tells what was simulated:
    * - trim_hold_margin
      - min 150
      - mV
-     - 390.9
-     - 323.3
-     - 387.4
+     - 392.6
+     - 317.2
+     - 386.7
      - transistors: int1 and int2 extracted, others schematic
    * - trim_return_mean
      - min -1.0, max 1.0
      - % FS
-     - 0.0001281
-     - -0.01296
-     - -0.003525
+     - 0.0001529
+     - 0.06889
+     - -0.003156
      - transistors: int1 and int2 extracted, others schematic
    * - startup_quarter
      - max 64
@@ -539,9 +552,9 @@ The source column tells what was simulated:
    * - model_states
      - min -5.0, max 5.0
      - %
-     - 26.42 / 1.373
-     - 16.5 / -15.69
-     - 10.78 / -3.947
+     - 27.85 / -8.467
+     - 13.97 / -16.43
+     - 5.956 / -2.682
      - model from block simulations, against transistors
 
 Plots
@@ -575,9 +588,9 @@ second-order loop shapes it.
 
 .. image:: plots/int1_layout.png
 
-The drawn int1 (536 um by 252 um): the resistor units of Rin, Rdac1 and the
+The drawn int1 (547 um by 258 um): the resistor units of Rin, Rdac1 and the
 common-mode sense resistors at the upper left, the Miller and common-mode
-capacitors beside them, op-amp 1 and the switches at the lower left, and the
+capacitors and the two test-pin resistors beside them, op-amp 1 and the switches at the lower left, and the
 C1 array with its switches at the right. Written by ``make layout-plot``
 from ``layout/int1.py``.
 

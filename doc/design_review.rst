@@ -334,3 +334,9 @@ that covers it. A cover that is not built yet is named as such and stands in
        0.3054 V at ff_hot, so Vtest is now 0.09 V.
      - ``tests/test_trim.py``; the trim at ff_hot and ss_rcmin_cold in the
        CI run (``doc/notes/trim-held-limit.md``).
+   * - V1
+     - Through the test switches the tester's 10 pF left op-amp 1's
+       common-mode loop 54.3 degrees in RESET at ff, 1.32 V, -40 C.
+     - moderate
+     - 7.5 kOhm in series with a switch four times wider.
+     - crossed_pm_cmfb1 at ff_cold (``signoff/crossed.toml``).

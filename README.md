@@ -15,39 +15,39 @@ clasp-delta is a hard macro for the low-IF receiver of a sub-GHz radio on IHP SG
 
 ## Results
 
-The table lists every row of the specification with its limit, its figure at each corner and the source of the figure (doc/datasheet.rst explains the sources). The figures are those of `signoff run signoff/clasp_delta.toml` on commit b81063c, run by `.ci/run` in a clean clone beside ../shared (92.6 minutes on 8 cores, exit 0), in the layout that `make results` (doc/results.tcl) prints from a run's values. Every figure is the same, to the printed digits, as in the clean-clone run of commit 06a11dc, the first with both integrators simulated from their extracted layouts in every transistor bench; the commits between them changed how the stability bench and the model's block simulations find their operating points and schedule their decks, not the circuit. Every row of the specification was met at every corner, and the run ended SIGNOFF OPEN, on model_states alone, which stands in signoff/pending. Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given. The offset row is judged on the mean minus and plus 3 sigma of 16 mismatch samples at tt, and both are given. Each sequencer slack is the worse of the flow's slow and fast corners. The stretch row sndr_model_stretch (72 dB, above the ideal second-order loop's 70.9 dB) is missed at every corner, and is printed without gating anything. The last six rows are the project's own (one trim measurement through the whole circuit, start-up at +0.25 FS, the codes left at each end of the bank, int2's RC at the trimmed code, and the model's states against the transistors').
+The table lists every row of the specification with its limit, its figure at each corner and the source of the figure (doc/datasheet.rst explains the sources). The figures are those of `signoff run signoff/clasp_delta.toml` on commit ddf56ed, run by `.ci/run` in a clean clone beside ../shared (54.1 minutes on 8 cores, exit 0), in the layout that `make results` (doc/results.tcl) prints from a run's values. The run met every row of the specification at every corner with the test pins loaded by the tester's 10 pF and 10 MOhm, and ended SIGNOFF OPEN, on model_states alone, which stands in signoff/pending. With a lighter tester, 0.1 pF on ATP and ATN, op-amp 1 in RESET at ff_hot has 54.6 degrees, below the 55 of pm_opamp1; no row runs that load, and it stands in signoff/pending as pm_opamp1_light_tester (doc/notes/opamp1-cmfb-tester-load.md). Where a row has two runs at a corner (vin_fs = +0.5 and -0.5 FS), both are given. The offset row is judged on the mean minus and plus 3 sigma of 16 mismatch samples at tt, and both are given. Each sequencer slack is the worse of the flow's slow and fast corners. The stretch row sndr_model_stretch (72 dB, above the ideal second-order loop's 70.9 dB) is missed at every corner, and is printed without gating anything. The last six rows are the project's own (one trim measurement through the whole circuit, start-up at +0.25 FS, the codes left at each end of the bank, int2's RC at the trimmed code, and the model's states against the transistors').
 
 | row | limit | unit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| dc_mean_typ | min -0.5, max 0.5 | % FS | -0.0006632 | | | transistors: int1 and int2 extracted, others schematic |
-| power | max 1.3 | mW | 0.7224 | | | transistors: int1 and int2 extracted, others schematic |
-| dc_mean_trimmed | min -1.0, max 1.0 | % FS | -0.0001147 / -0.0006725 | -0.06722 / 0.06538 | -3.463e-5 / 0.01044 | transistors: int1 and int2 extracted, others schematic |
-| no_clipping | min 150 | mV | 399.6 / 381.4 | 286.8 / 263.8 | 382 / 376.6 | transistors: int1 and int2 extracted, others schematic |
-| model_agreement | min -0.5, max 0.5 | % FS | 0.007071 / 0.001033 | -0.03366 / -0.003748 | -0.04006 / 0.006438 | model from block simulations, against transistors |
-| rc_trimmed | min -3.0, max 3.0 | % | -0.01399 | 0.4742 | -0.0494 | transistors: int1 and int2 extracted |
+| dc_mean_typ | min -0.5, max 0.5 | % FS | -0.000677 | | | transistors: int1 and int2 extracted, others schematic |
+| power | max 1.3 | mW | 0.7223 | | | transistors: int1 and int2 extracted, others schematic |
+| dc_mean_trimmed | min -1.0, max 1.0 | % FS | -0.0001436 / -0.0005709 | -0.06731 / 0.03369 | 0.0199 / 0.01049 | transistors: int1 and int2 extracted, others schematic |
+| no_clipping | min 150 | mV | 404.5 / 381 | 285.5 / 264.7 | 381.5 / 370.7 | transistors: int1 and int2 extracted, others schematic |
+| model_agreement | min -0.5, max 0.5 | % FS | 0.007071 / 0.0009335 | -0.03356 / 0.02795 | -0.05995 / 0.006337 | model from block simulations, against transistors |
+| rc_trimmed | min -3.0, max 3.0 | % | -0.01475 | 0.4734 | -0.0501 | transistors: int1 and int2 extracted |
 | trim_step_min | min 1.0 | % | 1.394 | 1.448 | 1.33 | transistors: int1 and int2 extracted |
 | trim_step_max | max 3.0 | % | 2.847 | 2.851 | 2.842 | transistors: int1 and int2 extracted |
-| offset | min -6.0, max 6.0 | mV | -4.403 / 3.659 | | | transistors: int1 and int2 extracted, others schematic |
-| pm_opamp1 | min 55 | deg | 69.77 | 77.87 | 66.18 | transistors: int1 and int2 extracted, others schematic |
+| offset | min -6.0, max 6.0 | mV | -4.424 / 3.422 | | | transistors: int1 and int2 extracted, others schematic |
+| pm_opamp1 | min 55 | deg | 65.42 | 73.94 | 59.16 | transistors: int1 and int2 extracted, others schematic |
 | pm_opamp2 | min 55 | deg | 86.6 | 95.96 | 79.72 | transistors: int1 and int2 extracted, others schematic |
-| pm_cmfb1 | min 55 | deg | 62.16 | 67.97 | 55.21 | transistors: int1 and int2 extracted, others schematic |
+| pm_cmfb1 | min 55 | deg | 63.95 | 68.01 | 59.85 | transistors: int1 and int2 extracted, others schematic |
 | pm_cmfb2 | min 55 | deg | 62.8 | 64.47 | 60.23 | transistors: int1 and int2 extracted, others schematic |
 | startup | max 64 | cycles | 23 | 27 | 18 | transistors: int1 and int2 extracted, others schematic |
-| sndr_model | min 68 | dB | 68.7 | 69.3 | 68.8 | model from block simulations |
-| sndr_model_stretch | min 72 (stretch) | dB | 68.7 | 69.3 | 68.8 | model from block simulations |
+| sndr_model | min 68 | dB | 68.88 | 69.31 | 68.82 | model from block simulations |
+| sndr_model_stretch | min 72 (stretch) | dB | 68.88 | 69.31 | 68.82 | model from block simulations |
 | sequencer_bench | max 0 | | 0 | | | RTL in Icarus, no corner |
 | sequencer_reset | max 0 | | 0 | | | RTL in Icarus, no corner |
 | sequencer_setup_slack | min 0 | ns | 60.82 | | | OpenROAD flow, no corner |
 | sequencer_hold_slack | min 0 | ns | 0.0981 | | | OpenROAD flow, no corner |
 | sequencer_route | max 0 | | 0 | | | OpenROAD flow, no corner |
-| trim_hold_margin | min 150 | mV | 390.9 | 323.3 | 387.4 | transistors: int1 and int2 extracted, others schematic |
-| trim_return_mean | min -1.0, max 1.0 | % FS | 0.0001281 | -0.01296 | -0.003525 | transistors: int1 and int2 extracted, others schematic |
+| trim_hold_margin | min 150 | mV | 392.6 | 317.2 | 386.7 | transistors: int1 and int2 extracted, others schematic |
+| trim_return_mean | min -1.0, max 1.0 | % FS | 0.0001529 | 0.06889 | -0.003156 | transistors: int1 and int2 extracted, others schematic |
 | startup_quarter | max 64 | cycles | 22 | 34 | 22 | transistors: int1 and int2 extracted, others schematic |
 | trim_codes_margin | min 3 | codes | 15 | 7 | 5 | transistors: int1 and int2 extracted |
 | int2_rc_trimmed | min -3.0, max 3.0 | % | -1.668 | -1.648 | -1.586 | transistors: int1 and int2 extracted |
-| model_states | min -5.0, max 5.0 | % | 26.42 / 1.373 | 16.5 / -15.69 | 10.78 / -3.947 | model from block simulations, against transistors |
+| model_states | min -5.0, max 5.0 | % | 27.85 / -8.467 | 13.97 / -16.43 | 5.956 / -2.682 | model from block simulations, against transistors |
 
-Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET, each loop opened inside the integrator that the netlist brings (doc/notes/stability-extracted-loops.md). int1 and int2 are the drawn cores in every transistor figure: their extracted layouts, with each transistor's fingers merged (`make netlist`). The quantizer and the bias block are simulated from their schematics. The same run gave SIGNOFF PASS for `signoff run signoff/int1.toml`, SIGNOFF PASS for `signoff run signoff/int2.toml` and SIGNOFF PASS for `signoff run signoff/crossed.toml` (doc/crossed_corners.rst). The Miller fault read 45.3 to 53.1 degrees for pm_opamp1 over tt, ss_cold and ff_hot, the ELD fault 41.9 dB and the integration-count fault 15 failures, each caught, and the fault check took 8.3 minutes. Every whole-modulator run now carries a guard pulse beside the bench's clock, because single time steps across a clock edge were the cause of the "timestep too small" stops (doc/notes/clock-edge-steps.md). 1 of the 32 modulator runs still needed the Gear retry (mod_offset sample 11, at 1.55 us and not on a clock edge, as in the run of 06a11dc), against 5 of 35 in the run before those. `signoff/pending` holds model_states, which cannot be resolved in one 320-clock window because the loop wanders between bit patterns at +/-0.5 FS (doc/notes/model-states-corners.md), and decision_steps_ci: the 160 us runs at tt and ss_cold now finish on the trapezoidal rule with a breakpoint source over the comparator's decision, which the CI benches do not carry yet for its CPU cost (doc/notes/clock-edge-steps.md). The model's output-limit decks now reach each limit by a DC sweep that fades the integrator's hold out, so every block deck again refuses ngspice's transient operating point (doc/notes/model-rails-extracted-int2.md).
+Each stability row is the worst of its cases: both ends of the code range (codes 0 and 31), and op-amp 1 and its common-mode loop in run, INTEGRATE, HOLD and RESET as the sequencer sets the switches, each loop opened inside the integrator that the netlist brings (doc/notes/stability-extracted-loops.md). int1 and int2 are the drawn cores in every transistor figure: their extracted layouts, with each transistor's fingers merged (`make netlist`). The quantizer and the bias block are simulated from their schematics. The same run gave SIGNOFF PASS for `signoff run signoff/int1.toml`, `signoff run signoff/int2.toml` and `signoff run signoff/crossed.toml`. The crossed configuration holds the reset sweep and the trim at six crossings of the ranges, and the four stability rows at ff_cold (ff, 1.32 V, -40 C), where op-amp 1's common-mode loop crosses highest: 62.17 degrees for op-amp 1, 85.40 for op-amp 2, 59.02 for op-amp 1's common-mode loop and 57.88 for op-amp 2's (doc/crossed_corners.rst). The Miller fault read 38.7 to 51.3 degrees for pm_opamp1 over tt, ss_cold and ff_hot, the ELD fault 41.9 dB and the integration-count fault 15 failures, each caught, and the fault check took 4.1 minutes. Every whole-modulator run carries a guard pulse beside the bench's clock, because single time steps across a clock edge caused "timestep too small" stops (doc/notes/clock-edge-steps.md). 1 of the 32 modulator runs needed the Gear retry (trim_sequence at ss_cold, at 22.7 us). `signoff/pending` holds model_states, which cannot be resolved in one 320-clock window because the loop wanders between bit patterns at +/-0.5 FS (doc/notes/model-states-corners.md), decision_steps_ci: the 160 us runs at tt and ss_cold finish on the trapezoidal rule with a breakpoint source over the comparator's decision, which the CI benches do not carry yet for its CPU cost (doc/notes/clock-edge-steps.md), ci_time, and pm_opamp1_light_tester (above). The model's output-limit decks reach each limit by a DC sweep that fades the integrator's hold out, so every block deck refuses ngspice's transient operating point (doc/notes/model-rails-extracted-int2.md).
 
 After a whole `signoff run signoff/clasp_delta.toml`, `make results` prints this table from `build/signoff/clasp_delta/spec/values.csv` (`make results FORMAT=rst` for the datasheet), and `make plots` draws the plots in doc/plots/ from the run folders beside it. `RUNS=FOLDER` takes the `spec` folder of another run, and `PLOTS=` picks some of spectrum, trim_rc, modulator and loop. Both fail on a missing or garbled file. The datasheet (doc/datasheet.rst) states the trim procedure and its test time, and names the run that drew each plot: model_spectrum_tt.png, trim_rc.png, loop_opamp1_tt.png and modulator_tt.png are from the clean-clone CI run of commit 06a11dc (`make plots` on its folders, both integrators extracted), and int1_layout.png and int2_layout.png are from `make layout-plot`.
 
