@@ -146,9 +146,9 @@ FB GB 0 VSENSE 1
 * common-mode dc hold
 * A 1 GH inductor carries the common mode of the virtual grounds against VCM, and its
 * current is taken equally from both. R1 leaves it open in run mode, INTEGRATE and RESET,
-* where the input resistors are connected. Closed in RESET, it held the virtual grounds at VCM
-* against the outputs through the reset switches, and op-amp 1's loop at ff, 1.32 V, -40 C
-* then read 60 dB of DC gain and 49 degrees instead of 77 dB and 69 degrees. In HOLD it replaced
+* where the input resistors are connected. Closed in RESET as well, it left op-amp 1's loop at
+* ff, 1.32 V, -40 C with 60 dB of DC gain and 49 degrees instead of 77 dB and 69 degrees, for
+* a cause that was not traced. In HOLD it replaced
 * 10 MOhm to VCM from each virtual ground: with the extracted int1, the 1 nS of rshunt on every
 * node of the banks pulled the virtual grounds through those 10 MOhm to 0.40 V at code 0 and
 * 0.32 V at code 31 (tt), the tail of op-amp 1 fell to 0.09 V, its start-up node rose to

@@ -11,7 +11,7 @@ In RESET, INTEGRATE and HOLD the test switches connect the outputs of op-amp 1 t
 | HOLD | 55.53 / 55.47 | 7.3 |
 | RESET | 54.34 / 54.31 | 7.2 |
 
-The same commit read 55.39 degrees at ff_hot, where the CI run of b81063c, with RESET still set with the input switches open, had read 55.21. The locked corners run ff only at 85 C, where the crossing is lower.
+With the input switches closed, RESET found no operating point at ss_cold from the bench's generic guesses, not even by a transient, so its guess deck now starts from the INTEGRATE point. The same commit read 55.39 degrees at ff_hot, where the CI run of b81063c, with RESET still set with the input switches open, had read 55.21. The locked corners run ff only at 85 C, where the crossing is lower.
 
 ## Cause
 

@@ -11,9 +11,9 @@ Each path is placed twice, once at each code. Both copies of path a share one se
 | run | 0 | 1 | 0 | 1 | input and DAC1 resistors |
 | INTEGRATE | 0 | 1 | 1 | 0 | input resistors |
 | HOLD | 0 | 0 | 1 | 0 | common-mode hold against VCM (cmhold) |
-| RESET | 1 | 0 | 1 | 0 | common-mode hold against VCM (cmhold) |
+| RESET | 1 | 1 | 1 | 0 | input resistors, with the outputs through the reset switches |
 
-In HOLD nothing in the circuit sets the common mode of the virtual grounds. 10 MOhm from each stood in for the held charge in the runs of the table below, and the common-mode hold of RESET does so now (stability-extracted-loops.md). In RESET the closed reset switches tie each input of op-amp 1 to its output, which closes the positive common-mode loop through the tail of the input pair (stability-operating-point.md), and no operating point was found at ss_cold. The deck therefore closes a common-mode hold in RESET, and now in HOLD too: a 1 GH inductor carries the common mode of the two virtual grounds against VCM. At ss_cold it carries 1.5 uA and sets the virtual grounds 3 mV above the outputs, and at tt it lowered op-amp 1's RESET margin by about 1.3 degrees.
+In HOLD nothing in the circuit sets the common mode of the virtual grounds. 10 MOhm from each stood in for the held charge in the runs of the table below, and the common-mode hold of RESET does so now (stability-extracted-loops.md). In RESET the closed reset switches tie each input of op-amp 1 to its output, which closes the positive common-mode loop through the tail of the input pair (stability-operating-point.md), and no operating point was found at ss_cold. The deck therefore closed a common-mode hold in RESET, and later in HOLD too: a 1 GH inductor carries the common mode of the two virtual grounds against VCM. At ss_cold it carried 1.5 uA and set the virtual grounds 3 mV above the outputs, and at tt it lowered op-amp 1's RESET margin by about 1.3 degrees. Since commit e35fe67 RESET keeps the input switches closed, as the sequencer does, and the hold stays open there. Its operating point is found from the INTEGRATE point, because from the generic guesses none was found at ss_cold, not even by a transient (opamp1-cmfb-tester-load.md).
 
 Each mode takes one pair of sweeps (series voltage, then shunt current) for the differential loops of every copy and a second pair for the common-mode loops, 16 AC sweeps a corner at 10 points a decade. Each sweep finds its own operating point, which is most of the cost: on the first sweep at tt (`rusage all`), Newton failed after 100 iterations and dynamic gmin stepping took about 1 400 more, 24 of the sweep's 25 CPU-s, and the AC points took 0.4 CPU-s. With spice3 gmin stepping, which failed, and then source stepping the same sweep found the same operating point within 1e-8 in 680 iterations; that order was tried on that one sweep only, not in every mode and at every corner, and is not used.
 
