@@ -140,6 +140,11 @@ leaner before anything else.
        of ``time``, alone on the machine but for a few seconds of ngspice;
        exit 0, SIGNOFF PASS for int1, int2 and crossed, SIGNOFF OPEN for
        clasp_delta
+   * - the same run again, documents and comments changed only
+     - 348 CPU-min (56.5 min of wall time)
+     - ``.ci/run`` in a clean clone of commit 18ac405 on 8 cores, user time
+       of ``time``, alone on the machine; exit 0, the same verdicts and
+       every figure the same as in the run of ddf56ed
 
 The whole CI run on the extracted int1 took 92.5 minutes on 8 cores (commit
 74e555f), and 97.9 minutes in the CI run of commit cf6ac2c, above the 90
